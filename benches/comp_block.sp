@@ -1,0 +1,70 @@
+comp_block
+.include ip/comp.sp
+.include ip/obuf.sp
+.include ip/bias.sp
+.param vdd=5.0
+.param cmdrop=0.35
+.param vcm={vdd-cmdrop}
+
+vcc vcc 0 {vdd}
+vbias vccb 0 {vdd}
+vbuf vcco 0 {vdd}
+
+xbias vccb 0 nbias pbias bias
+
+* differential ramp up and down from a known low state, then 750 mv steps
+* the ramp is slow because regeneration at the trip point lags a faster one by tenths of a mv
+vdiff vd 0 pwl(0 -25m 5u -25m 105u 25m 110u 25m 210u -25m 215u -375m
++ 220u -375m 220.002u 375m 220.3u 375m 220.302u -375m 220.6u -375m)
+bop opsrc 0 v={vcm}+0.5*v(vd)
+bon onsrc 0 v={vcm}-0.5*v(vd)
+* preamp output resistance
+rop opsrc op 18k
+ron onsrc on 18k
+xdut op on co nbias pbias vcc 0 comp
+xbuf co ro vcco 0 obuf
+cload ro 0 15p
+
+.csparam vmid={0.5*vdd}
+
+.control
+save v(vd) v(co) i(vcc)
+tran 2n 220.6u 0 20n
+meas tran up_v find v(vd) when v(co)=$&vmid rise=1
+meas tran down_v find v(vd) when v(co)=$&vmid fall=1
+meas tran rise_s trig at=220.001u targ v(co) val=$&vmid rise=2
+meas tran fall_s trig at=220.301u targ v(co) val=$&vmid fall=2
+meas tran ihigh avg i(vcc) from=107u to=109u
+meas tran ilow avg i(vcc) from=211u to=213u
+let hyst = (up_v - down_v)*1e3
+let trip_up = up_v*1e3
+let trip_down = down_v*1e3
+let offset = 0.5*(up_v + down_v)*1e3
+let delay_rise = rise_s*1e9
+let delay_fall = fall_s*1e9
+let idd = -1e6*min(ihigh, ilow)
+echo "hyst_mv = $&hyst"
+echo "trip_up_mv = $&trip_up"
+echo "trip_down_mv = $&trip_down"
+echo "offset_mv = $&offset"
+echo "delay_rise_ns = $&delay_rise"
+echo "delay_fall_ns = $&delay_fall"
+echo "idd_ua = $&idd"
+
+* common mode 0.25 v and 0.5 v below vcc
+alterparam cmdrop = 0.25
+reset
+tran 2n 212u 0 20n
+meas tran up_v find v(vd) when v(co)=$&vmid rise=1
+meas tran down_v find v(vd) when v(co)=$&vmid fall=1
+let hyst = (up_v - down_v)*1e3
+echo "hyst_cm25_mv = $&hyst"
+alterparam cmdrop = 0.5
+reset
+tran 2n 212u 0 20n
+meas tran up_v find v(vd) when v(co)=$&vmid rise=1
+meas tran down_v find v(vd) when v(co)=$&vmid fall=1
+let hyst = (up_v - down_v)*1e3
+echo "hyst_cm50_mv = $&hyst"
+.endc
+.end

@@ -1,0 +1,28 @@
+needlerx link: PRBS7 at 10 Mbps through 4 m of cat5e, two stop bits, then the idle bus
+.include ip/atten.sp
+.include ip/bias.sp
+.include ip/preamp.sp
+.include ip/comp.sp
+.include ip/obuf.sp
+.include ip/needlerx.sp
+.include benches/cable.sp
+.include benches/driver.sp
+.param vcm=0 rate=1e7
+.param tb={1/rate}
+.include benches/link_pattern.inc
+
+vcc vcc 0 pwl(0 0 2u {vdd})
+xdrv data enable y z rs485_driver vcm={vcm}
+xcable y z a b cat5e_4m
+rterm a b 120
+xdut a b ro vcc 0 needlerx
+cload ro 0 15p
+
+.tran 0.5n {tstop}
+
+.control
+run
+wrdata link.dat v(ro) v(vcc)
+quit
+.endc
+.end

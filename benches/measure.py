@@ -1,0 +1,105 @@
+"""Measurements on ngspice wrdata records: threshold crossings, edge delays, sampled bits."""
+
+import math
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_wrdata(path, columns):
+    """Columns of a wrdata file as (time, [signal, ...]); every vector comes with its own time column."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise RecordError(f"no record {path}: {error}")
+    time, signals = [], [[] for _ in range(columns)]
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * columns:
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, {2 * columns} expected")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number: {line.strip()}")
+        if any(not math.isfinite(value) for value in values):
+            raise RecordError(f"{path}:{number}: not finite")
+        if time and values[0] < time[-1]:
+            raise RecordError(f"{path}:{number}: time runs backwards")
+        time.append(values[0])
+        for index in range(columns):
+            signals[index].append(values[2 * index + 1])
+    if len(time) < 2:
+        raise RecordError(f"{path}: fewer than two samples")
+    return time, signals
+
+
+def crossings(time, values, level):
+    """Instants where values cross level, each with its sense (+1 rising, -1 falling)."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if before < 0 <= after or before >= 0 > after:
+            share = before / (before - after)
+            instant = time[index - 1] + share * (time[index] - time[index - 1])
+            found.append((instant, 1 if after > before else -1))
+    return found
+
+
+def value_at(time, values, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise RecordError(f"instant {instant:g} s lies outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = 0.0 if span == 0 else (instant - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def edge_delays(time, differential, output, threshold):
+    """Delays from each crossing of the differential input through 0 V to the output crossing
+    threshold in the same sense, before the input crosses again. Returns (rising, falling) lists of
+    (input instant, delay); a missed or wrong-sense output edge raises."""
+    inputs = crossings(time, differential, 0.0)
+    outputs = crossings(time, output, threshold)
+    if not inputs:
+        raise RecordError("the input never crosses 0 V")
+    rising, falling = [], []
+    for number, (instant, sense) in enumerate(inputs):
+        window_end = inputs[number + 1][0] if number + 1 < len(inputs) else time[-1]
+        answers = [(t, s) for t, s in outputs if instant <= t <= window_end]
+        if not answers or answers[0][1] != sense or len(answers) > 1:
+            raise RecordError(f"no single clean output edge for the input edge at {instant:g} s")
+        delay = answers[0][0] - instant
+        (rising if sense > 0 else falling).append((instant, delay))
+    return rising, falling
+
+
+def pulse_skews(rising, falling):
+    """|tPLH - tPHL| of each high pulse: a rising edge and the falling edge that follows it."""
+    skews = []
+    for instant, delay in rising:
+        later = [entry for entry in falling if entry[0] > instant]
+        if later:
+            skews.append(abs(delay - min(later)[1]))
+    if not skews:
+        raise RecordError("no whole pulse in the record")
+    return skews
+
+
+def bit_errors(time, output, supply, instants, expected):
+    """Samples output at each instant against half the supply there; counts those unlike expected."""
+    if len(instants) != len(expected):
+        raise RecordError("sample instants and expected bits differ in number")
+    errors = 0
+    for instant, bit in zip(instants, expected):
+        level = value_at(time, output, instant) > 0.5 * value_at(time, supply, instant)
+        errors += int(level) != bit
+    return errors

@@ -1,0 +1,30 @@
+needlerx propagation delay, skew and supply current through 4 m of cat5e
+.include ip/atten.sp
+.include ip/bias.sp
+.include ip/preamp.sp
+.include ip/comp.sp
+.include ip/obuf.sp
+.include ip/needlerx.sp
+.include benches/cable.sp
+.include benches/driver.sp
+.param vcm=0 rate=1e7
+.param tb={1/rate}
+.include benches/switching_pattern.inc
+
+vcc vcc 0 pwl(0 0 2u {vdd})
+xdrv data enable y z rs485_driver vcm={vcm}
+xcable y z a b cat5e_4m
+rterm a b 120
+xdut a b ro vcc 0 needlerx
+cload ro 0 15p
+
+.tran 0.2n {tstop}
+.meas tran icc_a avg i(vcc) from={icc_from} to={icc_to}
+.meas tran icc_ma param='-1000*icc_a'
+
+.control
+run
+wrdata switching.dat v(a)-v(b) v(ro) v(vcc)
+quit
+.endc
+.end

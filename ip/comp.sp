@@ -1,0 +1,31 @@
+.subckt comp OP ON CO NBIAS PBIAS VCC GND
+* input pair, weak inversion; body at gnd keeps it saturated near vcc
+xm1 d1 OP tail GND sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 ad=30 as=30 pd=121 ps=121
+xm2 d2 ON tail GND sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 ad=30 as=30 pd=121 ps=121
+* tail, 6 x reference
+xm0 tail NBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=49
+
+* diode loads, low gm/id for matching
+xm3 d1 d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3 ad=12 as=12 pd=49 ps=49
+xm4 d2 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3 ad=12 as=12 pd=49 ps=49
+* cross-coupled loads, 1.18 x diode sets the hysteresis
+xm5 d1 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=28.5 l=3 ad=14.25 as=14.25 pd=58 ps=58
+xm6 d2 d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=28.5 l=3 ad=14.25 as=14.25 pd=58 ps=58
+
+* gain stage
+xm7 ng d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+xm8 n2 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+xm9 ng ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
+xm10 n2 ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
+
+* output inverter
+xm11 CO n2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xm12 CO n2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+
+* wire
+cw1 d1 GND 10f
+cw2 d2 GND 10f
+cw3 tail GND 8f
+cw4 ng GND 5f
+cw5 n2 GND 5f
+.ends

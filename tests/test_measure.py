@@ -1,0 +1,112 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure
+import pattern
+
+
+def square(time, edges, high=1.0, low=-1.0, start_high=True):
+    """A square wave with instant edges at the given instants."""
+    values = []
+    for instant in time:
+        flips = sum(1 for edge in edges if instant >= edge)
+        level = start_high ^ (flips % 2 == 1)
+        values.append(high if level else low)
+    return values
+
+
+def test_crossings_know_instant_and_sense():
+    time = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 2.0, 0.0, 2.0]
+    found = measure.crossings(time, values, 1.0)
+    assert found == [(0.5, 1), (1.5, -1), (2.5, 1)]
+
+
+def test_delays_keep_rising_and_falling_apart():
+    step = 1e-9
+    time = [index * step for index in range(400)]
+    inputs = [50e-9, 150e-9, 250e-9]
+    differential = square(time, inputs)
+    output = square(time, [50e-9 + 20e-9, 150e-9 + 30e-9, 250e-9 + 20e-9], high=5.0, low=0.0)
+    rising, falling = measure.edge_delays(time, differential, output, 2.5)
+    assert [round(delay * 1e9, 3) for _, delay in falling] == [20.0, 20.0]
+    assert [round(delay * 1e9, 3) for _, delay in rising] == [30.0]
+
+
+@pytest.mark.parametrize("delays", [(30e-9, 36e-9), (36e-9, 30e-9)])
+def test_worst_delay_and_skew_either_order(delays):
+    step = 1e-9
+    time = [index * step for index in range(600)]
+    inputs = [50e-9, 150e-9, 250e-9, 350e-9]
+    differential = square(time, inputs, start_high=False)
+    outs = [50e-9 + delays[0], 150e-9 + 20e-9, 250e-9 + delays[1], 350e-9 + 20e-9]
+    output = square(time, outs, high=5.0, low=0.0, start_high=False)
+    rising, falling = measure.edge_delays(time, differential, output, 2.5)
+    assert round(max(delay for _, delay in rising) * 1e9, 3) == 36.0
+    assert round(max(measure.pulse_skews(rising, falling)) * 1e9, 3) == 16.0
+
+
+def test_missing_output_edge_fails():
+    time = [index * 1e-9 for index in range(200)]
+    differential = square(time, [50e-9])
+    output = [5.0] * len(time)
+    with pytest.raises(measure.RecordError):
+        measure.edge_delays(time, differential, output, 2.5)
+
+
+def test_bit_errors_counts_against_half_supply():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    output = [2.6, 2.4, 4.0, 0.2, 3.0]
+    supply = [5.0] * 5
+    assert measure.bit_errors(time, output, supply, [0.0, 1.0, 2.0, 3.0, 4.0], [1, 1, 1, 1, 0]) == 3
+    assert measure.bit_errors(time, output, supply, [0.0, 1.0, 2.0, 3.0, 4.0], [1, 0, 1, 0, 1]) == 0
+
+
+def test_sample_outside_record_fails():
+    with pytest.raises(measure.RecordError):
+        measure.bit_errors([0.0, 1.0], [5.0, 5.0], [5.0, 5.0], [2.0], [1])
+
+
+@pytest.mark.parametrize("case", ["wrdata_garbled.dat", "wrdata_short_line.dat", "absent.dat"])
+def test_bad_records_fail(case):
+    with pytest.raises(measure.RecordError):
+        measure.read_wrdata(CASES / case, 2)
+
+
+def test_post_steps_fail_without_record(tmp_path):
+    for script in ("bit_errors.py", "delays.py"):
+        result = subprocess.run(
+            [sys.executable, str(ROOT / "benches" / script)],
+            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+            capture_output=True, text=True)
+        assert result.returncode != 0
+        assert " = " not in result.stdout
+
+
+def test_prbs7_is_maximal_and_ends_low():
+    bits = pattern.prbs7()
+    assert sum(bits) == 64
+    assert bits[:7] == [1] * 7
+    assert bits[-1] == 0
+    assert pattern.LINK_BITS[-3:] == [0, 1, 1]
+
+
+def test_link_samples_fall_mid_bit_at_the_pins():
+    record = pattern.Record([1, 0, 1], 1e7)
+    data, idle = record.sample_times()
+    assert data[1] - data[0] == pytest.approx(100e-9)
+    assert data[0] == pytest.approx(pattern.START + 20.8e-9 + 2.5e-9 + 50e-9)
+    assert idle[0] == pytest.approx(pattern.START + 300e-9 + 200e-9)
+    assert len(record.expected()) == 3 + pattern.IDLE_SAMPLES
+
+
+def test_committed_patterns_match_generator():
+    for path, (bits, release) in pattern.FILES.items():
+        assert (ROOT / path).read_text() == pattern.include_text(bits, release)
