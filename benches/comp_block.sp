@@ -12,8 +12,8 @@ vbuf vcco 0 {vdd}
 
 xbias vccb 0 nbias pbias bias
 
-* differential ramp up and down from a known low state, then 750 mv steps
-* the ramp is slow because regeneration at the trip point lags a faster one by tenths of a mv
+* differential ramp up and down from a known low state, then steps between -375 and +375 mv
+* 0.5 mv/us, because regeneration near a trip point is slow and a faster ramp reads both trips late
 vdiff vd 0 pwl(0 -25m 5u -25m 105u 25m 110u 25m 210u -25m 215u -375m
 + 220u -375m 220.002u 375m 220.3u 375m 220.302u -375m 220.6u -375m)
 bop opsrc 0 v={vcm}+0.5*v(vd)
@@ -42,11 +42,13 @@ let trip_down = down_v*1e3
 let offset = 0.5*(up_v + down_v)*1e3
 let delay_rise = rise_s*1e9
 let delay_fall = fall_s*1e9
+let delay = max(rise_s, fall_s)*1e9
 let idd = -1e6*min(ihigh, ilow)
 echo "hyst_mv = $&hyst"
 echo "trip_up_mv = $&trip_up"
 echo "trip_down_mv = $&trip_down"
 echo "offset_mv = $&offset"
+echo "delay_ns = $&delay"
 echo "delay_rise_ns = $&delay_rise"
 echo "delay_fall_ns = $&delay_fall"
 echo "idd_ua = $&idd"

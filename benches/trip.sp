@@ -10,8 +10,9 @@ needlerx trip points, the production test
 * supply ramps first so the reference starts as at power-up
 vcc vcc 0 pwl(0 0 5u {vdd})
 
-* differential ramp: from above VIT+ down past VIT-, then back up
-vdiff diff 0 pwl(0 0.2 20u 0.2 120u -0.35 220u 0.2)
+* differential ramp: from above VIT+ down past VIT-, then back up, slow (2 mV/us)
+* across -270 to +30 mV where both trip points must lie
+vdiff diff 0 pwl(0 0.2 20u 0.2 25u 0.03 175u -0.27 180u -0.35 185u -0.27 335u 0.03 340u 0.2)
 bsa sa 0 v = {vcm} + v(diff)/2
 bsb sb 0 v = {vcm} - v(diff)/2
 rsa sa a 50
@@ -20,9 +21,9 @@ xdut a b ro vcc 0 needlerx
 cload ro 0 15p
 bpins pins 0 v = v(a) - v(b)
 
-.tran 20n 220u
+.tran 20n 340u
 .meas tran vit_falling_v find v(pins) when v(ro)={vdd/2} fall=1 from=20u
-.meas tran vit_rising_v find v(pins) when v(ro)={vdd/2} rise=1 from=120u
+.meas tran vit_rising_v find v(pins) when v(ro)={vdd/2} rise=1 from=180u
 .meas tran vit_falling_mv param='vit_falling_v*1000'
 .meas tran vit_rising_mv param='vit_rising_v*1000'
 .meas tran hysteresis_mv param='vit_rising_mv - vit_falling_mv'

@@ -2,19 +2,19 @@
 * input pair, weak inversion; body at gnd keeps it saturated near vcc
 xm1 d1 OP tail GND sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 ad=30 as=30 pd=121 ps=121
 xm2 d2 ON tail GND sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 ad=30 as=30 pd=121 ps=121
-* tail, 6 x reference
+* tail, 6 x reference; pbias is not used
 xm0 tail NBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=49
 
 * diode loads, low gm/id for matching
 xm3 d1 d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3 ad=12 as=12 pd=49 ps=49
 xm4 d2 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3 ad=12 as=12 pd=49 ps=49
-* cross-coupled loads, 1.18 x diode sets the hysteresis
+* cross-coupled loads, 1.19 x diode sets the hysteresis
 xm5 d1 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=28.5 l=3 ad=14.25 as=14.25 pd=58 ps=58
 xm6 d2 d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=28.5 l=3 ad=14.25 as=14.25 pd=58 ps=58
 
 * gain stage
-xm7 ng d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
-xm8 n2 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+xm7 ng d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=15 ps=15
+xm8 n2 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=15 ps=15
 xm9 ng ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 xm10 n2 ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 
