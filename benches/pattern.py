@@ -28,6 +28,7 @@ def prbs7(count=127, seed=0x7F):
 
 LINK_BITS = prbs7() + [1, 1]
 SWITCHING_BITS = HISTORY + ALTERNATING
+RELEASE_BITS = [0, 1, 0, 0, 0, 1, 1, 0]
 
 
 @dataclass
@@ -99,6 +100,7 @@ def include_text(bits, release):
 FILES = {
     "benches/link_pattern.inc": (LINK_BITS, True),
     "benches/switching_pattern.inc": (SWITCHING_BITS, False),
+    "benches/release_pattern.inc": (RELEASE_BITS, True),
 }
 
 

@@ -31,13 +31,18 @@ x1 xp1 xn1 op1 on1 nbias pbias v1 0 preamp
 x2 xp2 xn2 op2 on2 nbias pbias v2 0 preamp
 x3 xp3 xn3 op3 on3 nbias pbias v3 0 preamp
 
-* comparator input and wire on each output
-cl1p op1 0 100f
-cl1n on1 0 100f
-cl2p op2 0 100f
-cl2n on2 0 100f
-cl3p op3 0 100f
-cl3n on3 0 100f
+* each output pair loaded by its comparator and buffer
+.include ip/comp.sp
+.include ip/obuf.sp
+xc1 op1 on1 co1 nbias pbias vs 0 comp
+xc2 op2 on2 co2 nbias pbias vs 0 comp
+xc3 op3 on3 co3 nbias pbias vs 0 comp
+xo1 co1 ro1 vs 0 obuf
+xo2 co2 ro2 vs 0 obuf
+xo3 co3 ro3 vs 0 obuf
+cl1 ro1 0 15p
+cl2 ro2 0 15p
+cl3 ro3 0 15p
 
 .control
 dc vd -0.04 0.02 0.0005

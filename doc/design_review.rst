@@ -1,0 +1,49 @@
+Design review
+=============
+
+The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up. Each finding names a failing case, and the plan was changed for each one. The last column gives the run that covers the fix and its result; every result is from the schematic (estimated junction areas and wire loads, no layout extracted). "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - Load mismatch spreads the hysteresis width by sqrt(2) (gm_p/gm_n) sigma(dVt,p)/(A k), 3.6 mV at the bus with 20 um2 loads at gm_p/gm_n = 0.67, against a worst width of about 19.6 mV at ss, -40 C, +12 V. A square-law comparator under constant-gm bias also reaches about 47 mV at ff, 125 C.
+     - serious
+     - Comparator loads at low gm/I (72 um2 diodes, 86 um2 cross-coupled devices, gm_p/gm_n about 0.15 to 0.2) and a pair in weak inversion, so the width scales with U_T.
+     - Full run: hysteresis_mismatch 18.8 mV worst of 270 samples (ss, +12 V), met; hysteresis 21.5 to 41.4 mV over corners, temperature and common mode. The sample sigma of the width at the bus is 1.39 to 1.44 mV at ss and ff and 1.77 to 1.80 mV at tt, so the tt figure is over the plan's 1.5 mV line while the row holds. comp_block with 30 samples: width sigma 0.62 mV (tt) and 0.61 mV (ss) at the comparator input.
+   * - R2
+     - A PRBS7 from the all-ones seed ends on a 0, so the released bus holds -136 mV for about 40 ns and RO is still low at the first idle sample.
+     - serious
+     - The link record ends with two high stop bits before release, idle samples start 200 ns after release, and release after a low bit is its own recorded case.
+     - Full run: receives_typical and receives, 0 errors in 149 samples at every corner and common mode, met. release_low: RO settles high 84 to 99 ns after the release reaches the pins over the five corners.
+   * - R3
+     - With the preamplifier pair in the substrate its slope factor falls from 1.40 to 1.23 across the bus range and moves the shift by 9 to 13 mV at the bus.
+     - serious
+     - Preamplifier pair and offset-generator pair in an isolated p-well over deep n-well, bodies tied to their sources; the comparator pair stays in the substrate.
+     - preamp_block: the shift moves by at most 0.3 mV at the preamplifier input (3 mV at the bus) from 1.45 V to VCC - 0.6 V input common mode at every corner. Full run: the centre of the trip points moves by at most 1.7 mV at the bus from -7 V to +12 V at any corner and temperature, against the plan's +-8 mV line.
+   * - R4
+     - A plain ladder does not track the followers' Vgs, so VM sags to 2.25 V at ss, 4.5 V and 1.4 mA, and about 0.7 mA flows through both followers at ff, 5.5 V.
+     - minor
+     - Class-AB bias from diode-connected scaled copies of both followers, in the same wells, inside the ladder.
+     - atten_block: VM 2.71 V (ss) to 3.40 V (ff), quiescent current 31 to 81 uA, droop at 1.4 mA at most 0.298 V (ss, 4.5 V, 125 C). Full run: iin_m7v -0.686 mA worst (ff, -40 C), icc 0.660 mA at tt, met. The crossings run is not complete (signoff/pending).
+   * - R5
+     - The kit's sf section makes the 5 V NMOS fast and the PMOS slow, and fs the reverse, against the library header.
+     - minor
+     - Both corners stay, and figures are labelled by what each corner does to the devices.
+     - Full run includes sf and fs for every row. The datasheet's corner table is not written yet (signoff/pending).
+   * - R6
+     - The supply budget omitted the 56 uA that the pins draw through VM at a 2.5 V bus and the offset generator's current.
+     - minor
+     - Budget lines added (0.95 mA in all) and the supply current given against common mode in the datasheet.
+     - Full run: icc 0.660 mA at tt and 2.5 V common mode, met. The curve against common mode is not yet run (datasheet pending).
+   * - R7
+     - The divider node's time constant reaches 5.0 to 5.6 ns at ss and 125 C, over its 5 ns line.
+     - minor
+     - Line raised to 6 ns from the channel's reserve.
+     - atten_block: 5.69 ns at ss, 125 C with the real preamplifier as load, 4.49 ns at tt. Full run: tplh 30.0 ns and tphl 31.8 ns worst, skew 2.55 ns worst, met.

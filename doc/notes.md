@@ -1,0 +1,42 @@
+# Design notes
+
+Failures met while building the first transistor-level cut, each with its cause and fix. Figures come from `signoff sim` runs on the schematic.
+
+## Attenuator
+
+- The kit's p-well to deep n-well diode (`sky130_fd_pr__model__parasitic__diode_pw2dn`), given its area in um2, drew amperes at 1 V forward and made the operating point fail (a transient operating point and "timestep too small"). Both well junctions are now fixed capacitors at their reverse-biased value, about 0.25 fF/um2.
+- The first ladder gave 98 uA of quiescent current. The diode copies run at Vds = Vgs and the followers at about 2 V, so at L = 0.5 um drain-induced barrier lowering made the followers carry about 8.5 times the ladder current instead of the 4 times set by size. The ladder resistance was raised (4 + 7 strips of 64 kohm) with the real ratio allowed for, which gives 50 uA at tt.
+- With 300/600 um followers, VM moved 0.31 V at ss, 4.5 V, 125 C with 1.4 mA forced through the pins. The followers were widened to 400/800 um with the copies at 100/200 um, which gives 0.298 V there and 0.21 V at tt.
+- The divider strips hold 6540 um2 for each R1 and R2, not the planned 8500 um2, because the next fixed width adds about 0.8 pF on XP. The 30-sample run at tt gives an XP - XN offset sigma of 0.34 to 0.39 mV, inside the 0.40 mV line.
+
+## Bias
+
+- The same kit diode, placed in a subcircuit with a res_high_po, changed that resistor's current in ngspice and dropped the reference from 10 uA to 5.5 uA. The junction is a plain capacitor to VCC instead.
+- The g5v0d10v5 models have no bin above L = 20 um, so an L = 50 um start-up pull-up found no model. It is four W = 0.42 um, L = 20 um devices in series.
+- The core diodes carried 10.3 and 9.5 uA because mp2 sees about 2.5 V more Vds than mp1. mp2 is 9.3 um wide against 10 um for mp1.
+- The reference settles about 3.4 us after VCC passes 3 V at tt, against the plan's 2 us, because the uncascoded core moves about 8 %/V with supply. Not fixed. The locked start-up rows are met with margin.
+- The constant-gm law runs IREF at about twice its tt value at ff and 125 C, so the bias draws 36.7 uA there against a 30 uA budget line. Not fixed.
+
+## Preamplifier
+
+- The output common mode reaches 0.56 V below VCC at ff and 0.61 V at ss and 125 C, against the 0.5 V line, because the load drop follows the bias law 1/(mu R). The comparator pair keeps its headroom there, so it is not fixed.
+- The input pair is W = 200 um, L = 4 um, which is wide rather than long and narrow. A gain near 5 from a 0.35 V load drop needs gm/Id of 16 to 18, so the pair runs at a low current density. Its 2.3 pF per input makes most of the divider node time constant (5.7 ns at ss and 125 C against 6 ns).
+- Delay reaches 10.1 ns at ss and 125 C against its 10 ns line. Not fixed.
+
+## Comparator and buffer
+
+- The first comparator showed 0.5 mV of hysteresis because its cross-coupled loads were narrower than the diodes. The cross-coupled devices are now 1.19 times the diode width.
+- Hysteresis spread over corners by 2.03 to 1 with a W = 30 um pair in moderate inversion, where a square-law part grows with temperature. At W = 60 um the pair is in weak inversion and the spread fell to the U_T ratio of 1.71.
+- A 30 uA tail with a large pair left the conducting device in triode, so its whole gate capacitance hung on the 18 kohm preamp load and the delay was 18 to 25 ns. A 60 uA tail, a smaller pair and L = 1 um gain-stage copies bring it to 14.8 ns at tt, still over the 10 ns line; the buffer's spare covers it at tt, and the channel delay stays far inside the specification.
+- Hysteresis sigma was 0.96 mV at the comparator input with L = 2 um loads. L = 3 um loads give 0.62 mV, at about 3 ns of delay.
+- A 2 mV/us ramp at the comparator input read each trip point up to 0.45 mV late, because regeneration near a trip point is slow. The block bench ramps at 0.5 mV/us, and the channel's trip bench at 2 mV/us at the bus (1 mV/us at the comparator input).
+
+## Benches
+
+- Plain ngspice runs of the kit models without `set ngbehavior=hsa` gave other figures than signoff's (a gain of 4.24 against 5.45 at ss, a comparator tail of 38.5 against 51.7 uA). Blocks are sized from `signoff sim` runs only.
+- `.meas ... find v(a,b)` is not accepted; the trip bench measures a behavioural node that holds v(a) - v(b).
+- A deck with a `.control` section that ends without `quit` is run twice in batch mode, and the second pass fails any `.meas ... param` line. Every control section ends with `quit`.
+
+## Channel
+
+- The hysteresis width with mismatch has a sample sigma of 1.8 mV at the bus at tt (30 samples in the full run), over the plan's 1.5 mV line, while every sample stays above 15 mV (the worst is 18.8 mV at ss). The comparator's own 0.62 mV at its input is 1.4 mV at the bus through a preamplifier gain of 4.5 rather than the planned 5, and the spread of that gain with mismatch (3.9 to 4.8 in the preamplifier's 30-sample run) scales the width further. Not fixed in this cut.
