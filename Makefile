@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim check test signoff patterns block clean
+.PHONY: all sim check test pending signoff patterns block clean
 
 all: check
 
@@ -27,7 +27,11 @@ signoff:
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-check: test signoff
+pending:
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+check: test pending signoff
 
 clean:
 	rm -rf build

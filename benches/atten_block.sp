@@ -1,4 +1,4 @@
-atten_block
+attenuator alone, loaded by the preamplifier: vm, droop, quiescent current, ratio and time constant
 .include ip/atten.sp
 .include ip/preamp.sp
 .param vdd=5.0

@@ -1,4 +1,4 @@
-bias_block
+bias alone: reference current, start-up leg and settling on a supply ramp
 .include ip/bias.sp
 .param vdd=5.0 ramp=10u
 

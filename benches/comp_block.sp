@@ -1,4 +1,4 @@
-comp_block
+comparator alone, loaded by the buffer: hysteresis, offset, delay and current
 .include ip/comp.sp
 .include ip/obuf.sp
 .include ip/bias.sp

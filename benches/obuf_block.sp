@@ -1,4 +1,4 @@
-obuf_block
+output buffer alone into 15 pf: edges, delays and current at 10 mbps
 .include ip/obuf.sp
 .param vdd=5.0
 .param bit=100n

@@ -1,4 +1,4 @@
-preamp_block
+preamplifier alone, loaded by the comparator: shift against common mode, gain and delay
 .include ip/preamp.sp
 .include ip/bias.sp
 .param vdd=5.0 vstep=0.15
