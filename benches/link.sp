@@ -11,12 +11,7 @@ needlerx link: PRBS7 at 10 Mbps through 4 m of cat5e, two stop bits, then the id
 .param tb={1/rate}
 .include benches/link_pattern.inc
 
-vcc vcc 0 pwl(0 0 2u {vdd})
-xdrv data enable y z rs485_driver vcm={vcm}
-xcable y z a b cat5e_4m
-rterm a b 120
-xdut a b ro vcc 0 needlerx
-cload ro 0 15p
+.include benches/bus.inc
 
 .tran 0.5n {tstop}
 

@@ -11,16 +11,11 @@ needlerx fail-safe settling when the driver releases the bus after a low bit
 .param tb={1/rate}
 .include benches/release_pattern.inc
 
-vcc vcc 0 pwl(0 0 2u {vdd})
-xdrv data enable y z rs485_driver vcm={vcm}
-xcable y z a b cat5e_4m
-rterm a b 120
-xdut a b ro vcc 0 needlerx
-cload ro 0 15p
+.include benches/bus.inc
 
 * settling runs from the release as seen at the pins
 .tran 0.5n {tstop}
 .meas tran ro_end_v find v(ro) at={tstop}
 .meas tran ro_rise when v(ro)={vdd/2} rise=last
-.meas tran failsafe_settle_ns param='(ro_rise - release - 20.8n)*1e9'
+.meas tran failsafe_settle_ns param='(ro_rise - release - cable_delay)*1e9'
 .end

@@ -11,12 +11,7 @@ needlerx propagation delay, skew and supply current through 4 m of cat5e
 .param tb={1/rate}
 .include benches/switching_pattern.inc
 
-vcc vcc 0 pwl(0 0 2u {vdd})
-xdrv data enable y z rs485_driver vcm={vcm}
-xcable y z a b cat5e_4m
-rterm a b 120
-xdut a b ro vcc 0 needlerx
-cload ro 0 15p
+.include benches/bus.inc
 
 .tran 0.2n {tstop}
 .meas tran icc_a avg i(vcc) from={icc_from} to={icc_to}

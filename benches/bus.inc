@@ -1,0 +1,7 @@
+* driver, 4 m of cat5e and the receiver, terminated in 120 ohm at its pins, ro into 15 pf
+vcc vcc 0 pwl(0 0 2u {vdd})
+xdrv data enable y z rs485_driver vcm={vcm}
+xcable y z a b cat5e_4m
+rterm a b 120
+xdut a b ro vcc 0 needlerx
+cload ro 0 15p
