@@ -78,7 +78,7 @@ Two commands do everything on a fresh machine:
 | SKY130 kit ($PDK_ROOT/sky130A) | g5v0d10v5 transistors and res_high_po resistors |
 | Python 3 with pytest | the link and delay measurements and their tests |
 
-The whole of `.ci/run` took 295 s and 307 s of wall time in two runs on 8 cores in a fresh clone, nearly all of it in `signoff run`. `make check` prints signoff/pending before the sign-off run.
+The whole of `.ci/run` took 295 s to 356 s of wall time in three runs on 8 cores in a fresh clone, nearly all of it in `signoff run`. `make check` prints signoff/pending before the sign-off run.
 
 ## Repository
 
