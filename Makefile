@@ -1,13 +1,23 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+DRAWN := preamp comp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim check test pending signoff patterns block clean
+.PHONY: all sim check test pending signoff patterns block crossings layout layout-png clean
 
 all: check
 
 patterns:
 	$(PYTHON) benches/pattern.py
+
+# drawn blocks, build/gds/{cell}.gds
+layout:
+	@mkdir -p build/gds
+	@for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
+
+layout-png:
+	@for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds --png layout/$$cell.png || exit 1; done
 
 sim:
 	$(SIGNOFF) sim signoff/needlerx.toml link --corner tt --samples 0
@@ -17,6 +27,12 @@ BENCH ?= trip
 CORNER ?= tt
 block:
 	$(SIGNOFF) sim signoff/needlerx.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# the crossings run, outside CI: every block bench, the bias loop, trip and switching
+CROSSINGS := ss_cold,ff_hot_4v5,ff_res_high,ss_res_low
+crossings:
+	$(SIGNOFF) sim benches/crossings.toml atten_block bias_block bias_loop preamp_block comp_block obuf_block trip iin switching startup bias_startup \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -48,6 +48,22 @@ def crossings(time, values, level):
     return found
 
 
+def edges_while_moving(time, output, threshold, stimulus):
+    """Output crossings of threshold from the first instant the stimulus leaves its starting value."""
+    start = next((t for t, value in zip(time, stimulus) if value != stimulus[0]), None)
+    if start is None:
+        raise RecordError("the stimulus never moves")
+    return [edge for edge in crossings(time, output, threshold) if edge[0] >= start]
+
+
+def peak(abscissa, values):
+    """The largest value and where it lies."""
+    if not values:
+        raise RecordError("no values")
+    index = max(range(len(values)), key=values.__getitem__)
+    return values[index], abscissa[index]
+
+
 def value_at(time, values, instant):
     if not time[0] <= instant <= time[-1]:
         raise RecordError(f"instant {instant:g} s lies outside the record")

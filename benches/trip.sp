@@ -27,4 +27,10 @@ bpins pins 0 v = v(a) - v(b)
 .meas tran vit_falling_mv param='vit_falling_v*1000'
 .meas tran vit_rising_mv param='vit_rising_v*1000'
 .meas tran hysteresis_mv param='vit_rising_mv - vit_falling_mv'
+
+.control
+run
+wrdata trip.dat v(ro) v(vcc) v(diff)
+quit
+.endc
 .end

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
+import bias_loop
 import measure
 import pattern
 
@@ -61,6 +62,21 @@ def test_missing_output_edge_fails():
         measure.edge_delays(time, differential, output, 2.5)
 
 
+def test_edges_count_chatter_only_while_the_stimulus_moves():
+    time = [index * 1e-6 for index in range(100)]
+    stimulus = [0.2 if instant < 20e-6 else 0.2 - 0.01 * (instant * 1e6 - 20) for instant in time]
+    output = square(time, [5.5e-6, 40.5e-6, 44.5e-6, 48.5e-6, 70.5e-6], high=5.0, low=0.0, start_high=False)
+    edges = measure.edges_while_moving(time, output, 2.5, stimulus)
+    assert [sense for _, sense in edges] == [-1, 1, -1, 1]
+    assert edges[0][0] == pytest.approx(40.5e-6)
+
+
+def test_edges_need_a_moving_stimulus():
+    time = [0.0, 1.0, 2.0]
+    with pytest.raises(measure.RecordError):
+        measure.edges_while_moving(time, [0.0, 5.0, 0.0], 2.5, [0.2, 0.2, 0.2])
+
+
 def test_bit_errors_counts_against_half_supply():
     time = [0.0, 1.0, 2.0, 3.0, 4.0]
     output = [2.6, 2.4, 4.0, 0.2, 3.0]
@@ -81,7 +97,7 @@ def test_bad_records_fail(case):
 
 
 def test_post_steps_fail_without_record(tmp_path):
-    for script in ("bit_errors.py", "delays.py"):
+    for script in ("bit_errors.py", "delays.py", "trip_edges.py"):
         result = subprocess.run(
             [sys.executable, str(ROOT / "benches" / script)],
             env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
@@ -110,3 +126,49 @@ def test_link_samples_fall_mid_bit_at_the_pins():
 def test_committed_patterns_match_generator():
     for path, (bits, release) in pattern.FILES.items():
         assert (ROOT / path).read_text() == pattern.include_text(bits, release)
+
+
+@pytest.mark.parametrize("values", [[0.2, 0.7, 0.5], [0.5, 0.7, 0.2]])
+def test_peak_finds_the_largest_in_either_order(values):
+    assert measure.peak([10.0, 100.0, 1000.0], values) == (0.7, 100.0)
+
+
+def test_peak_of_nothing_fails():
+    with pytest.raises(measure.RecordError):
+        measure.peak([], [])
+
+
+BIAS = """* cells
+.subckt bias VCC GND NBIAS PBIAS
+xmn1 NBIAS NBIAS GND GND nfet w=4 l=2
+xmn2 PBIAS NBIAS RS RS nfet w=16 l=2
+.ends bias
+"""
+
+
+def test_open_loop_breaks_only_the_gate_of_mn2():
+    opened = bias_loop.open_loop(BIAS).splitlines()
+    assert opened[0] == ".subckt bias_open VCC GND NBIAS PBIAS LOOPG"
+    assert "xmn1 NBIAS NBIAS GND GND nfet w=4 l=2" in opened
+    assert "xmn2 PBIAS LOOPG RS RS nfet w=16 l=2" in opened
+    assert "xmn2load RS NBIAS RS RS nfet w=16 l=2" in opened
+
+
+@pytest.mark.parametrize("netlist", [
+    BIAS.replace("xmn2 PBIAS NBIAS", "xmn2 PBIAS PBIAS"),
+    BIAS.replace("xmn2 ", "xmn9 "),
+    BIAS.replace(".subckt bias ", ".subckt biasx "),
+])
+def test_open_loop_refuses_another_circuit(netlist):
+    with pytest.raises(measure.RecordError):
+        bias_loop.open_loop(netlist)
+
+
+def test_bias_loop_fails_without_a_netlist(tmp_path):
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "bias_loop.py")],
+        env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(tmp_path / "absent.spice"),
+             "SIGNOFF_HEADER": str(tmp_path / "absent.spice"), "SIGNOFF_VDD": "5", "PATH": "/usr/bin:/bin"},
+        capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
