@@ -53,20 +53,21 @@ echo "delay_rise_ns = $&delay_rise"
 echo "delay_fall_ns = $&delay_fall"
 echo "idd_ua = $&idd"
 
-* common mode 0.25 v and 0.5 v below vcc
+* common mode 0.25 v and 0.5 v below vcc; each pass has its own names, so a
+* failed measure leaves its name undefined and the let after it voids the run
 alterparam cmdrop = 0.25
 reset
 tran 2n 212u 0 20n
-meas tran up_v find v(vd) when v(co)=$&vmid rise=1
-meas tran down_v find v(vd) when v(co)=$&vmid fall=1
-let hyst = (up_v - down_v)*1e3
-echo "hyst_cm25_mv = $&hyst"
+meas tran up_cm25_v find v(vd) when v(co)=$&vmid rise=1
+meas tran down_cm25_v find v(vd) when v(co)=$&vmid fall=1
+let hyst_cm25 = (up_cm25_v - down_cm25_v)*1e3
+echo "hyst_cm25_mv = $&hyst_cm25"
 alterparam cmdrop = 0.5
 reset
 tran 2n 212u 0 20n
-meas tran up_v find v(vd) when v(co)=$&vmid rise=1
-meas tran down_v find v(vd) when v(co)=$&vmid fall=1
-let hyst = (up_v - down_v)*1e3
-echo "hyst_cm50_mv = $&hyst"
+meas tran up_cm50_v find v(vd) when v(co)=$&vmid rise=1
+meas tran down_cm50_v find v(vd) when v(co)=$&vmid fall=1
+let hyst_cm50 = (up_cm50_v - down_cm50_v)*1e3
+echo "hyst_cm50_mv = $&hyst_cm50"
 .endc
 .end

@@ -22,10 +22,4 @@ xm10 n2 ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 xm11 CO n2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xm12 CO n2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
 
-* wire
-cw1 d1 GND 10f
-cw2 d2 GND 10f
-cw3 tail GND 8f
-cw4 ng GND 5f
-cw5 n2 GND 5f
 .ends

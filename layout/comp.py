@@ -1,0 +1,319 @@
+#!/usr/bin/env python3
+import sys
+
+import klayout.db as db
+
+L = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "hvi": (75, 20), "nwell": (64, 20), "m1label": (68, 5),
+}
+SD = 0.41      # source/drain strip between gates
+CUT = 0.17     # licon, mcon
+CSP = 0.19
+HEAD = 0.30    # poly past diff before the gate contact
+EXT = 0.20     # poly endcap
+
+
+def g(v):
+    return round(v / 0.005) * 0.005
+
+
+class Cell:
+    def __init__(self, name):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((g(x0), g(x1)))
+        y0, y1 = sorted((g(y0), g(y1)))
+        self.top.shapes(self.ly.layer(*L[layer])).insert(db.DBox(x0, y0, x1, y1))
+
+    def label(self, text, x, y):
+        self.top.shapes(self.ly.layer(*L["m1label"])).insert(
+            db.DText(text, db.DTrans(db.DVector(g(x), g(y)))))
+
+    def cuts(self, n, lo, span):
+        """n cut positions (lower edges) centred in span starting at lo"""
+        tot = n * CUT + (n - 1) * CSP
+        s = g(lo + (span - tot) / 2)
+        return [g(s + i * (CUT + CSP)) for i in range(n)]
+
+    def via1(self, x, y):
+        self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def mcon(self, x, y):
+        self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+
+    def m1(self, x0, y0, x1, y1):
+        self.box("met1", x0, y0, x1, y1)
+
+    def m2(self, x0, y0, x1, y1):
+        self.box("met2", x0, y0, x1, y1)
+
+    def row(self, x0, y0, w, l, seq, pmos):
+        """one diffusion, fingers in seq = [sd, (gate, side), sd, ...];
+        returns strips [(net, x)] and gate pads [(net, side, box)]"""
+        ng = len(seq) // 2
+        x1 = x0 + (ng + 1) * SD + ng * l
+        self.box("diff", x0, y0, x1, y0 + w)
+        self.box("psdm" if pmos else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w + 0.125)
+        ncut = int((w - 0.24 + CSP) / (CUT + CSP) + 1e-9)
+        ys = self.cuts(ncut, y0, w)
+        out = {"strips": [], "pads": [], "x1": x1, "y0": y0, "y1": y0 + w}
+        heads = {"t": [], "b": []}
+        for i, item in enumerate(seq):
+            k = i // 2
+            if i % 2 == 0:
+                xc = g(x0 + k * (SD + l) + SD / 2)
+                for y in ys:
+                    self.box("licon", xc - 0.085, y, xc + 0.085, y + CUT)
+                    self.box("mcon", xc - 0.085, y, xc + 0.085, y + CUT)
+                self.box("li1", xc - 0.085, ys[0] - 0.08, xc + 0.085, ys[-1] + CUT + 0.08)
+                self.box("met1", xc - 0.115, ys[0] - 0.06, xc + 0.115, ys[-1] + CUT + 0.06)
+                out["strips"].append((item, xc, ys[0] - 0.06, ys[-1] + CUT + 0.06))
+            else:
+                net, side = item
+                gx0 = x0 + SD + k * (SD + l)
+                gx1 = gx0 + l
+                if side == "t":
+                    py0, py1 = y0 - EXT, y0 + w + HEAD + 0.41
+                    cy = y0 + w + HEAD + 0.12
+                else:
+                    py0, py1 = y0 - HEAD - 0.41, y0 + w + EXT
+                    cy = y0 - HEAD - 0.12 - CUT
+                self.box("poly", gx0, py0, gx1, py1)
+                nc = max(1, int((l - 0.16 + CSP) / (CUT + CSP) + 1e-9))
+                xs = self.cuts(nc, gx0, l)
+                for x in xs:
+                    self.box("licon", x, cy, x + CUT, cy + CUT)
+                    self.box("mcon", x, cy, x + CUT, cy + CUT)
+                self.box("li1", xs[0] - 0.08, cy - 0.03, xs[-1] + CUT + 0.08, cy + CUT + 0.03)
+                pad = (g(xs[0] - 0.06), g(cy - 0.09), g(xs[-1] + CUT + 0.06), g(cy + CUT + 0.09))
+                self.box("met1", *pad)
+                heads[side].append((gx0, gx1, cy))
+                out["pads"].append((net, side, pad))
+        for side, hs in heads.items():
+            if hs:
+                cy = hs[0][2]
+                self.box("npc", min(h[0] for h in hs) - 0.1, cy - 0.1,
+                         max(h[1] for h in hs) + 0.1, cy + CUT + 0.1)
+        return out
+
+    def rail(self, y, xs, xa=None, xb=None):
+        """met2 rail at y through via1 on each listed strip x, out to xa/xb"""
+        pts = list(xs)
+        lo = min(pts + [v for v in (xa, xb) if v is not None])
+        hi = max(pts + [v for v in (xa, xb) if v is not None])
+        self.m2(lo - 0.2, y - 0.2, hi + 0.2, y + 0.2)
+        for x in pts:
+            self.via1(x, y)
+        for x in (xa, xb):
+            if x is not None:
+                self.via1(x, y)
+
+    def tapstrip(self, x0, x1, yc, ptap):
+        self.box("tap", x0, yc - 0.205, x1, yc + 0.205)
+        self.box("psdm" if ptap else "nsdm", x0 - 0.125, yc - 0.33, x1 + 0.125, yc + 0.33)
+        n = int((x1 - x0 - 0.24 + 0.37) / 0.54 + 1e-9)
+        xs = [g(x0 + 0.12 + i * 0.54) for i in range(n)]
+        for x in xs:
+            self.box("licon", x, yc - 0.085, x + CUT, yc + 0.085)
+        self.box("li1", xs[0] - 0.08, yc - 0.085, xs[-1] + CUT + 0.08, yc + 0.085)
+
+    def tapv(self, xc, y0, y1, ptap):
+        self.box("tap", xc - 0.205, y0, xc + 0.205, y1)
+        self.box("psdm" if ptap else "nsdm", xc - 0.33, y0 - 0.125, xc + 0.33, y1 + 0.125)
+        n = int((y1 - y0 - 0.24 + 0.37) / 0.54 + 1e-9)
+        ys = [g(y0 + 0.12 + i * 0.54) for i in range(n)]
+        for y in ys:
+            self.box("licon", xc - 0.085, y, xc + 0.085, y + CUT)
+        self.box("li1", xc - 0.085, ys[0] - 0.08, xc + 0.085, ys[-1] + CUT + 0.08)
+
+
+def strips(r, net):
+    return [s[1] for s in r["strips"] if s[0] == net]
+
+
+def pads(r, net):
+    return [p[2] for p in r["pads"] if p[0] == net]
+
+
+def bus(c, boxes, xa=None, xb=None):
+    """met1 bus over gate pads of one side, optionally out to a trunk x"""
+    x0 = min(b[0] for b in boxes)
+    x1 = max(b[2] for b in boxes)
+    y0, y1 = boxes[0][1], boxes[0][3]
+    if xa is not None:
+        x0 = min(x0, xa - 0.25)
+    if xb is not None:
+        x1 = max(x1, xb + 0.25)
+    c.m1(x0, y0, x1, y1)
+    return (x0, y0, x1, y1)
+
+
+def draw(name="comp"):
+    c = Cell(name)
+    xl = 6.0                   # left edge of the widest row, the input pair
+    wide = 11 * SD + 10 * 1.0
+    xr = xl + wide
+    cx = xl + wide / 2
+
+    def at(width):
+        return g(cx - width / 2)
+
+    x_vcc, x_d1, x_tail = 2.5, 4.0, 5.0
+    x_d2 = g(xr + 2.0)
+    x_inv = g(xr + 4.0)        # output inverter gate
+    x_gnd = g(xr + 6.5)
+
+    # substrate taps, gnd
+    for y in (1.0, 10.5, 29.0):
+        c.tapstrip(3.0, x_gnd + 0.5, y, True)
+        c.mcon(x_gnd, y)
+
+    # tail, 4 x 6/2, centred under the pair
+    t = ["GND", ("NBIAS", "b"), "tail", ("NBIAS", "b"), "GND", ("NBIAS", "b"), "tail", ("NBIAS", "b"), "GND"]
+    w0 = 5 * SD + 4 * 2.0
+    n1 = c.row(at(w0), 3.0, 6.0, 2.0, t, False)
+    nb = bus(c, pads(n1, "NBIAS"))
+    c.label("NBIAS", (nb[0] + nb[2]) / 2, (nb[1] + nb[3]) / 2)
+    c.rail(7.5, strips(n1, "tail"), xa=x_tail)
+    c.rail(4.5, strips(n1, "GND"), xb=x_gnd)
+
+    # input pair: dummy | A B B A | dummy, two fingers a unit, sources shared;
+    # common centroid in x, dummies keep the end fingers' surroundings equal
+    A = [("OP", "t"), "d1", ("OP", "t")]
+    B = [("ON", "b"), "d2", ("ON", "b")]
+    seq = ["tail", ("dum", "t"), "tail"] + A + ["tail"] + B + ["tail"] + B + ["tail"] + A + ["tail", ("dum", "t"), "tail"]
+    n2 = c.row(xl, 12.0, 15.0, 1.0, seq, False)
+    op = bus(c, pads(n2, "OP"))
+    on = bus(c, pads(n2, "ON"))
+    c.label("OP", (op[0] + op[2]) / 2, (op[1] + op[3]) / 2)
+    c.label("ON", (on[0] + on[2]) / 2, (on[1] + on[3]) / 2)
+    # dummies: gate, source and drain on tail
+    ss = n2["strips"]
+    for pad, s in zip(pads(n2, "dum"), (ss[0], ss[-1])):
+        c.m1(min(pad[0], s[1] - 0.115), pad[1], max(pad[2], s[1] + 0.115), pad[3])
+        c.m1(s[1] - 0.115, s[3] - 0.1, s[1] + 0.115, pad[3])
+    c.rail(15.5, strips(n2, "tail"), xa=x_tail)
+    c.rail(23.5, strips(n2, "d1"), xa=x_d1)
+    c.rail(19.5, strips(n2, "d2"), xb=x_d2)
+    c.m1(x_tail - 0.2, 7.3, x_tail + 0.2, 15.7)
+
+    # gain stage mirror under its pmos pair: ng and n2 drop straight down
+    wg = 3 * SD + 2 * 1.0
+    xg = at(wg)
+    n3 = c.row(xg, 30.5, 4.0, 1.0, ["ng", ("ng", "b"), "GND", ("ng", "b"), "n2"], False)
+    # output inverter nmos
+    xi = g(x_inv - 0.25 - SD)
+    n4 = c.row(xi, 32.5, 2.0, 0.5, ["GND", ("n2", "t"), "CO"], False)
+    ngb = bus(c, pads(n3, "ng"))
+    c.rail(33.5, strips(n3, "GND") + strips(n4, "GND"), xb=x_gnd)
+
+    # gain stage pmos, gates from d1 and d2
+    p3 = c.row(xg, 37.5, 7.0, 1.0, ["ng", ("d1", "t"), "VCC", ("d2", "t"), "n2"], True)
+    p4 = c.row(xi, 37.5, 5.0, 0.5, ["VCC", ("n2", "b"), "CO"], True)
+    bus(c, pads(p3, "d1"), xa=x_d1)
+    bus(c, pads(p3, "d2"), xb=x_d2)
+    c.rail(41.0, strips(p3, "VCC") + strips(p4, "VCC"), xa=x_vcc)
+    # ng and n2: straight met1 between the rows
+    ybot, ytop = n3["strips"][0][3] - 0.1, p3["strips"][0][2] + 0.1
+    xng = strips(n3, "ng")[0]
+    c.m1(xng - 0.115, ngb[1], xng + 0.115, ytop)
+    c.m1(ngb[0], ngb[1], xng + 0.115, ngb[3])
+    xn2 = strips(n3, "n2")[0]
+    c.m1(xn2 - 0.115, ybot, xn2 + 0.115, ytop)
+    c.rail(35.8, [xn2, x_inv])
+    pn = pads(n4, "n2")[0]
+    pp = pads(p4, "n2")[0]
+    c.m1(x_inv - 0.115, pn[1], x_inv + 0.115, pp[3])
+    xco = strips(n4, "CO")[0]
+    c.m1(xco - 0.115, n4["strips"][0][3] - 0.1, xco + 0.115, p4["strips"][0][2] + 0.1)
+    c.label("CO", xco, 36.0)
+
+    # pmos loads, one ABBA quad in two rows of equal pitch:
+    #   diodes      m3 m4 m4 m3
+    #   cross       m6 m5 m5 m6
+    # every device centred on the quad; the d1 mirror (m3, m6) and the d2 mirror
+    # (m4, m5) share that centroid, so gradients move both trip points alike
+    wq = 5 * SD + 4 * 3.0
+    xq = at(wq)
+    dio = ["d1", ("d1", "t"), "VCC", ("d2", "b"), "d2", ("d2", "b"), "VCC", ("d1", "t"), "d1"]
+    p2 = c.row(xq, 47.5, 12.0, 3.0, dio, True)
+    bus(c, pads(p2, "d1"), xa=x_d1)
+    bus(c, pads(p2, "d2"), xb=x_d2)
+    c.rail(50.0, strips(p2, "VCC"), xa=x_vcc)
+    c.rail(53.5, strips(p2, "d2"), xb=x_d2)
+    c.rail(57.0, strips(p2, "d1"), xa=x_d1)
+
+    crs = ["d2", ("d1", "t"), "VCC", ("d2", "b"), "d1", ("d2", "b"), "VCC", ("d1", "t"), "d2"]
+    p1 = c.row(xq, 62.0, 14.25, 3.0, crs, True)
+    t1 = bus(c, pads(p1, "d1"), xa=x_d1)
+    bus(c, pads(p1, "d2"), xb=x_d2)
+    c.rail(65.0, strips(p1, "VCC"), xa=x_vcc)
+    c.rail(69.0, strips(p1, "d1"), xa=x_d1)
+    c.rail(73.5, strips(p1, "d2"), xb=x_d2)
+
+    # n-well tap, vcc
+    c.tapstrip(2.0, g(xr + 5.0), 78.5, False)
+    for x in (g(xq - 0.93), g(xq + wq + 0.93)):
+        c.tapv(x, 37.0, 78.0, False)
+        c.box("tap", x - 0.205, 77.9, x + 0.205, 78.5)
+        c.box("nsdm", x - 0.33, 77.9, x + 0.33, 78.5)
+    c.mcon(x_vcc, 78.5)
+
+    # trunks: d1 left, d2 right
+    c.m1(x_vcc - 0.3, 40.7, x_vcc + 0.3, 78.7)
+    c.m1(x_d1 - 0.25, 23.2, x_d1 + 0.25, t1[3])
+    c.m1(x_d2 - 0.25, 19.2, x_d2 + 0.25, 73.8)
+    c.m1(x_gnd - 0.3, 0.7, x_gnd + 0.3, 33.8)
+    c.label("VCC", x_vcc, 60.0)
+    c.label("GND", x_gnd, 20.0)
+    # pbias is a port with no device in this cell
+    c.m1(0.8, 5.0, 1.4, 6.0)
+    c.label("PBIAS", 1.1, 5.5)
+
+    c.box("nwell", 1.0, 36.5, g(xr + 6.0), 79.5)
+    c.box("hvi", 0.0, 0.0, g(x_gnd + 1.2), 80.5)
+    return c
+
+
+def png(c, path):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    ci = view.create_layout(True)
+    view.cellview(ci).layout().assign(c.ly)
+    view.cellview(ci).cell_name = c.top.name
+    view.add_missing_layers()
+    it = view.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        if (lp.source_layer, lp.source_datatype) == L["hvi"]:
+            lp.visible = False
+            view.set_layer_properties(it, lp)
+        it.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 240, 640)
+
+
+def main(argv):
+    if len(argv) < 2:
+        sys.exit("usage: comp.py OUT.gds [--png PATH]")
+    c = draw()
+    c.ly.write(argv[1])
+    if "--png" in argv:
+        png(c, argv[argv.index("--png") + 1])
+
+
+if __name__ == "__main__":
+    main(sys.argv)
