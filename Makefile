@@ -47,7 +47,7 @@ pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-check: test pending signoff
+check: test pending layout signoff
 
 clean:
 	rm -rf build

@@ -1,37 +1,46 @@
 .subckt preamp XP XN OP ON NBIAS PBIAS VCC GND
+* nbias is not used
 
-* tail reference, own diode in the isolated p-well
-xmr1 NT PBIAS VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21 ; iref copy
-xmr2 NT NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9 ; matches the bias reference
+* m repeats a drawn finger; mult sizes its one mismatch draw to the whole width
 
-* input pair
-xmt S NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=6 as=6 pd=25 ps=25 ; 3 x iref, 30 ua
-xm1 ON XP S S sky130_fd_pr__nfet_g5v0d10v5 w=200 l=4 ad=100 as=100 pd=401 ps=401 ; 800 um2 for offset, wide for gm/id near 16
-xm2 OP XN S S sky130_fd_pr__nfet_g5v0d10v5 w=200 l=4 ad=100 as=100 pd=401 ps=401
-xrl1 VCC OP GND sky130_fd_pr__res_high_po w=1.41 l=74 ; 17.3 kohm, sets vcc - 0.35 v
-xrl2 VCC ON GND sky130_fd_pr__res_high_po w=1.41 l=74
+* tail mirror, one row of 0.5 um fingers so every copy sees the same width
+xmr1 NT PBIAS VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 m=2 mult=2 ad=1.54 as=1.54 pd=8.12 ps=8.12 ; iref copy, 10 um
+xmr2 NT NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=8 mult=8 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 4 um as the bias reference, in fingers
+xmt S NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=24 mult=24 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 3 x iref, 30 ua
+
+* input pair, in its own p-well over deep n-well, body on S
+xm1 ON XP S S sky130_fd_pr__nfet_g5v0d10v5 w=25 l=4 m=8 mult=8 ad=5.125 as=5.125 pd=25.41 ps=25.41 ; 200 um, 800 um2 for offset, wide for gm/id near 16
+xm2 OP XN S S sky130_fd_pr__nfet_g5v0d10v5 w=25 l=4 m=8 mult=8 ad=5.125 as=5.125 pd=25.41 ps=25.41
+* loads 16.6 kohm in two strips each, sets vcc - 0.35 v and the gain of 4.5 at the drawn 3 : 1 tail
+xrl1a VCC la GND sky130_fd_pr__res_high_po_1p41 l=34.8
+xrl1b la OP GND sky130_fd_pr__res_high_po_1p41 l=34.8
+xrl2a VCC lb GND sky130_fd_pr__res_high_po_1p41 l=34.8
+xrl2b lb ON GND sky130_fd_pr__res_high_po_1p41 l=34.8
 
 * fail-safe offset
 * a quarter-scale pair at the same density with its gates 0.92 % of vcc apart shifts the input by
 * about m dv = 0.25 x 46 mv, whatever gm does. expected drift +-10 % (+-1.15 mv) from vcc over 4.5 to
-* 5.5 v. simulated -10.0 mv at ss and -12.6 mv at ff, and within 0.3 mv over the input common mode.
-xmta SA NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=1.5 as=1.5 pd=7 ps=7 ; 0.75 x iref, m = 0.25
-xma1 ON TP SA SA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=4 ad=25 as=25 pd=101 ps=101 ; quarter of m1
-xma2 OP TN SA SA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=4 ad=25 as=25 pd=101 ps=101
-xrd1 VCC TP GND sky130_fd_pr__res_high_po w=0.35 l=262
-xrd2 TP TN GND sky130_fd_pr__res_high_po w=1.41 l=20.2 ; 4.9 kohm, dv = 0.92 % of vcc
-xrd3 TN GND GND sky130_fd_pr__res_high_po w=0.35 l=262
-
-* p-well to deep n-well
-cjs S VCC 400f
-cja SA VCC 100f
-
-* wire
-cw1 OP GND 20f
-cw2 ON GND 20f
-cw3 S GND 10f
-cw4 SA GND 5f
-cw5 NT GND 10f
-cw6 TP GND 5f
-cw7 TN GND 5f
+* 5.5 v. extracted -10.1 to -10.4 mv at ss, -40 c and -12.1 to -12.5 mv at ff, 125 c, and within
+* 0.4 mv over the input common mode.
+xmta SA NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=6 mult=6 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 0.75 x iref, m = 0.25
+xma1 ON TP SA SA sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=4 m=4 mult=4 ad=2.5625 as=2.5625 pd=12.91 ps=12.91 ; quarter of m1, own p-well
+xma2 OP TN SA SA sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=4 m=4 mult=4 ad=2.5625 as=2.5625 pd=12.91 ps=12.91
+* rd1 and rd3 in eight strips each, 261.6 kohm, folded alike
+xrd1a VCC d1 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd1b d1 d2 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd1c d2 d3 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd1d d3 d4 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd1e d4 d5 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd1f d5 d6 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd1g d6 d7 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd1h d7 TP GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd2 TP TN GND sky130_fd_pr__res_high_po_1p41 l=20.2 ; 4.9 kohm, dv = 0.92 % of vcc
+xrd3a TN e1 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd3b e1 e2 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd3c e2 e3 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd3d e3 e4 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd3e e4 e5 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd3f e5 e6 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd3g e6 e7 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+xrd3h e7 GND GND sky130_fd_pr__res_high_po_0p35 l=31.9
 .ends
