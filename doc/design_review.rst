@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up. Each finding names a failing case, and the plan was changed for each one. The last column gives the run that covers the fix and its result; every result is from the schematic (estimated junction areas and wire loads, no layout extracted). "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``.
+The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up (R1 to R7), and the first transistor-level cut was reviewed again through its netlist and records (F1 to F6). Each finding names a failing case and the fix made for it. The last column gives the run that covers the fix and its result. "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``. Results of R1 to R7 are from the all-schematic cut (estimated junction areas and wire loads) unless they say extracted; F1 to F6 are from runs with the preamplifier and comparator extracted from their layouts and the attenuator, bias and buffer as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -47,3 +47,33 @@ The plan of the channel was reviewed against the specification and the locked li
      - minor
      - Line raised to 6 ns from the channel's reserve.
      - atten_block: 5.69 ns at ss, 125 C with the real preamplifier as load, 4.49 ns at tt. Full run: tplh 30.0 ns and tphl 31.8 ns worst, skew 2.55 ns worst, met.
+   * - F1
+     - The beta multiplier is a positive-feedback loop, and nothing showed that its return ratio stays below one; at ff and 125 C the reference runs at twice its tt current.
+     - serious
+     - AC return-ratio bench ``bias_loop``: the loop is broken at the gate of mn2 with its operating point held through a large inductor, a copy of mn2 keeps the gate load on NBIAS, and the channel's consumers load NBIAS and PBIAS. A row of the project's own holds the peak at 0.8 or less.
+     - Full run: bias_loop_gain 0.579 to 0.640 over every corner at -40, 27 and 125 C (worst ff, 125 C), met; the peak is the low-frequency value and the ratio falls from 10 MHz. Crossings run: 0.648 at ff_hot_4v5.
+   * - F2
+     - The crossings run reached the attenuator, comparator and buffer only; the preamplifier, the bias and the whole channel were never run off the five corners.
+     - serious
+     - ``make crossings``: every block bench, the bias loop, trip, iin, switching and the start-up benches at ss cold, ff hot at 4.5 V, and resistors high with ff and low with ss.
+     - Crossings run (doc/notes.md): every channel row held; the blocks kept working; four budget lines of the plan are missed there and listed in the notes. No case needed a new row.
+   * - F3
+     - The trip bench read only the first fall and rise of RO, so chatter on the slow ramp would pass unseen.
+     - minor
+     - The trip bench records RO and a measurement counts its edges over the whole ramp; a row of the project's own holds the count to exactly two.
+     - Full run: trip_edges 2 at every corner, temperature and common mode, met. Crossings run: 2 in every case.
+   * - F4
+     - comp_block measured again after alterparam and reset under the same names, so a failed second-pass measure kept the first pass's value.
+     - minor
+     - Each pass measures under its own names; a failed measure leaves its name undefined and voids the run.
+     - A copy of comp_block with a measure that cannot succeed was run once: signoff reported that the measure found nothing and left the row unmeasured. ``signoff run signoff/comp.toml``: comp_hysteresis met, 10.52 to 18.76 mV at the comparator input.
+   * - F5
+     - Supply current follows the bus common mode (1.67 mA at -7 V, 0.66 mA at 2.5 V at tt).
+     - minor
+     - No circuit change; the supply current against common mode goes into the datasheet.
+     - Full run: icc 0.663 mA at tt and 2.5 V, met. The datasheet curve is not yet made (signoff/pending).
+   * - F6
+     - The divider node time constant was 5.7 ns at ss and 125 C against a 6 ns line, mostly the pair's gate capacitance, and layout adds wiring on XP and XN.
+     - minor
+     - XP runs on metal 1 along the pair's rows and XN on one metal 2 bus over the middle tap strip; the extracted figures are reported beside the schematic ones.
+     - Extracted wiring 57.6 fF on XP and 46.0 fF on XN. atten_block at ss, 125 C: 5.99 ns extracted, 5.76 ns schematic; 6.01 ns at the ff_res_high crossing. Full run: tplh 29.9 ns, tphl 31.7 ns at sf, -40 C (schematic 27.9 and 29.5 ns), met.

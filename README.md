@@ -1,6 +1,6 @@
 # needlerx
 
-needlerx is the receive channel of a 5 V RS-485 transceiver on SKY130. It is a true fail-safe receiver: it takes the bus pair A and B from 4 m of cat5e, resolves 200 mV differential over -7 V to +12 V common mode at 10 Mbps, and drives a CMOS level RO into a microcontroller's UART pin. Its thresholds are shifted negative inside the preamplifier by an offset current that tracks the input pair's gm, so an open, shorted or idle bus reads high without external bias resistors. It runs from 4.5 V to 5.5 V and -40 C to 125 C, and every device is a g5v0d10v5 transistor or a res_high_po resistor.
+needlerx is the receive channel of a 5 V RS-485 transceiver on SKY130. It is a true fail-safe receiver: it takes the bus pair A and B from 4 m of cat5e, resolves 200 mV differential over -7 V to +12 V common mode at 10 Mbps, and drives a CMOS level RO into a microcontroller's UART pin. Its thresholds are shifted negative inside the preamplifier by an offset current that tracks the input pair's gm, so an open, shorted or idle bus reads high without external bias resistors. It runs from 4.5 V to 5.5 V and -40 C to 125 C, and every device is a g5v0d10v5 transistor or a res_high_po resistor. The preamplifier and the comparator are drawn by klayout.db scripts and simulated from their extracted layouts; the attenuator, bias and buffer are schematics.
 
 ```
  A --[R1]--+--[R2]--+            +--------+   OP   +--------+  CO  +--------+
@@ -19,44 +19,77 @@ needlerx is the receive channel of a 5 V RS-485 transceiver on SKY130. It is a t
 | needlerx | ip/needlerx.sp | A B RO VCC GND | the channel, with estimated wire loads between blocks |
 | atten | ip/atten.sp | A B XP XN VCC GND | 16.2 kohm / 1.8 kohm res_high_po dividers (k = 0.1) to VM, about 0.6 VCC, from a class-AB push-pull follower biased by diode-connected copies of itself |
 | bias | ip/bias.sp | VCC GND NBIAS PBIAS | constant-gm beta multiplier (K = 4, res_high_po R_B, 10 uA at tt) with a start-up leg of about 1 uA |
-| preamp | ip/preamp.sp | XP XN OP ON NBIAS PBIAS VCC GND | NMOS pair in an isolated p-well with res_high_po loads, gain about 4.5; a quarter-scale pair at the same density, its gates 0.92 % of VCC apart, sets the -11.5 mV fail-safe shift |
-| comp | ip/comp.sp | OP ON CO NBIAS PBIAS VCC GND | weak-inversion NMOS pair with diode and cross-coupled PMOS loads for hysteresis, then a gain stage |
+| preamp | ip/preamp.sp, layout/preamp.py | XP XN OP ON NBIAS PBIAS VCC GND | NMOS pair in an isolated p-well with res_high_po loads, gain about 4.5; a quarter-scale pair at the same density, its gates 0.92 % of VCC apart, sets the -11.5 mV fail-safe shift |
+| comp | ip/comp.sp, layout/comp.py | OP ON CO NBIAS PBIAS VCC GND | weak-inversion NMOS pair with diode and cross-coupled PMOS loads for hysteresis, then a gain stage |
 | obuf | ip/obuf.sp | CO RO VCC GND | four-stage tapered inverter chain into 15 pF |
 
 RO is high when A - B is above VIT+.
 
 ## Results
 
-All figures are from `signoff run signoff/needlerx.toml` on the schematic (estimated junction areas and wire loads, no layout extracted), over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. The worst figure is the one nearest its limit.
+All figures in this table are from `signoff run signoff/needlerx.toml` with the preamplifier and the comparator extracted from their drawn layouts (capacitance only) and the attenuator, bias and buffer as schematics (estimated junction areas and wire loads), over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. The worst figure is the one nearest its limit.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| vit_rising | -200 to -30 mV | -86.1 mV | ss, 125 C, +12 V | met, schematic |
-| vit_falling | -200 to -30 mV | -145.8 mV | ff, 125 C, -7 V | met, schematic |
-| hysteresis | at least 15 mV | 21.5 mV | ss, -40 C, +12 V | met, schematic |
-| vit_rising_mismatch | -200 to -30 mV | -65.4 mV | ss, +12 V, sample 22 of 30 | met, schematic |
-| vit_falling_mismatch | -200 to -30 mV | -159.5 mV | ff, -7 V, sample 9 of 30 | met, schematic |
-| hysteresis_mismatch | at least 15 mV | 18.8 mV | ss, +12 V, sample 7 of 30 | met, schematic |
-| iin_12v | at most 1.0 mA | 0.573 mA | ff, -40 C | met, schematic |
-| iin_m7v | at least -0.8 mA | -0.686 mA | ff, -40 C | met, schematic |
-| tplh | at most 50 ns | 30.0 ns | sf, -40 C, +12 V | met, schematic |
-| tphl | at most 50 ns | 31.8 ns | sf, -40 C, +12 V | met, schematic |
-| skew | at most 10 ns | 2.55 ns | fs, 125 C, +12 V | met, schematic |
-| skew_mismatch | at most 10 ns | 2.35 ns | tt, 0 V, sample 9 of 10 | met, schematic |
-| icc | at most 1.5 mA | 0.660 mA | tt, 2.5 V | met, schematic |
-| startup | at most 10 us | -4.12 us | ff, -40 C | met, schematic |
-| startup_mismatch | at most 10 us | -4.70 us | ss, sample 10 of 10 | met, schematic |
-| bias_startup | at most 5 us | 0.76 us | ff, -40 C | met, schematic |
-| receives_typical | 0 errors | 0 of 149 | tt, -7, 0 and +12 V | met, schematic |
-| receives | 0 errors | 0 of 149 | every corner, -7, 0 and +12 V | met, schematic |
+| vit_rising | -200 to -30 mV | -86.4 mV | ss, 125 C, +12 V | met, extracted preamp and comp |
+| vit_falling | -200 to -30 mV | -143.2 mV | ff, 125 C, -7 V | met, extracted preamp and comp |
+| hysteresis | at least 15 mV | 21.7 mV | ss, -40 C, +12 V | met, extracted preamp and comp |
+| vit_rising_mismatch | -200 to -30 mV | -78.2 mV | ss, -7 V, sample 4 of 30 | met, extracted preamp and comp |
+| vit_falling_mismatch | -200 to -30 mV | -159.1 mV | ff, +12 V, sample 3 of 30 | met, extracted preamp and comp |
+| hysteresis_mismatch | at least 15 mV | 19.8 mV | ss, +12 V, sample 11 of 30 | met, extracted preamp and comp |
+| iin_12v | at most 1.0 mA | 0.573 mA | ff, -40 C | met, extracted preamp and comp |
+| iin_m7v | at least -0.8 mA | -0.686 mA | ff, -40 C | met, extracted preamp and comp |
+| tplh | at most 50 ns | 29.9 ns | sf, -40 C, -7 V | met, extracted preamp and comp |
+| tphl | at most 50 ns | 31.7 ns | sf, -40 C, +12 V | met, extracted preamp and comp |
+| skew | at most 10 ns | 2.47 ns | fs, 125 C, +12 V | met, extracted preamp and comp |
+| skew_mismatch | at most 10 ns | 2.14 ns | tt, 0 V, sample 3 of 10 | met, extracted preamp and comp |
+| icc | at most 1.5 mA | 0.663 mA | tt, 2.5 V | met, extracted preamp and comp |
+| startup | at most 10 us | -4.12 us | ff, -40 C | met, extracted preamp and comp |
+| startup_mismatch | at most 10 us | -4.74 us | ss, sample 7 of 10 | met, extracted preamp and comp |
+| bias_startup | at most 5 us | 0.76 us | ff, -40 C | met, extracted preamp and comp |
+| receives_typical | 0 errors | 0 of 149 | tt, -7, 0 and +12 V | met, extracted preamp and comp |
+| receives | 0 errors | 0 of 149 | every corner, -7, 0 and +12 V | met, extracted preamp and comp |
 | model_trip_agreement | at most 5 mV | not measured | | pending: the model is not built |
-| tplh_20mbps (stretch) | at most 50 ns | 29.2 ns | ss, +12 V | met, schematic |
-| tphl_20mbps (stretch) | at most 50 ns | 31.2 ns | ss, +12 V | met, schematic |
-| skew_20mbps (stretch) | at most 10 ns | 2.41 ns | ff, +12 V | met, schematic |
+| tplh_20mbps (stretch) | at most 50 ns | 29.1 ns | ss, -7 V | met, extracted preamp and comp |
+| tphl_20mbps (stretch) | at most 50 ns | 30.9 ns | ss, +12 V | met, extracted preamp and comp |
+| skew_20mbps (stretch) | at most 10 ns | 2.35 ns | ff, +12 V | met, extracted preamp and comp |
+| trip_edges (own) | exactly 2 RO edges | 2 | every corner, temperature and common mode | met, extracted preamp and comp |
+| bias_loop_gain (own) | at most 0.8 | 0.640 | ff, 125 C | met, schematic (the bias alone) |
 
-The start-up times run from the instant VCC crosses 4.5 V, so a negative figure means RO was already high and stayed high before then. When the driver releases the bus after a low bit, RO settles high 84 ns (ff) to 99 ns (sf) after the release reaches the pins (`signoff sim signoff/needlerx.toml release_low`, schematic, 0 V common mode); this case is recorded, not a row.
+The start-up times run from the instant VCC crosses 4.5 V, so a negative figure means RO was already high and stayed high before then. When the driver releases the bus after a low bit, RO settles high 87 ns (ff) to 102 ns (sf) after the release reaches the pins (`signoff sim signoff/needlerx.toml release_low --samples 0`, extracted preamp and comp, 0 V common mode); this case is recorded, not a row.
 
-What is not built yet, and every row not met, is listed in signoff/pending, which `signoff run` prints.
+The two rows marked own are the project's rows in signoff/needlerx.toml: the trip ramp must give exactly one fall and one rise of RO (no chatter), and the beta multiplier's return ratio, from an AC run with the loop broken at the gate of mn2 and its operating point held, must peak at 0.8 or less.
+
+### Drawn blocks
+
+Each drawn block has its own configuration of kind analog, with drc (the kit's KLayout deck and Magic's full rules), lvs and one row on the block alone. Figures are from `signoff run signoff/preamp.toml` and `signoff run signoff/comp.toml`, extracted, at the five corners and -40, 27 and 125 C, without mismatch.
+
+| Block | Layout | Area | Wiring capacitance | drc, lvs | Row | Worst figure | Status |
+|---|---|---|---|---|---|---|---|
+| preamp | layout/preamp.py | 8443 um2 | 1213 fF | 0 errors, match | failsafe_shift, -13.5 to -9.5 mV at its input | -10.06 mV (ss, -40 C, input common mode VCC - 0.6 V) | met, extracted |
+| comp | layout/comp.py | 2271 um2 | 220 fF | 0 errors, match | comp_hysteresis, 10 to 20 mV at its input | 10.52 mV (sf, -40 C) | met, extracted |
+
+Most of the preamplifier's wiring capacitance is its two isolated p-wells to VCC (337 fF on S, 101 fF on SA), which the earlier schematic carried as 400 fF and 100 fF. XP and XN carry 57.6 fF and 46.0 fF of wiring (`signoff extract signoff/preamp.toml`).
+
+![preamplifier layout](layout/preamp.png) ![comparator layout](layout/comp.png)
+
+### Extracted against schematic
+
+At the worst corner of each row, from the full run above (extracted preamp and comp) and from `signoff sim signoff/needlerx.toml trip switching --corner ss,ff,sf --samples 0 --schematic` (the drawn blocks' schematics, which no longer carry internal wire loads; the channel's wire loads between blocks stay in both).
+
+| Figure | Where | Extracted | Schematic |
+|---|---|---|---|
+| VIT+ | ss, 125 C, +12 V | -86.4 mV | -86.6 mV |
+| VIT- | ff, 125 C, -7 V | -143.2 mV | -143.2 mV |
+| hysteresis | ss, -40 C, +12 V | 21.7 mV | 21.6 mV |
+| tPLH | sf, -40 C, -7 V | 29.9 ns | 27.9 ns |
+| tPHL | sf, -40 C, +12 V | 31.7 ns | 29.5 ns |
+| skew | ss, 125 C, +12 V | 2.32 ns | 2.13 ns |
+| divider node time constant | ss, 125 C | 5.99 ns | 5.76 ns |
+
+The time constant comes from the attenuator bench loaded by the preamplifier (`signoff sim signoff/needlerx.toml atten_block --corner ss --at temp=125`, with and without `--schematic`).
+
+What is not built yet, and every row not met, is listed in signoff/pending, which `make check` prints.
 
 ## Use
 
@@ -65,7 +98,10 @@ Two commands do everything on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make sim` | the link bench at tt: a 127-bit PRBS at 10 Mbps through the cable, two stop bits, then the idle bus |
-| `make check` | the Python tests, then `signoff run` on each configuration in signoff/ (what CI runs, through `.ci/run`) |
+| `make check` | the Python tests, the layouts, then `signoff run` on each configuration in signoff/ (what CI runs, through `.ci/run`) |
+| `make layout` | draws the preamplifier and comparator into build/gds/ |
+| `make layout-png` | draws them and rewrites layout/preamp.png and layout/comp.png |
+| `make crossings` | the crossings run, outside CI (doc/notes.md) |
 
 `make block BENCH=comp_block CORNER=ss` runs one bench at one corner without mismatch. `make patterns` rewrites the generated driver patterns (benches/*_pattern.inc) from benches/pattern.py.
 
@@ -76,6 +112,7 @@ Two commands do everything on a fresh machine:
 | signoff | the project's sign-off command; it supplies the kit's models and corners, runs every bench and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off. While rows or parts stay in signoff/pending, the last line is SIGNOFF OPEN. |
 | ngspice | every simulation, started by signoff |
 | SKY130 kit ($PDK_ROOT/sky130A) | g5v0d10v5 transistors and res_high_po resistors |
+| KLayout Python module (klayout.db) | the layout scripts; `make` uses $PYTHON_EXE where it is set, and .ci/run installs the klayout package where no Python has it |
 | Python 3 with pytest | the link and delay measurements and their tests |
 
 The whole of `.ci/run` took 295 s to 356 s of wall time in three runs on 8 cores in a fresh clone, nearly all of it in `signoff run`. `make check` prints signoff/pending before the sign-off run.
@@ -85,9 +122,10 @@ The whole of `.ci/run` took 295 s to 356 s of wall time in three runs on 8 cores
 | Path | Contents |
 |---|---|
 | ip/ | one subcircuit a file |
+| layout/ | the drawing scripts of the preamplifier and comparator, their shared drawing helpers and a picture of each |
 | benches/ | the locked benches (trip, iin, switching, startup, bias_startup, link), each block's own bench, the cable ladder, the driver, the pattern generator and the Python measurements |
-| signoff/ | the locked limits, needlerx.toml and the pending list |
-| tests/ | pytest for the measurements and patterns, with their test inputs in tests/cases/ |
+| signoff/ | the locked limits, needlerx.toml, preamp.toml, comp.toml and the pending list |
+| tests/ | pytest for the measurements and patterns, with their test inputs in tests/cases/ and the planted layout fault in tests/faults/ |
 | doc/ | design review table and design notes |
 
 The cable is a ladder of 20 sections for 4 m of cat5e (100 ohm, 52 pF/m, 0.52 uH/m, 0.19 ohm/m loop) after An RS-485 Transceiver in a Silicon Carbide CMOS Process, Sec. 3.3.3, terminated in 120 ohm at the receiver. The driver has 5 ns edges and 27 ohm per side, and gives +-1.5 V at the pins.

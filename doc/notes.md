@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first transistor-level cut, each with its cause and fix. Figures come from `signoff sim` runs on the schematic.
+Failures met while building the channel, each with its cause and fix. Figures in the first sections come from `signoff sim` runs on the schematic; those under Layout come from drc, lvs and extracted runs of `signoff run signoff/preamp.toml` and `signoff run signoff/comp.toml`.
 
 ## Attenuator
 
@@ -40,3 +40,46 @@ Failures met while building the first transistor-level cut, each with its cause 
 ## Channel
 
 - The hysteresis width with mismatch has a sample sigma of 1.8 mV at the bus at tt (30 samples in the full run), over the plan's 1.5 mV line, while every sample stays above 15 mV (the worst is 18.8 mV at ss). The comparator's own 0.62 mV at its input is 1.4 mV at the bus through a preamplifier gain of 4.5 rather than the planned 5, and the spread of that gain with mismatch (3.9 to 4.8 in the preamplifier's 30-sample run) scales the width further. Not fixed in this cut.
+
+## Layout
+
+- The preamplifier's mirror dummies had their gates on NT and source and drain on GND, and lvs counted them as an extra device, because netgen drops a dummy only when every terminal is on one net. The dummy gates now have their own pads on GND.
+- With 50 um fingers, n-diffusion in the preamplifier's isolated p-well lay more than 15 um from a p-tap (Magic LU.2.1). Each pair is now two rows of 25 um fingers with a p-tap strip between them.
+- The XN label on metal 1 landed on a source strip of the main pair, and lvs saw XN shorted to S. The label sits on the metal 2 gate bus.
+- A shorted load dummy resistor left floating made a singular node, and ngspice fell back to a transient operating point. The dummy strips are tied to VCC.
+- The tail mirror drawn as equal 0.5 um fingers carried 3.8 % more current than the single-device schematic, which raised the gain to 4.70 and the output drop to 0.367 V. Writing the devices with `nf=` gave half the current in ngspice. The schematic now repeats the drawn finger with `m=` (and `mult=`, so the kit's one mismatch draw is scaled to the whole area), and the loads are 2 x 34.8 um strips, which gives a gain of 4.50 and 0.351 V below VCC at tt.
+- Folding rd1 and rd3 into eight strips adds seven pairs of heads to each, 2.6 % more resistance. The strips are 31.9 um long, so each leg keeps 261.6 kohm and the divider keeps its ratio.
+- The comparator's PMOS quad had only one n-tap strip, above its top row, so p-diffusion lay more than 15 um from an n-tap (LU.3). A vertical n-tap strip now runs on each side of the quad, joined to the top strip.
+- Those vertical strips first stopped short of the top strip, and their nsdm shapes were closer than 0.38 um to its own (nsdm.1). Tap and implant now run through to the strip.
+- An unused port (NBIAS in the preamplifier, PBIAS in the comparator) must still be a labelled metal shape, or lvs reports that the port has no label on a drawn shape. Each is an isolated metal 1 stub.
+
+## Crossings
+
+The crossings run is `make crossings`, outside CI: `signoff sim benches/crossings.toml` with every block bench, the bias loop, trip, iin, switching, startup and bias_startup, without mismatch, at four corners between the locked ones. Rows that sweep temperature and common mode did so at each of them. The preamplifier and comparator were extracted; the attenuator, bias and buffer were schematics.
+
+| Corner | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 4.5 V | -40 C | high |
+| ff_hot_4v5 | ff | 4.5 V | 125 C | low |
+| ff_res_high | ff | 4.5 V | 125 C | high |
+| ss_res_low | ss | 4.5 V | -40 C | low |
+
+Every channel row held at every crossing corner:
+
+| Row | Worst figure | Where |
+|---|---|---|
+| vit_rising | -78.2 mV | ff_res_high, 125 C, +12 V |
+| vit_falling | -126.4 mV | ss_res_low, 125 C, -7 V |
+| hysteresis | 21.3 mV | ss_res_low, -40 C, +12 V |
+| iin_12v | 0.617 mA | ss_res_low, -40 C |
+| iin_m7v | -0.643 mA | ss_res_low, -40 C |
+| tplh, tphl | 33.8 ns, 35.7 ns | ff_res_high, -40 C, -7 V |
+| skew | 2.36 ns | ff_res_high, 125 C, +12 V |
+| icc | 0.712 mA | ff_hot_4v5, 2.5 V |
+| startup, bias_startup | -4.79 us, -0.43 us | ss_cold, ss_res_low |
+| trip_edges | 2 | every case |
+| bias_loop_gain | 0.648 | ff_hot_4v5, 125 C |
+
+The blocks kept working at every crossing corner. The reference runs at 8.9 uA (ss_cold) to 17.5 uA (ff_hot_4v5), and high resistors with fast transistors bring it back to 10.7 uA. The preamplifier's shift stays between -10.6 and -9.9 mV at its input, with gain 4.25 (ff_res_high) to 5.76 (ss_res_low). The comparator's width at its input stays between 10.5 and 18.0 mV over its three common modes.
+
+Four of the architecture's budget lines are missed there, none of them a row of the specification, so no row was added: the divider node time constant is 6.01 ns at ff_res_high against 6 ns, the preamplifier delay 11.0 ns at ff_res_high against 10 ns, the comparator delay 16.8 ns at ss_cold against 10 ns, and the hysteresis at the bus 43.1 mV at ff_res_high, 125 C, -7 V against 40 mV. The channel's delays keep at least 14 ns to the specification's 50 ns.
