@@ -91,7 +91,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.RecordError, KeyError, OSError) as error:
-        sys.exit(f"bias_loop: {error}")
+    measure.run_step(main, "bias_loop")

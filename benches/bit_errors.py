@@ -21,7 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.RecordError as error:
-        sys.exit(f"bit_errors: {error}")
+    measure.run_step(main, "bit_errors")

@@ -1,10 +1,19 @@
 """Measurements on ngspice wrdata records: threshold crossings, edge delays, sampled bits."""
 
 import math
+import sys
 
 
 class RecordError(Exception):
     pass
+
+
+def run_step(main, name):
+    """Runs a bench step; a bad or missing record or setting ends it with a message and a non-zero exit."""
+    try:
+        main()
+    except (RecordError, KeyError, OSError) as error:
+        sys.exit(f"{name}: {error}")
 
 
 def read_wrdata(path, columns):

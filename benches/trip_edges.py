@@ -16,7 +16,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.RecordError as error:
-        sys.exit(f"trip_edges: {error}")
+    measure.run_step(main, "trip_edges")

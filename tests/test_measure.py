@@ -172,3 +172,12 @@ def test_bias_loop_fails_without_a_netlist(tmp_path):
         capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+@pytest.mark.parametrize("error", [measure.RecordError("no record"), KeyError("SIGNOFF_DIR")])
+def test_run_step_turns_errors_into_a_failed_exit(error):
+    def main():
+        raise error
+    with pytest.raises(SystemExit) as stop:
+        measure.run_step(main, "step")
+    assert str(stop.value).startswith("step: ")
