@@ -83,3 +83,12 @@ Every channel row held at every crossing corner:
 The blocks kept working at every crossing corner. The reference runs at 8.9 uA (ss_cold) to 17.5 uA (ff_hot_4v5), and high resistors with fast transistors bring it back to 10.7 uA. The preamplifier's shift stays between -10.6 and -9.9 mV at its input, with gain 4.25 (ff_res_high) to 5.76 (ss_res_low). The comparator's width at its input stays between 10.5 and 18.0 mV over its three common modes.
 
 Four of the architecture's budget lines are missed there, none of them a row of the specification, so no row was added: the divider node time constant is 6.01 ns at ff_res_high against 6 ns, the preamplifier delay 11.0 ns at ff_res_high against 10 ns, the comparator delay 16.8 ns at ss_cold against 10 ns, and the hysteresis at the bus 43.1 mV at ff_res_high, 125 C, -7 V against 40 mV. The channel's delays keep at least 14 ns to the specification's 50 ns.
+
+## Extracted blocks against their budget lines
+
+These figures come from the extracted blocks at the five corners. None of them is a row of the specification, and every channel row holds on the same netlists.
+
+- The preamplifier delay is 10.2 ns at ss against its 10 ns line (preamp_block, extracted; 9.3 ns on the schematic).
+- The comparator delay is 14 to 19 ns against its 10 ns line at every corner (comp_block, extracted; 14.2 ns at tt on the schematic), so the layout did not cause the miss. The buffer's spare covers it, and the channel delay stays under 32 ns.
+- The comparator's width at its input is 9.86 mV at sf and -40 C with the input common mode 0.25 V below VCC (hyst_cm25_mv), under the 10 mV that the bus line of 20 mV gives through the planned gain of 5. The block's row is taken 0.35 V below VCC, where the preamplifier holds its outputs, and reads 10.52 mV there. At the bus the channel's hysteresis is at least 19.8 mV with mismatch.
+- XP carries 11.6 fF more wiring than XN (57.6 against 46.0 fF), about 0.5 % of the input capacitance, because XN crosses the middle tap strip on metal 2 while XP stays on metal 1.
