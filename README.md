@@ -109,13 +109,13 @@ Two commands do everything on a fresh machine:
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off command; it supplies the kit's models and corners, runs every bench and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off. While rows or parts stay in signoff/pending, the last line is SIGNOFF OPEN. |
+| signoff | the project's sign-off command; it supplies the kit's models and corners, runs every bench and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off. The runs on signoff/preamp.toml and signoff/comp.toml end in SIGNOFF PASS; while rows or parts stay in signoff/pending, the run on signoff/needlerx.toml ends in SIGNOFF OPEN. |
 | ngspice | every simulation, started by signoff |
 | SKY130 kit ($PDK_ROOT/sky130A) | g5v0d10v5 transistors and res_high_po resistors |
 | KLayout Python module (klayout.db) | the layout scripts; `make` uses $PYTHON_EXE where it is set, and .ci/run installs the klayout package where no Python has it |
 | Python 3 with pytest | the link and delay measurements and their tests |
 
-The whole of `.ci/run` took 295 s to 356 s of wall time in three runs on 8 cores in a fresh clone, nearly all of it in `signoff run`. `make check` prints signoff/pending before the sign-off run.
+The whole of `.ci/run` took 781 s of wall time on 8 cores in a fresh clone with an empty HOME, 742 s of it in the channel's `signoff run` on the extracted preamplifier and comparator. `make check` prints signoff/pending before the sign-off run.
 
 ## Repository
 
