@@ -1,39 +1,28 @@
 #!/usr/bin/env python3
+import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import draw as d  # noqa: E402
 
-L = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "hvi": (75, 20), "nwell": (64, 20), "m1label": (68, 5),
-}
-SD = 0.41      # source/drain strip between gates
-CUT = 0.17     # licon, mcon
-CSP = 0.19
+SD = d.SD
+CUT = d.CUT
+CSP = d.CUT_SPACE
 HEAD = 0.30    # poly past diff before the gate contact
 EXT = 0.20     # poly endcap
 
-
-def g(v):
-    return round(v / 0.005) * 0.005
+g = d.snap
 
 
 class Cell:
     def __init__(self, name):
-        self.ly = db.Layout()
-        self.ly.dbu = 0.001
-        self.top = self.ly.create_cell(name)
+        self.ly, self.top = d.new_layout(name)
 
     def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((g(x0), g(x1)))
-        y0, y1 = sorted((g(y0), g(y1)))
-        self.top.shapes(self.ly.layer(*L[layer])).insert(db.DBox(x0, y0, x1, y1))
+        d.box(self.top, layer, x0, y0, x1, y1)
 
     def label(self, text, x, y):
-        self.top.shapes(self.ly.layer(*L["m1label"])).insert(
-            db.DText(text, db.DTrans(db.DVector(g(x), g(y)))))
+        d.label(self.top, "met1.label", text, x, y)
 
     def cuts(self, n, lo, span):
         """n cut positions (lower edges) centred in span starting at lo"""
@@ -284,35 +273,13 @@ def draw(name="comp"):
     return c
 
 
-def png(c, path):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
-    ci = view.create_layout(True)
-    view.cellview(ci).layout().assign(c.ly)
-    view.cellview(ci).cell_name = c.top.name
-    view.add_missing_layers()
-    it = view.begin_layers()
-    while not it.at_end():
-        lp = it.current()
-        if (lp.source_layer, lp.source_datatype) == L["hvi"]:
-            lp.visible = False
-            view.set_layer_properties(it, lp)
-        it.next()
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(path, 240, 640)
-
-
 def main(argv):
     if len(argv) < 2:
         sys.exit("usage: comp.py OUT.gds [--png PATH]")
     c = draw()
     c.ly.write(argv[1])
     if "--png" in argv:
-        png(c, argv[argv.index("--png") + 1])
+        d.write_png(c.ly, c.top, argv[argv.index("--png") + 1], width=240)
 
 
 if __name__ == "__main__":
