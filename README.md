@@ -115,7 +115,7 @@ Two commands do everything on a fresh machine:
 | KLayout Python module (klayout.db) | the layout scripts; `make` uses $PYTHON_EXE where it is set, and .ci/run installs the klayout package where no Python has it |
 | Python 3 with pytest | the link and delay measurements and their tests |
 
-The whole of `.ci/run` took 781 s of wall time on 8 cores in a fresh clone with an empty HOME, 742 s of it in the channel's `signoff run` on the extracted preamplifier and comparator. `make check` prints signoff/pending before the sign-off run.
+The whole of `.ci/run` took 781 s and 858 s of wall time in two runs on 8 cores in a fresh clone with an empty HOME, nearly all of it in the channel's `signoff run` on the extracted preamplifier and comparator. `make check` prints signoff/pending before the sign-off run.
 
 ## Repository
 
