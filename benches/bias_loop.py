@@ -31,6 +31,7 @@ cwpb pbias 0 40f
 
 .control
 op
+* the comparator tail runs at 6 x the reference
 let iref_ua = i(vct)*1e6/6
 echo "iref_ua = $&iref_ua"
 ac dec 40 10 10g
