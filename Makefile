@@ -4,7 +4,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 DRAWN := preamp comp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim check test pending signoff patterns block crossings layout layout-png clean
+.PHONY: all sim check test pending signoff patterns block crossings layout layout-png model model-plots clean
 
 all: check
 
@@ -33,6 +33,15 @@ CROSSINGS := ss_cold,ff_hot_4v5,ff_res_high,ss_res_low
 crossings:
 	$(SIGNOFF) sim benches/crossings.toml atten_block bias_block bias_loop preamp_block comp_block obuf_block trip iin switching startup bias_startup \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# the model bench alone at one corner into build/model; the eye diagrams and delay curve in doc/
+# come from the tt folder of a whole signoff run, or MODEL_RUN=build/model/spec/model/tt
+MODEL_RUN ?= build/signoff/needlerx/spec/model/tt
+model:
+	$(SIGNOFF) sim signoff/needlerx.toml model --corner $(CORNER) --out build/model
+
+model-plots:
+	$(PYTHON) model/plots.py $(MODEL_RUN) doc
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,1 @@
+"""Behavioural model of the needlerx receive channel, fitted to block simulations at each corner."""

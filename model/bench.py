@@ -1,0 +1,309 @@
+"""Command bench `model`: fits the model at the corner from block simulations, runs the channel's
+transistor trip points at common modes that the fit did not use, and compares; then the model's eye
+records, delays and delay against overdrive. Writes params.json and model.json in $SIGNOFF_DIR."""
+
+import json
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import pattern  # noqa: E402
+from model import eye, fit, params, spice  # noqa: E402
+from model.cable import Driver, Line  # noqa: E402
+from model.channel import Channel  # noqa: E402
+
+CHECK_VCM = (-4.0, 5.0, 9.0)
+WINDOW = (-200.0, -30.0)
+TEST_RAMP = 2e3            # the production test's 2 mV/us at the bus, V/s
+EYE_BITS = 32767           # one PRBS15 period
+EYE_LEVELS = {"200mv": 0.2, "1v5": 1.5}
+OVERDRIVES = (0.02, 0.03, 0.05, 0.1, 0.2, 0.5, 1.0, 1.5)
+STEP_OVERDRIVES = (0.02, 0.05, 0.2, 1.5)
+DT = 0.5e-9
+AFTER = 0.5e-6
+SEED = 1
+CELLS = ("atten", "bias", "preamp", "comp", "obuf")
+
+# A - B steps with 5 ns edges from -1.5 V to VIT+ plus an overdrive, and from +1.5 V to VIT-
+# less one, each end held 0.5 us
+OVERDRIVE_DECK = """needlerx delay against overdrive
+.include {header}
+.include {netlist}
+.include {root}/ip/needlerx.sp
+vcc vcc 0 pwl(0 0 5u {vdd})
+vdiff diff 0 pwl({points})
+bsa sa 0 v = {vcm} + v(diff)/2
+bsb sb 0 v = {vcm} - v(diff)/2
+rsa sa a 50
+rsb sb b 50
+xdut a b ro vcc 0 needlerx
+cload ro 0 15p
+.control
+save v(a) v(b) v(ro)
+tran 0.2n {stop} {begin}
+wrdata overdrive.dat v(a)-v(b) v(ro)
+quit
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+           "vdd": float(os.environ["SIGNOFF_VDD"]), "corner": os.environ["SIGNOFF_CORNER"],
+           "process": os.environ["SIGNOFF_PROCESS"], "temp": float(os.environ["SIGNOFF_TEMP"]),
+           "folder": Path(os.environ["SIGNOFF_DIR"])}
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    env["seed"] = int(seed) if seed.strip() else SEED
+    return env
+
+
+def channel_deck(bench, env, vcm):
+    """A channel bench of benches/ with the corner's header and cells in place of its own includes,
+    at common mode vcm."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    lines = text.splitlines()
+    out = [lines[0], f".include {env['header']}", f".include {env['netlist']}"]
+    found = False
+    for line in lines[1:]:
+        include = re.match(r"\.include\s+(\S+)", line, re.I)
+        if include:
+            path = include.group(1)
+            if Path(path).stem in CELLS and path.startswith("ip/"):
+                continue
+            line = f".include {ROOT / path}"
+        elif re.match(r"\.param\s+vcm=", line, re.I):
+            line = re.sub(r"vcm=\S+", f"vcm={vcm}", line)
+            found = True
+        out.append(line)
+    if not found:
+        raise BenchError(f"benches/{bench}.sp sets no vcm")
+    return "\n".join(out) + "\n"
+
+
+def run_in(env, name, text):
+    folder = env["folder"] / name
+    folder.mkdir(exist_ok=True)
+    return folder, spice.run(folder, name, text)
+
+
+def transistor_trip(env, vcm):
+    _, log = run_in(env, f"trip_{vcm:g}", channel_deck("trip", env, vcm))
+    values = spice.printed(log, ["vit_rising_mv", "vit_falling_mv"])
+    return values["vit_rising_mv"] * 1e-3, values["vit_falling_mv"] * 1e-3
+
+
+def transistor_switching(env):
+    folder, _ = run_in(env, "switching", channel_deck("switching", env, 0.0))
+    time, (differential, output, supply) = measure.read_wrdata(folder / "switching.dat", 3)
+    rising, falling = measure.edge_delays(time, differential, output, 0.5 * supply[-1])
+    return {"tplh_ns": max(d for _, d in rising) * 1e9, "tphl_ns": max(d for _, d in falling) * 1e9,
+            "skew_ns": max(measure.pulse_skews(rising, falling)) * 1e9}
+
+
+def step_points(rise, fall, overdrives, begin, before=0.2e-6, after=AFTER, edge=5e-9):
+    """PWL breakpoints and (instant, start, end, trip) of each step: for each overdrive, a rising
+    step then a falling one, each from its start level held `before`, its end held `after`."""
+    points, steps = [(0.0, -1.5)], []
+    t = begin
+    for overdrive in overdrives:
+        for start, end, trip in ((-1.5, rise + overdrive, rise), (1.5, fall - overdrive, fall)):
+            points += [(t, points[-1][1]), (t + edge, start), (t + before, start), (t + before + edge, end)]
+            steps.append((t + before, start, end, trip))
+            t += before + after
+    return points, steps, t
+
+
+def overdrive_delay(t, v, ro, step, threshold):
+    """From A - B crossing the trip point to RO crossing threshold, after the step."""
+    instant, start, end, trip = step
+    window = (t >= instant) & (t <= instant + AFTER)
+    crossings = eye.zero_crossings(t[window], v[window] - trip)
+    outputs = eye.zero_crossings(t[window], ro[window] - threshold)
+    sense = 1 if end > start else -1
+    through = [c for c, s in crossings if s == sense]
+    after = [c for c, s in outputs if s == sense]
+    if not through or not after:
+        raise BenchError(f"no RO edge for the step at {instant:g} s")
+    return after[0] - through[0]
+
+
+def transistor_overdrive(env, rise, fall):
+    begin = 6e-6
+    points, steps, stop = step_points(rise, fall, STEP_OVERDRIVES, begin)
+    text = OVERDRIVE_DECK.format(header=env["header"], netlist=env["netlist"], root=ROOT, vdd=env["vdd"],
+                                 vcm=0.0, points=" ".join(f"{a:.12g} {b:.9g}" for a, b in points),
+                                 stop=f"{stop:.9g}", begin=f"{begin - 1e-6:.9g}")
+    folder, _ = run_in(env, "overdrive", text)
+    data = spice.table(folder / "overdrive.dat", 2)
+    t, v, ro = data[:, 0], data[:, 1], data[:, 2]
+    delays = [overdrive_delay(t, v, ro, step, env["vdd"] / 2) for step in steps]
+    return delays[0::2], delays[1::2]
+
+
+def fit_channel(env):
+    folder = env["folder"]
+    atten = fit.fit_atten(folder, env)
+    vics = [atten.vic(vcm) for vcm in fit.FIT_VCM]
+    preamp = fit.fit_preamp(folder, env, vics)
+    ramp = TEST_RAMP * atten.k * preamp.at(atten.vic(0.0))[1]
+    comp = fit.fit_comp(folder, env, preamp.out_cm, env["vdd"], ramp)
+    obuf = fit.fit_obuf(folder, env, env["vdd"])
+    noise = fit.fit_noise(folder, env, atten, preamp)
+    return Channel(atten=atten, preamp=preamp, comp=comp, obuf=obuf, noise=noise)
+
+
+def worst_in_window(values, window):
+    """The value with the least margin to either end of the window."""
+    low, high = window
+    return min(values, key=lambda v: min(v - low, high - v))
+
+
+def model_overdrive(model, rise, fall):
+    """The model's delays for the same steps, without the cable."""
+    begin = 2e-6
+    points, steps, stop = step_points(rise, fall, OVERDRIVES, begin)
+    t = np.arange(0, stop, DT)
+    v = np.interp(t, [p[0] for p in points], [p[1] for p in points])
+    edges = model.receive(t, v, 0.0, high=False)
+    out = []
+    for step in steps:
+        instant, start, end, trip = step
+        sense = 1 if end > start else -1
+        window = (t >= instant) & (t <= instant + AFTER)
+        crossing = [c for c, s in eye.zero_crossings(t[window], v[window] - trip) if s == sense]
+        after = [e for e, s in edges if s == sense and instant <= e <= instant + AFTER]
+        if not crossing or not after:
+            raise BenchError(f"no model RO edge for the step at {instant:g} s")
+        out.append(after[0] - crossing[0])
+    return out[0::2], out[1::2]
+
+
+def model_switching(model, line):
+    """The switching bench's bits and driver through the model's cable, at 0 V."""
+    bits = pattern.SWITCHING_BITS
+    driver = Driver(rate=10e6)
+    start = 2e-6
+    t, u = driver.waveform(bits, 2.185, DT, start=start, tail=1e-6)
+    pins = line.response(u, DT)
+    edges = model.receive(t, pins, 0.0, high=True)
+    inputs = eye.zero_crossings(t[t > start], pins[t > start])
+    rising, falling = eye.delays(inputs, [e for e in edges if e[0] > start])
+    return {"tplh_ns": max(rising) * 1e9, "tphl_ns": max(falling) * 1e9,
+            "skew_ns": max(eye.skews(inputs, rising, falling)) * 1e9}
+
+
+def eye_record(model, line, level, seed):
+    """PRBS15 at 10 Mbps at the level given at the pins, with the model's noise drawn from seed."""
+    bits = eye.prbs15(EYE_BITS)
+    driver = Driver(rate=10e6)
+    start = 2e-6
+    ui = 1 / driver.rate
+    t, u = driver.waveform(bits, level / line.dc_gain, DT, start=start, tail=1e-6)
+    pins = line.response(u, DT) + model.noise.draws(len(t), DT, seed)
+    arrival = start + line.delay + driver.edge / 2
+    h, phase = eye.height(t, pins, bits, arrival, ui)
+    edges = model.receive(t, pins, 0.0, high=True)
+    w = eye.width([e for e in edges if e[0] > start], bits, arrival, ui)
+    return {"height_mv": h * 1e3, "width_ui": w, "bits": int(len(bits)), "phase_ui": phase}, (t, pins, edges, arrival)
+
+
+def main():
+    env = environment()
+    folder = env["folder"]
+    model = fit_channel(env)
+    about = {k: env[k] for k in ("corner", "process", "vdd", "temp")}
+    params.save(model, folder / "params.json", about)
+    model, _ = params.load(folder / "params.json")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        # the overdrive steps are set from the model's trip points at 0 V, within its agreement
+        model_rise0, model_fall0 = model.trip_points(0.0)
+        overdrive = pool.submit(transistor_overdrive, env, model_rise0, model_fall0)
+        trips = {vcm: pool.submit(transistor_trip, env, vcm) for vcm in CHECK_VCM}
+        switching = pool.submit(transistor_switching, env)
+        trips = {vcm: job.result() for vcm, job in trips.items()}
+        switching, overdrive = switching.result(), overdrive.result()
+
+    rows, errors = [], []
+    for vcm in CHECK_VCM:
+        model_rise, model_fall = model.trip_points(vcm)
+        rise, fall = trips[vcm]
+        errors += [abs(model_rise - rise), abs(model_fall - fall)]
+        rows.append({"vcm": vcm, "model_rising_mv": model_rise * 1e3, "model_falling_mv": model_fall * 1e3,
+                     "transistor_rising_mv": rise * 1e3, "transistor_falling_mv": fall * 1e3})
+    grid = np.linspace(-7, 12, 39)
+    curve = [model.trip_points(vcm) for vcm in grid]
+    rising = [1e3 * r for r, _ in curve]
+    falling = [1e3 * f for _, f in curve]
+
+    line = Line()
+    eyes = {}
+    for name, level in EYE_LEVELS.items():
+        eyes[name], _ = eye_record(model, line, level, env["seed"])
+    od_rise, od_fall = model_overdrive(model, model_rise0, model_fall0)
+    delays = {"model": model_switching(model, line), "transistor": switching}
+
+    result = {
+        **about,
+        "seed": env["seed"],
+        "source": "model fitted to block simulations at the corner (preamp and comp extracted where drawn)",
+        "trip": rows,
+        "trip_error_mv": max(errors) * 1e3,
+        "model_trip_cm": {"vcm": grid.tolist(), "rising_mv": rising, "falling_mv": falling},
+        "noise": {"preamp_input_uv_rms": model.noise.bus_rms * model.atten.k * 1e6,
+                  "bus_uv_rms": model.noise.bus_rms * 1e6, "band_hz": [1e3, 1e10],
+                  "note": "estimate from .noise"},
+        "eye": eyes,
+        "delays": delays,
+        "overdrive": {"overdrive_mv": [1e3 * o for o in OVERDRIVES],
+                      "model_tplh_ns": [1e9 * d for d in od_rise], "model_tphl_ns": [1e9 * d for d in od_fall],
+                      "transistor_overdrive_mv": [1e3 * o for o in STEP_OVERDRIVES],
+                      "transistor_tplh_ns": [1e9 * d for d in overdrive[0]],
+                      "transistor_tphl_ns": [1e9 * d for d in overdrive[1]]},
+    }
+    (folder / "model.json").write_text(json.dumps(result, indent=1) + "\n")
+
+    print(f"trip_error_mv = {result['trip_error_mv']:.4g}")
+    print(f"vit_rising_mv = {worst_in_window(rising, WINDOW):.4g}")
+    print(f"vit_falling_mv = {worst_in_window(falling, WINDOW):.4g}")
+    print(f"hysteresis_mv = {min(r - f for r, f in zip(rising, falling)):.4g}")
+    for row in rows:
+        tag = f"{row['vcm']:+g}".replace("+", "p").replace("-", "m")
+        print(f"vit_rising_{tag}_mv = {row['model_rising_mv']:.4g}")
+        print(f"vit_falling_{tag}_mv = {row['model_falling_mv']:.4g}")
+    for name, figures in eyes.items():
+        print(f"eye_{name}_height_mv = {figures['height_mv']:.4g}")
+        print(f"eye_{name}_width_ui = {figures['width_ui']:.4g}")
+    for source, figures in delays.items():
+        for key, value in figures.items():
+            print(f"{source}_{key} = {value:.4g}")
+    for overdrive_v, rise, fall in zip(OVERDRIVES, od_rise, od_fall):
+        print(f"model_tplh_od{1e3 * overdrive_v:g}mv_ns = {rise * 1e9:.4g}")
+        print(f"model_tphl_od{1e3 * overdrive_v:g}mv_ns = {fall * 1e9:.4g}")
+    print(f"noise_bus_uv_rms = {result['noise']['bus_uv_rms']:.4g}")
+
+
+def run():
+    try:
+        main()
+    except (spice.SimulationError, fit.FitError, params.ParameterError, BenchError, measure.RecordError,
+            KeyError, OSError, ValueError, RuntimeError) as error:
+        sys.exit(f"model: {type(error).__name__}: {error}")
+
+
+if __name__ == "__main__":
+    run()

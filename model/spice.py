@@ -1,0 +1,56 @@
+"""Runs ngspice on a deck in a folder and reads what it printed and wrote."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(Exception):
+    pass
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def run(folder, name, text):
+    """Writes NAME.sp into folder, runs it and returns the log; any error or a missing end fails."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"error|singular matrix|timestep too small|no convergence", line, re.I)]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed ({bad[:1] or result.returncode}), see {folder / name}.log")
+    return log
+
+
+def printed(log, names):
+    """Values echoed as 'name = number'; each name must appear."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*({NUMBER})\s*$", log, re.M)
+        if not found:
+            raise SimulationError(f"{name} not printed")
+        values[name] = float(found[-1])
+    return values
+
+
+def table(path, columns):
+    """A wrdata file of `columns` vectors as an array (rows, columns + 1): the sweep, then each vector."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no record {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}")
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise SimulationError(f"{path}: {data.shape[1]} fields in {data.shape[0]} rows, {2 * columns} expected")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: not finite")
+    return np.column_stack([data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)])
