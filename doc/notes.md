@@ -41,6 +41,13 @@ Failures met while building the channel, each with its cause and fix. Figures in
 
 - The hysteresis width with mismatch has a sample sigma of 1.8 mV at the bus at tt (30 samples in the full run), over the plan's 1.5 mV line, while every sample stays above 15 mV (the worst is 18.8 mV at ss). The comparator's own 0.62 mV at its input is 1.4 mV at the bus through a preamplifier gain of 4.5 rather than the planned 5, and the spread of that gain with mismatch (3.9 to 4.8 in the preamplifier's 30-sample run) scales the width further. Not fixed in this cut.
 
+## Model
+
+- The first fit took the comparator's trip points from a DC sweep, where they are the static fold points. The trip bench ramps A - B at 2 mV/us, and the comparator regenerates slowly near a trip point, so the transistors read each trip point about 1.45 mV later at the bus than the static model (tt, -4 V: VIT+ -96.55 against -98.01 mV, VIT- -129.14 against -127.72 mV). The comparator's trip points are now read by a ramp at the rate that the production test gives at its input (2 mV/us x k x gain), and the model agrees within 0.55 mV at every corner.
+- scipy's curve_fit returned its starting guess for the comparator's delay law when the unknowns were in seconds and volts, so the law was never fitted and the model's delays ran 15 % long. The law is fitted in ns and mV, and the fit fails if it misses any of its five steps by more than 15 %.
+- The preamplifier's pole taken from its AC response (13.4 ns at tt) made the model's delay at +-1.5 V 4 ns longer than the transistors'. The pole is now taken from a large step, as the channel sees it (8.8 ns at tt), and the model's tPLH and tPHL at +-1.5 V sit within 0.95 ns of the transistors' at every corner (`signoff sim signoff/needlerx.toml model`, five corners). At 20 mV of overdrive the model is still 27 to 32 ns early at tt, since one pole does not hold both small and large signals.
+- The lumped cable of 20 sections rings near its cut-off of 305 MHz with a 2.2 us time constant, as the benches' ladder does. The model solves the same ladder and keeps 3 us of its response.
+
 ## Layout
 
 - The preamplifier's mirror dummies had their gates on NT and source and drain on GND, and lvs counted them as an extra device, because netgen drops a dummy only when every terminal is on one net. The dummy gates now have their own pads on GND.
