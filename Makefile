@@ -4,7 +4,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 DRAWN := preamp comp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim check test pending signoff patterns block crossings layout layout-png model model-plots clean
+.PHONY: all sim check test pending signoff patterns block crossings layout layout-png model model-plots datasheet-runs datasheet clean
 
 all: check
 
@@ -42,6 +42,21 @@ model:
 
 model-plots:
 	$(PYTHON) model/plots.py $(MODEL_RUN) doc
+
+DATASHEET_CONFIG ?= signoff/needlerx.toml
+DATASHEET_RUNS ?= build/datasheet
+DATASHEET_SIM = $(SIGNOFF) sim $(DATASHEET_CONFIG) --samples 0 -j 2
+
+# the datasheet's sweeps, outside CI, two ngspice runs at a time
+datasheet-runs:
+	$(DATASHEET_SIM) trip --corner tt --at vcm=-7,-4,-1,2,5,9,12 --at temp=-40,27,125 --out $(DATASHEET_RUNS)/trip_cm
+	$(DATASHEET_SIM) icc_cm --corner tt --at vcm=-7,-4,0,2.5,5,9,12 --out $(DATASHEET_RUNS)/icc_cm
+	$(DATASHEET_SIM) icc_cm --corner tt,ss,ff,sf,fs --at vcm=-7,2.5,12 --out $(DATASHEET_RUNS)/icc_corners
+	$(DATASHEET_SIM) release_low --corner tt,ss,ff,sf,fs --at temp=-40,27,125 --out $(DATASHEET_RUNS)/release_low
+
+# doc/datasheet.md and its curves from the full sign-off run and the sweeps above
+datasheet:
+	$(PYTHON) doc/datasheet.py --run build/signoff/needlerx --sweeps $(DATASHEET_RUNS)
 
 test:
 	$(PYTHON) -m pytest -q tests

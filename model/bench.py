@@ -224,17 +224,17 @@ def eye_record(model, line, level, seed):
 def main():
     env = environment()
     folder = env["folder"]
-    model = fit_channel(env)
     about = {k: env[k] for k in ("corner", "process", "vdd", "temp")}
-    params.save(model, folder / "params.json", about)
-    model, _ = params.load(folder / "params.json")
-
+    # the channel's transistor runs go ahead while the blocks are fitted
     with ThreadPoolExecutor(max_workers=2) as pool:
+        trips = {vcm: pool.submit(transistor_trip, env, vcm) for vcm in CHECK_VCM}
+        switching = pool.submit(transistor_switching, env)
+        model = fit_channel(env)
+        params.save(model, folder / "params.json", about)
+        model, _ = params.load(folder / "params.json")
         # the overdrive steps are set from the model's trip points at 0 V, within its agreement
         model_rise0, model_fall0 = model.trip_points(0.0)
         overdrive = pool.submit(transistor_overdrive, env, model_rise0, model_fall0)
-        trips = {vcm: pool.submit(transistor_trip, env, vcm) for vcm in CHECK_VCM}
-        switching = pool.submit(transistor_switching, env)
         trips = {vcm: job.result() for vcm, job in trips.items()}
         switching, overdrive = switching.result(), overdrive.result()
 

@@ -17,6 +17,9 @@ Failures met while building the channel, each with its cause and fix. Figures in
 - The reference settles about 3.4 us after VCC passes 3 V at tt, against the plan's 2 us, because the uncascoded core moves about 8 %/V with supply. Not fixed. The locked start-up rows are met with margin.
 - The constant-gm law runs IREF at about twice its tt value at ff and 125 C, so the bias draws 36.7 uA there against a 30 uA budget line. Not fixed.
 
+- The core starts on the 10 us supply ramp of the start-up benches without its kick at every corner and temperature: PBIAS's capacitance to GND holds it about 1.3 V below VCC as VCC rises, which turns mp1 and mp2 on. With the kick's gate on GND, or the pull-up chain's gates on VCC, bias_startup moved by at most 0.3 us. A 1 ms ramp still started it without the kick. The kick is shown only by the bench bias_kick, which holds NBIAS at GND with VCC up and lets go at 20 us: the reference reaches 7.35 to 18.0 uA at every corner and temperature, and stays under 1 nA with the kick's gate on GND.
+- bias_startup measures settling against its own last value, so a reference that never starts passes it, and startup passes too because RO reads high with no bias. With the kick's drain on GND the reference stayed at pA and both rows passed. The project's row bias_reference now holds the current at the end of the start-up record to at least 5 uA (7.35 uA worst, sf, -40 C).
+
 ## Preamplifier
 
 - The output common mode reaches 0.56 V below VCC at ff and 0.61 V at ss and 125 C, against the 0.5 V line, because the load drop follows the bias law 1/(mu R). The comparator pair keeps its headroom there, so it is not fixed.
