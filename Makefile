@@ -34,7 +34,7 @@ crossings:
 	$(SIGNOFF) sim benches/crossings.toml atten_block bias_block bias_loop preamp_block comp_block obuf_block trip iin switching startup bias_startup \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
-# the model bench alone at one corner into build/model; the eye diagrams and delay curve in doc/
+# the model bench alone at one corner into build/model; the eye diagrams in doc/
 # come from the tt folder of a whole signoff run, or MODEL_RUN=build/model/spec/model/tt
 MODEL_RUN ?= build/signoff/needlerx/spec/model/tt
 model:

@@ -203,6 +203,7 @@ def read_sweep(name, folder, corner_temps):
 
 MODEL_FIELDS = [
     "corner", "process", "vdd", "temp", "source", "trip", "trip_error_mv",
+    "ramp_lag.rising_mv", "ramp_lag.falling_mv",
     "model_trip_cm.vcm", "model_trip_cm.rising_mv", "model_trip_cm.falling_mv",
     "noise.preamp_input_uv_rms", "noise.bus_uv_rms", "noise.band_hz", "noise.note",
     "eye.200mv.height_mv", "eye.200mv.width_ui", "eye.200mv.bits",
@@ -416,6 +417,9 @@ def electrical_lines(run, limits, sweeps, models, sources):
     row("Start-up, RO valid", "bus open, 10 us VCC ramp, from VCC = 4.5 V", "startup", {"temp": 27})
     row("Start-up with mismatch", "ss, 10 samples", "startup_mismatch", {})
     row("Reference settling", "within 5 %, from VCC = 4.5 V", "bias_startup", {"temp": 27})
+    row("Reference current after start-up", "end of the start-up record", "bias_reference", {"temp": 27})
+    row("Reference current from the zero-current state", "NBIAS held at GND with VCC up, then let go",
+        "bias_kick", {"temp": 27})
     row("Fail-safe settling after a low bit", "release at the pins to RO high, 0 V", "failsafe_settle_ns", {"temp": 27},
         unit="ns", run_name="release_low", spec_name="none")
 
@@ -470,22 +474,12 @@ def ramp_rate(deck):
     return abs(last - first) / (stop - start)
 
 
-def regeneration_lag(model, rate):
-    """Trip reading lag e = rate * t(e) on a ramp, with t(od) = t0 + Q/od fitted to the two
-    smallest transistor overdrives of the worse edge."""
-    drive = model["overdrive"]["transistor_overdrive_mv"]
-    order = sorted(range(len(drive)), key=lambda index: drive[index])[:2]
-    if len(order) < 2 or drive[order[0]] == drive[order[1]]:
-        return None
-    worst = None
-    for key in ("transistor_tplh_ns", "transistor_tphl_ns"):
-        delays = model["overdrive"][key]
-        (od1, t1), (od2, t2) = [(drive[index] * 1e-3, delays[index] * 1e-9) for index in order]
-        charge = max((t1 - t2) / (1 / od1 - 1 / od2), 0.0)
-        base = max(t1 - charge / od1, 0.0)
-        lag = (rate * base + math.sqrt((rate * base) ** 2 + 4 * rate * charge)) / 2
-        worst = (lag, od1, t1) if worst is None or lag > worst[0] else worst
-    return worst
+def ramp_lag(models):
+    """The largest amount by which the test's ramp reads a trip point beyond a ramp ten times
+    slower, at the bus, over the model bench's corners: (mV, corner)."""
+    found = [(max(models[c]["ramp_lag"]["rising_mv"], models[c]["ramp_lag"]["falling_mv"]), c)
+             for c in CORNERS if c in models]
+    return max(found) if found else None
 
 
 def mismatch_sigma(run, names):
@@ -606,6 +600,9 @@ def write(args):
     root = Path(args.root)
     out = Path(args.out)
     limits = tomllib.loads(Path(args.limits).read_text())
+    # the project's own rows stand beside the specification's
+    own = tomllib.loads((ROOT / CONFIG).read_text()).get("spec", [])
+    limits = dict(limits, spec=limits["spec"] + own)
     corners = {corner["name"]: corner for corner in limits["corner"]}
     corner_temps = {name: float(corner["temp"]) for name, corner in corners.items()}
 
@@ -835,18 +832,21 @@ def production_section(run, models, trip_deck, sweeps):
     ratio_h, ratio_h_vcm, ratio_h_temp = hysteresis_ratio(run)
     limit_h = 15 * ratio_h + 3 * sigma_h
     hysteresis_27 = [figure.value for figure in run if figure.name == "hysteresis" and figure.point.temp == 27]
-    lag = regeneration_lag(models["tt"], rate) if "tt" in models else None
+    lag = ramp_lag(models)
     if lag:
-        lag_words = (f"Near a trip point the overdrive is small and the comparator regenerates slowly. Fitting t = t0 + Q/od to the two "
-                     f"smallest overdrives of the tt model bench's transistor points (the worse edge, {lag[2] * 1e9:.3g} ns at "
-                     f"{lag[1] * 1e3:.3g} mV) and solving e = r t(e) for the ramp rate r gives a reading lag of {lag[0] * 1e3:.2g} mV at the bus.")
+        lag_words = (f"Near a trip point the overdrive is small and the comparator regenerates slowly, so a ramp reads each trip "
+                     f"point a little beyond its static value. The model bench reads the comparator's trip points at the test's "
+                     f"rate and at a tenth of it: referred to the bus, the test's reading lies at most {lag[0]:.2g} mV outside the "
+                     f"slower one ({lag[1]}). The channel's transistor trip points are read the same way, and the model reads its "
+                     f"comparator at the same rate, which is how it agrees with them.")
     else:
-        lag_words = (f"The lag from slow regeneration near a trip point, estimated from the model bench's transistor points, "
+        lag_words = (f"The lag from slow regeneration near a trip point, read by the model bench at two ramp rates, "
                      f"is {NOT_RUN}, so the ramp is checked against the channel's delay alone.")
-    worst_lag = max(rate * delay, lag[0] if lag else 0.0)
+    worst_lag = max(rate * delay, lag[0] * 1e-3 if lag else 0.0)
     if worst_lag < 5e-3:
-        verdict = (f"{'Both stay' if lag else 'That stays'} below the 5 mV that the model agreement row allows, so the trip points "
-                   f"are read with a lag of at most {worst_lag * 1e3:.2g} mV. A faster ramp needs the same check.")
+        verdict = (f"{'Both stay' if lag else 'That stays'} well below the 5 mV that the model agreement row allows and the "
+                   f"guard band below, so this ramp reads the trip points with a lag of about {worst_lag * 1e3:.2g} mV. "
+                   "A faster ramp needs the same check.")
     else:
         verdict = (f"The lag of {worst_lag * 1e3:.2g} mV is not below the 5 mV that the model agreement row allows, "
                    "so this ramp reads the trip points late and must be slowed.")

@@ -245,6 +245,14 @@ def main():
         errors += [abs(model_rise - rise), abs(model_fall - fall)]
         rows.append({"vcm": vcm, "model_rising_mv": model_rise * 1e3, "model_falling_mv": model_fall * 1e3,
                      "transistor_rising_mv": rise * 1e3, "transistor_falling_mv": fall * 1e3})
+    # how far the production test's ramp reads each trip point beyond a ramp ten times slower, at 0 V
+    vic0 = model.atten.vic(0.0)
+    cm0 = model.preamp.at(vic0)[2]
+    trips0 = model.comp.trips(cm0)
+    rate = TEST_RAMP * model.atten.k * model.preamp.at(vic0)[1]
+    slow = fit.comp_slow(folder, env, cm0, env["vdd"], rate / 10, *trips0)
+    lag = [abs(model.preamp.inverse(ramp, vic0) - model.preamp.inverse(still, vic0)) / model.atten.k
+           for ramp, still in zip(trips0, slow)]
     grid = np.linspace(-7, 12, 39)
     curve = [model.trip_points(vcm) for vcm in grid]
     rising = [1e3 * r for r, _ in curve]
@@ -263,6 +271,8 @@ def main():
         "source": "model fitted to block simulations at the corner (preamp and comp extracted where drawn)",
         "trip": rows,
         "trip_error_mv": max(errors) * 1e3,
+        "ramp_lag": {"rising_mv": lag[0] * 1e3, "falling_mv": lag[1] * 1e3,
+                     "note": "trip points read at 2 mV/us less those read at 0.2 mV/us, at the bus, 0 V"},
         "model_trip_cm": {"vcm": grid.tolist(), "rising_mv": rising, "falling_mv": falling},
         "noise": {"preamp_input_uv_rms": model.noise.bus_rms * model.atten.k * 1e6,
                   "bus_uv_rms": model.noise.bus_rms * 1e6, "band_hz": [1e3, 1e10],
@@ -281,6 +291,7 @@ def main():
     print(f"vit_rising_mv = {worst_in_window(rising, WINDOW):.4g}")
     print(f"vit_falling_mv = {worst_in_window(falling, WINDOW):.4g}")
     print(f"hysteresis_mv = {min(r - f for r, f in zip(rising, falling)):.4g}")
+    print(f"ramp_lag_mv = {max(lag) * 1e3:.4g}")
     for row in rows:
         tag = f"{row['vcm']:+g}".replace("+", "p").replace("-", "m")
         print(f"vit_rising_{tag}_mv = {row['model_rising_mv']:.4g}")

@@ -108,6 +108,22 @@ quit
 .end
 """
 
+# the same comparator, jumped to 3 mV short of each trip point inside its hysteresis, where it
+# holds its state, and ramped through it at a tenth of the test's rate (a DC sweep here jumps
+# between states inside the hysteresis, so it can't read static trip points)
+COMP_SLOW = """
+xbias vcc 0 nbias pbias bias
+vd d 0 pwl({points})
+{stages}
+.control
+save v(d) v(co0)
+tran 2n {end} 0 10n
+wrdata comp_slow.dat v(d) v(co0)
+quit
+.endc
+.end
+"""
+
 COMP_STAGE = """vc{j} c{j} 0 {cm}
 ep{j} p{j} c{j} d 0 0.5
 en{j} n{j} c{j} d 0 -0.5
@@ -116,8 +132,8 @@ xo{j} co{j} ro{j} vcc 0 obuf
 cl{j} ro{j} 0 15p
 """
 
-# steps at the comparator input from far below or above its trip points to a small and a large
-# overdrive, 1 ns edges from stiff sources, so its own lag shows apart from the preamp's
+# steps at the comparator input from 100 mV beyond one trip point to 2 to 300 mV past the other,
+# 1 ns edges from stiff sources, so its own lag shows apart from the preamp's
 COMP_STEP = """
 xbias vcc 0 nbias pbias bias
 vc c 0 {cm}
@@ -268,6 +284,25 @@ def fit_comp(folder, env, cms, vdd, ramp):
         fall.append(np.interp(crossing(t[down], co[down], vdd / 2), t, d))
     law = comp_law(folder, env, cms[1], rise[1], fall[1], vdd)
     return Comp(cm=tuple(cms), rise=tuple(rise), fall=tuple(fall), **law)
+
+
+def comp_slow(folder, env, cm, vdd, ramp, rise, fall, near=0.003):
+    """(rise, fall) read at `ramp` V/s through 2 x near about each trip point, at common mode cm."""
+    span = 2 * near / ramp
+    t1 = 2e-6 + span
+    t2 = t1 + 4e-6
+    points = [(0, -COMP_SPAN), (1e-6, -COMP_SPAN), (1.1e-6, rise - near), (2e-6, rise - near),
+              (t1, rise + near), (t1 + 1e-6, COMP_SPAN), (t1 + 2e-6, COMP_SPAN), (t1 + 2.1e-6, fall + near),
+              (t2, fall + near), (t2 + span, fall - near)]
+    end = t2 + span
+    text = " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
+    spice.run(folder, "comp_slow", head("comparator trip points at a slower ramp", env)
+              + COMP_SLOW.format(stages=COMP_STAGE.format(j=0, cm=cm), points=text, end=f"{end:.9g}"))
+    data = spice.table(Path(folder) / "comp_slow.dat", 2)
+    t, d, co = data[:, 0], data[:, 1], data[:, 2]
+    up, down = (t >= 2e-6) & (t <= t1), t >= t2
+    return (float(np.interp(crossing(t[up], co[up], vdd / 2), t, d)),
+            float(np.interp(crossing(t[down], co[down], vdd / 2), t, d)))
 
 
 LAW_OVERDRIVES = (0.002, 0.005, 0.02, 0.1, 0.3)

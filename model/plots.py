@@ -1,5 +1,5 @@
-"""Eye diagrams and delay against overdrive from a run of the model bench: the eyes are drawn again
-from its params.json with the same seed, the delays come from its model.json.
+"""Eye diagrams from a run of the model bench, drawn again from its params.json with the seed that
+its model.json names. The delay against overdrive is drawn by doc/datasheet.py from every corner.
 
     python3 model/plots.py RUN_FOLDER OUT_FOLDER
 """
@@ -48,25 +48,6 @@ def eye_png(model, about, name, level, seed, path):
     plt.close(fig)
 
 
-def delay_png(result, path):
-    od = result["overdrive"]
-    fig, ax = plt.subplots(figsize=(4.6, 3.0), dpi=100)
-    ax.plot(od["overdrive_mv"], od["model_tplh_ns"], color="tab:blue", label="model tPLH")
-    ax.plot(od["overdrive_mv"], od["model_tphl_ns"], color="tab:orange", label="model tPHL")
-    ax.plot(od["transistor_overdrive_mv"], od["transistor_tplh_ns"], "o", color="tab:blue", label="transistors tPLH")
-    ax.plot(od["transistor_overdrive_mv"], od["transistor_tphl_ns"], "s", color="tab:orange", label="transistors tPHL")
-    ax.set_xscale("log")
-    ax.set_xlabel("overdrive past the trip point (mV)")
-    ax.set_ylabel("delay to RO (ns)")
-    ax.set_title(f"delay against overdrive, {result['corner']}, 0 V common mode", fontsize=8)
-    ax.legend(fontsize=7)
-    ax.tick_params(labelsize=7)
-    ax.grid(True, which="both", lw=0.3)
-    fig.tight_layout()
-    fig.savefig(path)
-    plt.close(fig)
-
-
 def main(run, out):
     run, out = Path(run), Path(out)
     model, about = params.load(run / "params.json")
@@ -74,7 +55,6 @@ def main(run, out):
     seed = int(result.get("seed", bench.SEED))
     for name, level in bench.EYE_LEVELS.items():
         eye_png(model, about, name, level, seed, out / f"eye_{name}.png")
-    delay_png(result, out / "delay_vs_overdrive.png")
 
 
 if __name__ == "__main__":
