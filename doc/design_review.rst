@@ -21,7 +21,7 @@ The plan of the channel was reviewed against the specification and the locked li
      - A PRBS7 from the all-ones seed ends on a 0, so the released bus holds -136 mV for about 40 ns and RO is still low at the first idle sample.
      - serious
      - The link record ends with two high stop bits before release, idle samples start 200 ns after release, and release after a low bit is its own recorded case.
-     - Full run: receives_typical and receives, 0 errors in 149 samples at every corner and common mode, met. release_low: RO settles high 84 to 99 ns after the release reaches the pins over the five corners.
+     - Full run: receives_typical and receives, 0 errors in 149 samples at every corner and common mode, met. release_low (datasheet sweep, five corners at -40, 27 and 125 C, extracted preamp and comp): RO settles high 84.8 to 103.4 ns after the release reaches the pins; the datasheet gives it as fail-safe settling.
    * - R3
      - With the preamplifier pair in the substrate its slope factor falls from 1.40 to 1.23 across the bus range and moves the shift by 9 to 13 mV at the bus.
      - serious
@@ -31,17 +31,17 @@ The plan of the channel was reviewed against the specification and the locked li
      - A plain ladder does not track the followers' Vgs, so VM sags to 2.25 V at ss, 4.5 V and 1.4 mA, and about 0.7 mA flows through both followers at ff, 5.5 V.
      - minor
      - Class-AB bias from diode-connected scaled copies of both followers, in the same wells, inside the ladder.
-     - atten_block: VM 2.71 V (ss) to 3.40 V (ff), quiescent current 31 to 81 uA, droop at 1.4 mA at most 0.298 V (ss, 4.5 V, 125 C). Full run: iin_m7v -0.686 mA worst (ff, -40 C), icc 0.660 mA at tt, met. The crossings run is not complete (signoff/pending).
+     - atten_block: VM 2.71 V (ss) to 3.40 V (ff), quiescent current 31 to 81 uA, droop at 1.4 mA at most 0.298 V (ss, 4.5 V, 125 C). Full run: iin_m7v -0.686 mA worst (ff, -40 C), icc 0.663 mA at tt, met. Crossings run: every channel row held (doc/notes.md).
    * - R5
      - The kit's sf section makes the 5 V NMOS fast and the PMOS slow, and fs the reverse, against the library header.
      - minor
      - Both corners stay, and figures are labelled by what each corner does to the devices.
-     - Full run includes sf and fs for every row. The datasheet's corner table is not written yet (signoff/pending).
+     - Full run includes sf and fs for every row. doc/datasheet.md's corner table gives sf as fast NMOS (Vth -45 mV, u0 +5 %) and slow PMOS (|Vth| +80 mV, u0 -10 %), and fs as the reverse.
    * - R6
      - The supply budget omitted the 56 uA that the pins draw through VM at a 2.5 V bus and the offset generator's current.
      - minor
      - Budget lines added (0.95 mA in all) and the supply current given against common mode in the datasheet.
-     - Full run: icc 0.660 mA at tt and 2.5 V common mode, met. The curve against common mode is not yet run (datasheet pending).
+     - Full run: icc 0.663 mA at tt and 2.5 V common mode, met. doc/datasheet.md gives the supply current against common mode (icc_cm sweep) with the pins' current apart from the channel's own: 0.58 to 0.61 mA own at tt from -7 to +12 V.
    * - R7
      - The divider node's time constant reaches 5.0 to 5.6 ns at ss and 125 C, over its 5 ns line.
      - minor
@@ -71,7 +71,7 @@ The plan of the channel was reviewed against the specification and the locked li
      - Supply current follows the bus common mode (1.67 mA at -7 V, 0.66 mA at 2.5 V at tt).
      - minor
      - No circuit change; the supply current against common mode goes into the datasheet.
-     - Full run: icc 0.663 mA at tt and 2.5 V, met. The datasheet curve is not yet made (signoff/pending).
+     - Full run: icc 0.663 mA at tt and 2.5 V, met. Datasheet (icc_cm sweep, tt, 27 C, extracted preamp and comp): 1.676 mA at -7 V, 0.912 mA at 0 V, 0.663 mA at 2.5 V and 0.582 mA at +12 V, of which the pins exchange -1.095, -0.327, -0.058 and +0.972 mA with the bus; the channel's own current stays at 0.58 to 0.61 mA. Highest at the corners: 2.002 mA at ff and -7 V.
    * - F6
      - The divider node time constant was 5.7 ns at ss and 125 C against a 6 ns line, mostly the pair's gate capacitance, and layout adds wiring on XP and XN.
      - minor
