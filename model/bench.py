@@ -7,6 +7,7 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,8 @@ import pattern  # noqa: E402
 from model import eye, fit, params, spice  # noqa: E402
 from model.cable import Driver, Line  # noqa: E402
 from model.channel import Channel  # noqa: E402
+from model.comp import Comp  # noqa: E402
+from model.noise import Noise  # noqa: E402
 
 CHECK_VCM = (-4.0, 5.0, 9.0)
 WINDOW = (-200.0, -30.0)
@@ -154,16 +157,23 @@ def transistor_overdrive(env, rise, fall):
     return delays[0::2], delays[1::2]
 
 
-def fit_channel(env):
-    folder = env["folder"]
+def fit_channel(env, pool):
+    """The model at this corner: the attenuator, the preamplifier at DC and the comparator's trip
+    points in turn, each setting where the next is taken; the rest alongside in the pool."""
+    folder, vdd = env["folder"], env["vdd"]
     atten = fit.fit_atten(folder, env)
     vics = [atten.vic(vcm) for vcm in fit.FIT_VCM]
     preamp = fit.fit_preamp(folder, env, vics)
+    tau = pool.submit(fit.preamp_tau, folder, env, vics[1], preamp.shift[1])
+    noise = pool.submit(fit.noise_rms, folder, env, atten, preamp)
+    obuf = pool.submit(fit.fit_obuf, folder, env, vdd)
     ramp = TEST_RAMP * atten.k * preamp.at(atten.vic(0.0))[1]
-    comp = fit.fit_comp(folder, env, preamp.out_cm, env["vdd"], ramp)
-    obuf = fit.fit_obuf(folder, env, env["vdd"])
-    noise = fit.fit_noise(folder, env, atten, preamp)
-    return Channel(atten=atten, preamp=preamp, comp=comp, obuf=obuf, noise=noise)
+    rise, fall = fit.comp_trips(folder, env, preamp.out_cm, vdd, ramp)
+    law = fit.comp_law(folder, env, preamp.out_cm[1], rise[1], fall[1], vdd)
+    comp = Comp(cm=tuple(preamp.out_cm), rise=tuple(rise), fall=tuple(fall), **law)
+    preamp = replace(preamp, tau=tau.result())
+    return Channel(atten=atten, preamp=preamp, comp=comp, obuf=obuf.result(),
+                   noise=Noise(bus_rms=noise.result(), tau=preamp.tau))
 
 
 def worst_in_window(values, window):
@@ -226,10 +236,10 @@ def main():
     folder = env["folder"]
     about = {k: env[k] for k in ("corner", "process", "vdd", "temp")}
     # the channel's transistor runs go ahead while the blocks are fitted
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool, ThreadPoolExecutor(max_workers=2) as fits:
         trips = {vcm: pool.submit(transistor_trip, env, vcm) for vcm in CHECK_VCM}
         switching = pool.submit(transistor_switching, env)
-        model = fit_channel(env)
+        model = fit_channel(env, fits)
         params.save(model, folder / "params.json", about)
         model, _ = params.load(folder / "params.json")
         # the overdrive steps are set from the model's trip points at 0 V, within its agreement

@@ -11,8 +11,6 @@ from scipy import optimize
 
 from model import spice
 from model.atten import Atten
-from model.comp import Comp
-from model.noise import Noise
 from model.obuf import Obuf
 from model.preamp import Preamp
 
@@ -67,9 +65,6 @@ PREAMP_STAGE = """vc{j} c{j} 0 {vic}
 ep{j} p{j} c{j} d 0 0.5
 en{j} n{j} c{j} d 0 -0.5
 x{j} p{j} n{j} op{j} on{j} nbias pbias vcc 0 preamp
-xc{j} op{j} on{j} co{j} nbias pbias vcc 0 comp
-xo{j} co{j} ro{j} vcc 0 obuf
-cl{j} ro{j} 0 15p
 """
 
 # large steps about the shift with 1 ns edges: OP - ON swings from one limit to the other and
@@ -234,6 +229,8 @@ def fit_atten(folder, env):
 
 
 def fit_preamp(folder, env, vics):
+    """Shift, gain, output common mode and swing at DC; the comparator's gates draw no current, so
+    it is left off here. The pole comes from preamp_tau."""
     stages = "".join(PREAMP_STAGE.format(j=j, vic=vic) for j, vic in enumerate(vics))
     vectors = " ".join(f"v(op{j},on{j}) v(op{j}) v(on{j})" for j in range(3))
     spice.run(folder, "preamp", head("preamplifier at the fit input common modes", env)
@@ -251,21 +248,25 @@ def fit_preamp(folder, env, vics):
         cm = 0.5 * (fine[:, column + 1] + fine[:, column + 2])
         out_cm.append(np.interp(s, x, cm))
         swing.append(0.5 * (wide[-1, column] - wide[0, column]))
+    return Preamp(vic=tuple(vics), shift=tuple(shift), gain=tuple(gain), out_cm=tuple(out_cm),
+                  swing=float(np.mean(swing)), tau=float("nan"))
+
+
+def preamp_tau(folder, env, vic, shift):
+    """The pole, from the zero crossing of OP - ON after large steps, loaded by the comparator."""
     spice.run(folder, "preamp_step", head("preamplifier step", env)
-              + PREAMP_STEP.format(vic=vics[1], low=shift[1] - 0.15, high=shift[1] + 0.15))
+              + PREAMP_STEP.format(vic=vic, low=shift - 0.15, high=shift + 0.15))
     step = spice.table(Path(folder) / "preamp_step.dat", 2)
     t, d, od = step[:, 0], step[:, 1], step[:, 2]
     lags = []
     for lo, hi in ((50e-9, 250e-9), (250e-9, 450e-9)):
         window = (t >= lo) & (t <= hi)
-        lags.append(crossing(t[window], od[window]) - crossing(t[window], d[window], shift[1]))
-    tau = float(np.mean(lags)) / np.log(2)
-    return Preamp(vic=tuple(vics), shift=tuple(shift), gain=tuple(gain), out_cm=tuple(out_cm),
-                  swing=float(np.mean(swing)), tau=tau)
+        lags.append(crossing(t[window], od[window]) - crossing(t[window], d[window], shift))
+    return float(np.mean(lags)) / np.log(2)
 
 
-def fit_comp(folder, env, cms, vdd, ramp):
-    """Trip points read by a ramp of `ramp` V/s at the comparator input; delay law from steps."""
+def comp_trips(folder, env, cms, vdd, ramp):
+    """(rise, fall) lists at the common modes cms, read by a ramp of `ramp` V/s at the comparator input."""
     low, high = -COMP_SPAN, COMP_SPAN
     top = 1e-6 + (high - low) / ramp
     turn, end = top + 1e-6, 2 * top
@@ -282,8 +283,7 @@ def fit_comp(folder, env, cms, vdd, ramp):
         co = data[:, 2 + j]
         rise.append(np.interp(crossing(t[up], co[up], vdd / 2), t, d))
         fall.append(np.interp(crossing(t[down], co[down], vdd / 2), t, d))
-    law = comp_law(folder, env, cms[1], rise[1], fall[1], vdd)
-    return Comp(cm=tuple(cms), rise=tuple(rise), fall=tuple(fall), **law)
+    return rise, fall
 
 
 def comp_slow(folder, env, cm, vdd, ramp, rise, fall, near=0.003):
@@ -356,7 +356,7 @@ def fit_obuf(folder, env, vdd):
     return Obuf(delay_rise=rise, delay_fall=fall)
 
 
-def fit_noise(folder, env, atten, preamp):
+def noise_rms(folder, env, atten, preamp):
     """Output noise of the front end at the trip point at 0 V, over 1 kHz to 10 GHz, divided by the
     gain from the bus to OP - ON: an estimate from .noise of the noise at the bus."""
     vic = atten.vic(0.0)
@@ -365,4 +365,4 @@ def fit_noise(folder, env, atten, preamp):
                     + NOISE.format(vcm=0.0, vd=vd))
     onoise = spice.printed(log, ["onoise_v"])["onoise_v"]
     gain = atten.k * preamp.at(vic)[1]
-    return Noise(bus_rms=onoise / gain, tau=preamp.tau)
+    return onoise / gain
