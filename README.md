@@ -74,9 +74,13 @@ model/ holds one module a part: the attenuator (k, and VM against the bus curren
 
 | Corner | Trip error | Model tPLH / tPHL / skew | Transistors tPLH / tPHL / skew | Eye at +-200 mV | Eye at +-1.5 V | Noise at the bus |
 |---|---|---|---|---|---|---|
-TABLE
+| tt | 0.48 mV | 25.5 / 27.3 / 1.89 | 25.8 / 27.7 / 1.98 | 393 mV, 0.71 UI | 2990 mV, 0.98 UI | 1011 |
+| ss | 0.55 mV | 28.3 / 29.7 / 1.49 | 28.9 / 30.7 / 1.87 | 394 mV, 0.76 UI | 2992 mV, 0.98 UI | 761 |
+| ff | 0.48 mV | 20.0 / 22.3 / 2.35 | 20.5 / 22.7 / 2.26 | 392 mV, 0.70 UI | 2989 mV, 0.98 UI | 1128 |
+| sf | 0.50 mV | 26.8 / 28.4 / 1.68 | 27.1 / 29.0 / 1.85 | 393 mV, 0.70 UI | 2990 mV, 0.98 UI | 992 |
+| fs | 0.48 mV | 24.2 / 26.3 / 2.07 | 24.5 / 26.6 / 2.17 | 393 mV, 0.72 UI | 2990 mV, 0.98 UI | 989 |
 
-Figures from `signoff run signoff/needlerx.toml` (model bench, 0 V common mode, each corner at its own temperature); delays at +-1.5 V in ns, eyes as height at the pins in mV and width of RO in UI, noise in uV rms as an estimate from .noise over 1 kHz to 10 GHz. The model's delay against overdrive follows the transistors within 2 ns from 200 mV up but is 27 to 32 ns early at 20 mV (doc/notes.md).
+Figures from `signoff run signoff/needlerx.toml` (model bench, 0 V common mode, each corner at its own temperature); delays at +-1.5 V in ns, eyes as height at the pins in mV and width of RO in UI, noise in uV rms as an estimate from .noise over 1 kHz to 10 GHz. The model's delay against overdrive follows the transistors within 3 ns from 200 mV up, but is 8 to 15 ns early at 50 mV and 22 to 37 ns early at 20 mV, since one pole does not hold the preamplifier's small and large signals alike (doc/notes.md). The production test's ramp reads each trip point 0.70 to 0.85 mV further out at the bus than a ramp ten times slower.
 
 ![model eye at +-200 mV](doc/eye_200mv.png)
 
