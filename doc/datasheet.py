@@ -539,7 +539,7 @@ def plot_trip(trip, models, path):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata={"Software": "doc/datasheet.py (make datasheet)"})
     plt.close(figure)
 
 
@@ -560,7 +560,7 @@ def plot_overdrive(models, path):
     panels[0].set_ylabel("delay (ns)")
     panels[0].legend(fontsize=6)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata={"Software": "doc/datasheet.py (make datasheet)"})
     plt.close(figure)
 
 
@@ -582,7 +582,7 @@ def plot_icc(icc_cm, icc_corners, path):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.02, 1.0))
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata={"Software": "doc/datasheet.py (make datasheet)"})
     plt.close(figure)
 
 

@@ -44,7 +44,7 @@ def eye_png(model, about, name, level, seed, path):
                  f"RO width {figures['width_ui']:.2f} UI", fontsize=7)
     ax.tick_params(labelsize=7)
     fig.tight_layout()
-    fig.savefig(path)
+    fig.savefig(path, metadata={"Software": "model/plots.py (make model-plots)"})
     plt.close(fig)
 
 
