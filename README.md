@@ -154,7 +154,7 @@ Two commands do everything on a fresh machine:
 | KLayout Python module (klayout.db) | the layout scripts; `make` uses $PYTHON_EXE where it is set, and .ci/run installs the klayout package where no Python has it |
 | Python 3 with pytest, numpy, scipy and matplotlib | the link and delay measurements, the model, the datasheet generator and their tests; .ci/run installs them with pip |
 
-The whole of `.ci/run` took 781 s and 858 s of wall time in two runs on 8 cores in a fresh clone with an empty HOME, nearly all of it in the channel's `signoff run` on the extracted preamplifier and comparator. `make check` prints signoff/pending before the sign-off run.
+The whole of `.ci/run` took 1592 s of wall time on 8 cores in a fresh clone with an empty HOME (commit d466b34), nearly all of it in the channel's `signoff run`: 1150 s for its rows, of which the model bench takes about 3 minutes at its five corners, and 384 s for its three planted faults, which rerun the model bench and the two start-up benches. `make check` prints signoff/pending before the sign-off run.
 
 ## Repository
 
