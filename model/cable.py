@@ -4,7 +4,7 @@ sections: series loop L and R, then the pair's C. The model solves it as a linea
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import linalg, signal
+from scipy import signal
 
 
 @dataclass(frozen=True)
@@ -96,9 +96,6 @@ class Driver:
         ui = 1.0 / self.rate
         stop = start + len(bits) * ui + tail
         t = np.arange(int(np.ceil(stop / dt)) + 1) * dt
-        level = np.full(len(bits) + 1, 0.0)
-        level[0] = idle
-        level[1:] = bits
         times = [0.0]
         values = [2 * idle - 1]
         previous = idle
