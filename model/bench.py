@@ -130,15 +130,14 @@ def step_points(rise, fall, overdrives, begin, before=0.2e-6, after=AFTER, edge=
     return points, steps, t
 
 
-def overdrive_delay(t, v, ro, step, threshold):
-    """From A - B crossing the trip point to RO crossing threshold, after the step."""
+def step_delay(t, v, step, edges):
+    """From A - B crossing the trip point to the first RO edge of the step's sense, within AFTER
+    of the step; edges are [(instant, sense)]."""
     instant, start, end, trip = step
-    window = (t >= instant) & (t <= instant + AFTER)
-    crossings = eye.zero_crossings(t[window], v[window] - trip)
-    outputs = eye.zero_crossings(t[window], ro[window] - threshold)
     sense = 1 if end > start else -1
-    through = [c for c, s in crossings if s == sense]
-    after = [c for c, s in outputs if s == sense]
+    window = (t >= instant) & (t <= instant + AFTER)
+    through = [c for c, s in eye.zero_crossings(t[window], v[window] - trip) if s == sense]
+    after = [c for c, s in edges if s == sense and instant <= c <= instant + AFTER]
     if not through or not after:
         raise BenchError(f"no RO edge for the step at {instant:g} s")
     return after[0] - through[0]
@@ -153,8 +152,14 @@ def transistor_overdrive(env, rise, fall):
     folder, _ = run_in(env, "overdrive", text)
     data = spice.table(folder / "overdrive.dat", 2)
     t, v, ro = data[:, 0], data[:, 1], data[:, 2]
-    delays = [overdrive_delay(t, v, ro, step, env["vdd"] / 2) for step in steps]
+    edges = eye.zero_crossings(t, ro - env["vdd"] / 2)
+    delays = [step_delay(t, v, step, edges) for step in steps]
     return delays[0::2], delays[1::2]
+
+
+def comparator_ramp(atten, preamp):
+    """The production test's ramp as the comparator sees it at 0 V, V/s."""
+    return TEST_RAMP * atten.k * preamp.at(atten.vic(0.0))[1]
 
 
 def fit_channel(env, pool):
@@ -167,8 +172,7 @@ def fit_channel(env, pool):
     tau = pool.submit(fit.preamp_tau, folder, env, vics[1], preamp.shift[1])
     noise = pool.submit(fit.noise_rms, folder, env, atten, preamp)
     obuf = pool.submit(fit.fit_obuf, folder, env, vdd)
-    ramp = TEST_RAMP * atten.k * preamp.at(atten.vic(0.0))[1]
-    rise, fall = fit.comp_trips(folder, env, preamp.out_cm, vdd, ramp)
+    rise, fall = fit.comp_trips(folder, env, preamp.out_cm, vdd, comparator_ramp(atten, preamp))
     law = fit.comp_law(folder, env, preamp.out_cm[1], rise[1], fall[1], vdd)
     comp = Comp(cm=tuple(preamp.out_cm), rise=tuple(rise), fall=tuple(fall), **law)
     preamp = replace(preamp, tau=tau.result())
@@ -189,17 +193,8 @@ def model_overdrive(model, rise, fall):
     t = np.arange(0, stop, DT)
     v = np.interp(t, [p[0] for p in points], [p[1] for p in points])
     edges = model.receive(t, v, 0.0, high=False)
-    out = []
-    for step in steps:
-        instant, start, end, trip = step
-        sense = 1 if end > start else -1
-        window = (t >= instant) & (t <= instant + AFTER)
-        crossing = [c for c, s in eye.zero_crossings(t[window], v[window] - trip) if s == sense]
-        after = [e for e, s in edges if s == sense and instant <= e <= instant + AFTER]
-        if not crossing or not after:
-            raise BenchError(f"no model RO edge for the step at {instant:g} s")
-        out.append(after[0] - crossing[0])
-    return out[0::2], out[1::2]
+    delays = [step_delay(t, v, step, edges) for step in steps]
+    return delays[0::2], delays[1::2]
 
 
 def model_switching(model, line):
@@ -212,8 +207,8 @@ def model_switching(model, line):
     edges = model.receive(t, pins, 0.0, high=True)
     inputs = eye.zero_crossings(t[t > start], pins[t > start])
     rising, falling = eye.delays(inputs, [e for e in edges if e[0] > start])
-    return {"tplh_ns": max(rising) * 1e9, "tphl_ns": max(falling) * 1e9,
-            "skew_ns": max(eye.skews(inputs, rising, falling)) * 1e9}
+    return {"tplh_ns": max(d for _, d in rising) * 1e9, "tphl_ns": max(d for _, d in falling) * 1e9,
+            "skew_ns": max(measure.pulse_skews(rising, falling)) * 1e9}
 
 
 def eye_record(model, line, level, seed):
@@ -259,8 +254,7 @@ def main():
     vic0 = model.atten.vic(0.0)
     cm0 = model.preamp.at(vic0)[2]
     trips0 = model.comp.trips(cm0)
-    rate = TEST_RAMP * model.atten.k * model.preamp.at(vic0)[1]
-    slow = fit.comp_slow(folder, env, cm0, env["vdd"], rate / 10, *trips0)
+    slow = fit.comp_slow(folder, env, cm0, env["vdd"], comparator_ramp(model.atten, model.preamp) / 10, *trips0)
     lag = [abs(model.preamp.inverse(ramp, vic0) - model.preamp.inverse(still, vic0)) / model.atten.k
            for ramp, still in zip(trips0, slow)]
     grid = np.linspace(-7, 12, 39)

@@ -55,8 +55,9 @@ def zero_crossings(t, v):
 
 
 def delays(inputs, edges):
-    """(tPLH list, tPHL list): from each input crossing to the first RO edge after it, which must be
-    of the same sense and come before the next input crossing."""
+    """(rising, falling) lists of (input instant, delay), as benches/measure.edge_delays gives them:
+    from each input crossing to the first RO edge after it, which must be of the same sense and
+    come before the next input crossing."""
     rising, falling = [], []
     times = np.array([e[0] for e in edges])
     for number, (instant, sense) in enumerate(inputs):
@@ -64,17 +65,5 @@ def delays(inputs, edges):
         n = np.searchsorted(times, instant)
         if n == len(times) or times[n] > after or edges[n][1] != sense:
             raise ValueError(f"no RO edge of the input's sense after {instant:g} s")
-        (rising if sense > 0 else falling).append(times[n] - instant)
+        (rising if sense > 0 else falling).append((instant, times[n] - instant))
     return rising, falling
-
-
-def skews(inputs, rising, falling):
-    """|tPLH - tPHL| of each high pulse: a rising edge and the falling edge after it."""
-    out, r, f = [], iter(rising), iter(falling)
-    pairs = [(sense, (next(r) if sense > 0 else next(f))) for _, sense in inputs]
-    for (s1, d1), (s2, d2) in zip(pairs, pairs[1:]):
-        if s1 > 0 and s2 < 0:
-            out.append(abs(d1 - d2))
-    if not out:
-        raise ValueError("no whole pulse in the record")
-    return out

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from model import spice
+from model import eye, spice
 from model.atten import Atten
 from model.obuf import Obuf
 from model.preamp import Preamp
@@ -192,12 +192,10 @@ def head(title, env):
 
 def crossing(x, y, level=0.0):
     """The first x where y crosses level, by linear interpolation; none fails."""
-    y = np.asarray(y) - level
-    index = np.nonzero(np.signbit(y[:-1]) != np.signbit(y[1:]))[0]
-    if len(index) == 0:
+    found = eye.zero_crossings(np.asarray(x), np.asarray(y) - level)
+    if not found:
         raise FitError("no crossing")
-    i = index[0]
-    return x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i])
+    return found[0][0]
 
 
 def first_order_tau(frequency, magnitude):

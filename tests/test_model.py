@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import measure  # noqa: E402
 from model import bench, eye, fit, params  # noqa: E402
 from model.atten import Atten  # noqa: E402
 from model.cable import Driver, Line  # noqa: E402
@@ -229,9 +230,10 @@ def test_delays_and_skews():
     inputs = [(0.0, 1), (100e-9, -1), (200e-9, 1), (300e-9, -1)]
     edges = [(20e-9, 1), (125e-9, -1), (221e-9, 1), (322e-9, -1)]
     rising, falling = eye.delays(inputs, edges)
-    assert rising == pytest.approx([20e-9, 21e-9])
-    assert falling == pytest.approx([25e-9, 22e-9])
-    assert eye.skews(inputs, rising, falling) == pytest.approx([5e-9, 1e-9])
+    assert [d for _, d in rising] == pytest.approx([20e-9, 21e-9])
+    assert [d for _, d in falling] == pytest.approx([25e-9, 22e-9])
+    assert [i for i, _ in falling] == [100e-9, 300e-9]
+    assert measure.pulse_skews(rising, falling) == pytest.approx([5e-9, 1e-9])
     with pytest.raises(ValueError):
         eye.delays(inputs, [(20e-9, -1)] + edges[1:])
 
