@@ -32,7 +32,7 @@ ib3 0 b3 pwl(0 0 2u 0 2.1u 0.7m 4u 0.7m 4.1u -0.7m 6u -0.7m)
 x3 a3 b3 xp3 xn3 vcc3 0 atten
 xpre3 xp3 xn3 op3 on3 nbias pbias vccp 0 preamp
 
-* comparator input and wire
+* gain stage input and wire
 cop1 op1 0 100f
 con1 on1 0 100f
 cop2 op2 0 100f

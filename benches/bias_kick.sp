@@ -1,6 +1,7 @@
 needlerx reference start-up from its zero-current state: nbias held at gnd with vcc up, then let go
 .include ip/bias.sp
 .include ip/preamp.sp
+.include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
 
@@ -15,7 +16,8 @@ xhold nbias hold 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=
 * the channel's consumers of nbias and pbias
 vic ic 0 2.6
 xpre ic ic op on nbias pbias vcc 0 preamp
-xcmp op on co nbias pbias vcc 0 comp
+xgain op on gp gn nbias vcc 0 gain
+xcmp gp gn co nbias pbias vcc 0 comp
 xbuf co ro vcc 0 obuf
 cload ro 0 15p
 

@@ -2,6 +2,7 @@ needlerx reference start-up, the reference current watched through a copy of NBI
 .include ip/atten.sp
 .include ip/bias.sp
 .include ip/preamp.sp
+.include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
 .include ip/needlerx.sp

@@ -14,13 +14,13 @@ xbias vccb 0 nbias pbias bias
 
 * differential ramp up and down from a known low state, then steps between -375 and +375 mv
 * 0.5 mv/us, because regeneration near a trip point is slow and a faster ramp reads both trips late
-vdiff vd 0 pwl(0 -25m 5u -25m 105u 25m 110u 25m 210u -25m 215u -375m
-+ 220u -375m 220.002u 375m 220.3u 375m 220.302u -375m 220.6u -375m)
+vdiff vd 0 pwl(0 -50m 5u -50m 205u 50m 210u 50m 410u -50m 415u -375m
++ 420u -375m 420.002u 375m 420.3u 375m 420.302u -375m 420.6u -375m)
 bop opsrc 0 v={vcm}+0.5*v(vd)
 bon onsrc 0 v={vcm}-0.5*v(vd)
-* preamp output resistance
-rop opsrc op 18k
-ron onsrc on 18k
+* gain stage output resistance
+rop opsrc op 13.6k
+ron onsrc on 13.6k
 xdut op on co nbias pbias vcc 0 comp
 xbuf co ro vcco 0 obuf
 cload ro 0 15p
@@ -29,13 +29,13 @@ cload ro 0 15p
 
 .control
 save v(vd) v(co) i(vcc)
-tran 2n 220.6u 0 20n
+tran 2n 420.6u 0 20n
 meas tran up_v find v(vd) when v(co)=$&vmid rise=1
 meas tran down_v find v(vd) when v(co)=$&vmid fall=1
-meas tran rise_s trig at=220.001u targ v(co) val=$&vmid rise=2
-meas tran fall_s trig at=220.301u targ v(co) val=$&vmid fall=2
-meas tran ihigh avg i(vcc) from=107u to=109u
-meas tran ilow avg i(vcc) from=211u to=213u
+meas tran rise_s trig at=420.001u targ v(co) val=$&vmid rise=2
+meas tran fall_s trig at=420.301u targ v(co) val=$&vmid fall=2
+meas tran ihigh avg i(vcc) from=207u to=209u
+meas tran ilow avg i(vcc) from=411u to=413u
 let hyst = (up_v - down_v)*1e3
 let trip_up = up_v*1e3
 let trip_down = down_v*1e3
@@ -57,14 +57,14 @@ echo "idd_ua = $&idd"
 * failed measure leaves its name undefined and the let after it voids the run
 alterparam cmdrop = 0.25
 reset
-tran 2n 212u 0 20n
+tran 2n 412u 0 20n
 meas tran up_cm25_v find v(vd) when v(co)=$&vmid rise=1
 meas tran down_cm25_v find v(vd) when v(co)=$&vmid fall=1
 let hyst_cm25 = (up_cm25_v - down_cm25_v)*1e3
 echo "hyst_cm25_mv = $&hyst_cm25"
 alterparam cmdrop = 0.5
 reset
-tran 2n 212u 0 20n
+tran 2n 412u 0 20n
 meas tran up_cm50_v find v(vd) when v(co)=$&vmid rise=1
 meas tran down_cm50_v find v(vd) when v(co)=$&vmid fall=1
 let hyst_cm50 = (up_cm50_v - down_cm50_v)*1e3

@@ -1,4 +1,4 @@
-"""Post step of the switching bench: worst delays and pulse skew from the record."""
+"""Post step of the switching bench: worst delays, pulse skew and pulse-width distortion from the record."""
 
 import os
 import sys
@@ -18,6 +18,7 @@ def main():
     print(f"tplh_ns = {max(delay for _, delay in rising) * 1e9:.4g}")
     print(f"tphl_ns = {max(delay for _, delay in falling) * 1e9:.4g}")
     print(f"skew_ns = {max(measure.pulse_skews(rising, falling)) * 1e9:.4g}")
+    print(f"pwd_ns = {max(measure.pulse_width_distortions(rising, falling)) * 1e9:.4g}")
 
 
 if __name__ == "__main__":

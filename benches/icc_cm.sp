@@ -2,6 +2,7 @@ needlerx supply current and bus pin current against common mode, 10 Mbps alterna
 .include ip/atten.sp
 .include ip/bias.sp
 .include ip/preamp.sp
+.include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
 .include ip/needlerx.sp

@@ -2,6 +2,7 @@ needlerx bus input current, one pin driven and the other grounded
 .include ip/atten.sp
 .include ip/bias.sp
 .include ip/preamp.sp
+.include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
 .include ip/needlerx.sp

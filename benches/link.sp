@@ -2,6 +2,7 @@ needlerx link: PRBS7 at 10 Mbps through 4 m of cat5e, two stop bits, then the id
 .include ip/atten.sp
 .include ip/bias.sp
 .include ip/preamp.sp
+.include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
 .include ip/needlerx.sp

@@ -119,6 +119,15 @@ def pulse_skews(rising, falling):
     return skews
 
 
+def pulse_width_distortions(rising, falling):
+    """|tPHL - tPLH| of each whole pulse, high and low: an edge and the opposite edge that follows it."""
+    edges = sorted([(instant, delay, 1) for instant, delay in rising] + [(instant, delay, -1) for instant, delay in falling])
+    found = [abs(later[1] - first[1]) for first, later in zip(edges, edges[1:]) if first[2] != later[2]]
+    if not found:
+        raise RecordError("no whole pulse in the record")
+    return found
+
+
 def bit_errors(time, output, supply, instants, expected):
     """Samples output at each instant against half the supply there; counts those unlike expected."""
     if len(instants) != len(expected):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 EDGE = 5e-9
 CABLE_DELAY = 4 * 5.2e-9
-START = 5e-6
+START = 3e-6
 IDLE_SAMPLES = 20
 IDLE_FIRST = 200e-9
 HISTORY = [1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1]

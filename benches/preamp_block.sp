@@ -1,4 +1,4 @@
-preamplifier alone, loaded by the comparator: shift against common mode, gain and delay
+preamplifier alone, loaded by the gain stage: shift against common mode, gain and delay
 .include ip/preamp.sp
 .include ip/bias.sp
 .param vdd=5.0 vstep=0.15
@@ -31,12 +31,16 @@ x1 xp1 xn1 op1 on1 nbias pbias v1 0 preamp
 x2 xp2 xn2 op2 on2 nbias pbias v2 0 preamp
 x3 xp3 xn3 op3 on3 nbias pbias v3 0 preamp
 
-* each output pair loaded by its comparator and buffer
+* each output pair loaded by its gain stage, comparator and buffer
+.include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
-xc1 op1 on1 co1 nbias pbias vs 0 comp
-xc2 op2 on2 co2 nbias pbias vs 0 comp
-xc3 op3 on3 co3 nbias pbias vs 0 comp
+xg1 op1 on1 gp1 gn1 nbias vs 0 gain
+xg2 op2 on2 gp2 gn2 nbias vs 0 gain
+xg3 op3 on3 gp3 gn3 nbias vs 0 gain
+xc1 gp1 gn1 co1 nbias pbias vs 0 comp
+xc2 gp2 gn2 co2 nbias pbias vs 0 comp
+xc3 gp3 gn3 co3 nbias pbias vs 0 comp
 xo1 co1 ro1 vs 0 obuf
 xo2 co2 ro2 vs 0 obuf
 xo3 co3 ro3 vs 0 obuf

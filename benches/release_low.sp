@@ -2,6 +2,7 @@ needlerx fail-safe settling when the driver releases the bus after a low bit
 .include ip/atten.sp
 .include ip/bias.sp
 .include ip/preamp.sp
+.include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
 .include ip/needlerx.sp

@@ -2,6 +2,7 @@ needlerx trip points, the production test
 .include ip/atten.sp
 .include ip/bias.sp
 .include ip/preamp.sp
+.include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
 .include ip/needlerx.sp

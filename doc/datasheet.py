@@ -23,7 +23,7 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
-BLOCKS = ["atten", "bias", "preamp", "comp", "obuf"]
+BLOCKS = ["atten", "bias", "preamp", "gain", "comp", "obuf"]
 TEMPS = [-40, 27, 125]
 NOT_RUN = "not run"
 CONFIG = "signoff/needlerx.toml"

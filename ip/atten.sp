@@ -52,6 +52,13 @@ xr2b13 bm vm GND sky130_fd_pr__res_high_po w=5.73 l=94
 xr2b14 bm vm GND sky130_fd_pr__res_high_po w=5.73 l=94
 xr2b15 bm vm GND sky130_fd_pr__res_high_po w=5.73 l=94
 
+* compensation: r1 c1 = r2 c2, so the divider node carries no pole of its own. each half of r1 has
+* its own mim so no plate sees more than half the pin-to-xp voltage, 4.3 v at the bus limits
+xc1a A a3 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6 ; 0.63 pf, twice c2 r2 / r1 over the 2.8 pf on xp
+xc1b a3 XP sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+xc2a B b3 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+xc2b b3 XN sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+
 * class ab bias, copies at a quarter of the follower
 xrt0 VCC t1 GND sky130_fd_pr__res_high_po w=0.69 l=136 ; 64 kohm strip, 4 over 7 puts vm near 0.6 vcc
 xrt1 t1 t2 GND sky130_fd_pr__res_high_po w=0.69 l=136
@@ -86,12 +93,12 @@ cwam am GND 10f
 cwbm bm GND 10f
 cwa1 a1 GND 3f
 cwa2 a2 GND 3f
-cwa3 a3 GND 3f
+cwa3 a3 GND 20f ; two mim bottom plates
 cwa4 a4 GND 3f
 cwa5 a5 GND 3f
 cwb1 b1 GND 3f
 cwb2 b2 GND 3f
-cwb3 b3 GND 3f
+cwb3 b3 GND 20f
 cwb4 b4 GND 3f
 cwb5 b5 GND 3f
 cwt1 t1 GND 2f

@@ -3,26 +3,28 @@
 
 * m repeats a drawn finger; mult sizes its one mismatch draw to the whole width
 
-* tail mirror, one row of 0.5 um fingers so every copy sees the same width
+* tail mirror, two rows of 0.5 um fingers so every copy sees the same width
 xmr1 NT PBIAS VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 m=2 mult=2 ad=1.54 as=1.54 pd=8.12 ps=8.12 ; iref copy, 10 um
 xmr2 NT NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=8 mult=8 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 4 um as the bias reference, in fingers
-xmt S NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=24 mult=24 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 3 x iref, 30 ua
+xmt S NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=48 mult=48 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 6 x iref, 60 ua
 
 * input pair, in its own p-well over deep n-well, body on S
 xm1 ON XP S S sky130_fd_pr__nfet_g5v0d10v5 w=25 l=4 m=8 mult=8 ad=5.125 as=5.125 pd=25.41 ps=25.41 ; 200 um, 800 um2 for offset, wide for gm/id near 16
 xm2 OP XN S S sky130_fd_pr__nfet_g5v0d10v5 w=25 l=4 m=8 mult=8 ad=5.125 as=5.125 pd=25.41 ps=25.41
-* loads 16.6 kohm in two strips each, sets vcc - 0.35 v and the gain of 4.5 at the drawn 3 : 1 tail
-xrl1a VCC la GND sky130_fd_pr__res_high_po_1p41 l=34.8
-xrl1b la OP GND sky130_fd_pr__res_high_po_1p41 l=34.8
-xrl2a VCC lb GND sky130_fd_pr__res_high_po_1p41 l=34.8
-xrl2b lb ON GND sky130_fd_pr__res_high_po_1p41 l=34.8
+* loads 9.6 kohm in two strips each: half the load at twice the current halves the output pole,
+* vcc - 0.41 v and gain 4.5 at the drawn 6 : 1 tail. 2.85 um strips, because a load mismatch
+* offsets the input by dr/r x 0.41 v / 4.5, the largest term of the threshold spread
+xrl1a VCC la GND sky130_fd_pr__res_high_po_2p85 l=40.6
+xrl1b la OP GND sky130_fd_pr__res_high_po_2p85 l=40.6
+xrl2a VCC lb GND sky130_fd_pr__res_high_po_2p85 l=40.6
+xrl2b lb ON GND sky130_fd_pr__res_high_po_2p85 l=40.6
 
 * fail-safe offset
-* a quarter-scale pair at the same density with its gates 0.92 % of vcc apart shifts the input by
-* about m dv = 0.25 x 46 mv, whatever gm does. expected drift +-10 % (+-1.15 mv) from vcc over 4.5 to
+* a quarter-scale pair at the same density with its gates 0.91 % of vcc apart shifts the input by
+* about m dv = 0.25 x 45 mv, whatever gm does. expected drift +-10 % (+-1.15 mv) from vcc over 4.5 to
 * 5.5 v. extracted -10.1 to -10.4 mv at ss, -40 c and -12.1 to -12.5 mv at ff, 125 c, and within
 * 0.4 mv over the input common mode.
-xmta SA NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=6 mult=6 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 0.75 x iref, m = 0.25
+xmta SA NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=12 mult=12 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 1.5 x iref, m = 0.25
 xma1 ON TP SA SA sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=4 m=4 mult=4 ad=2.5625 as=2.5625 pd=12.91 ps=12.91 ; quarter of m1, own p-well
 xma2 OP TN SA SA sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=4 m=4 mult=4 ad=2.5625 as=2.5625 pd=12.91 ps=12.91
 * rd1 and rd3 in eight strips each, 261.6 kohm, folded alike
@@ -34,7 +36,7 @@ xrd1e d4 d5 GND sky130_fd_pr__res_high_po_0p35 l=31.9
 xrd1f d5 d6 GND sky130_fd_pr__res_high_po_0p35 l=31.9
 xrd1g d6 d7 GND sky130_fd_pr__res_high_po_0p35 l=31.9
 xrd1h d7 TP GND sky130_fd_pr__res_high_po_0p35 l=31.9
-xrd2 TP TN GND sky130_fd_pr__res_high_po_1p41 l=20.2 ; 4.9 kohm, dv = 0.92 % of vcc
+xrd2 TP TN GND sky130_fd_pr__res_high_po_1p41 l=19.8 ; 4.8 kohm, dv = 0.91 % of vcc, centre 2 mv inside -115 mv at the bus
 xrd3a TN e1 GND sky130_fd_pr__res_high_po_0p35 l=31.9
 xrd3b e1 e2 GND sky130_fd_pr__res_high_po_0p35 l=31.9
 xrd3c e2 e3 GND sky130_fd_pr__res_high_po_0p35 l=31.9

@@ -231,36 +231,37 @@ def draw(name="comp"):
     #   cross       m6 m5 m5 m6
     # every device centred on the quad; the d1 mirror (m3, m6) and the d2 mirror
     # (m4, m5) share that centroid, so gradients move both trip points alike
-    wq = 5 * SD + 4 * 3.0
+    wq = 5 * SD + 4 * 1.0
     xq = at(wq)
     dio = ["d1", ("d1", "t"), "VCC", ("d2", "b"), "d2", ("d2", "b"), "VCC", ("d1", "t"), "d1"]
-    p2 = c.row(xq, 47.5, 12.0, 3.0, dio, True)
+    p2 = c.row(xq, 47.5, 4.0, 1.0, dio, True)
     bus(c, pads(p2, "d1"), xa=x_d1)
     bus(c, pads(p2, "d2"), xb=x_d2)
-    c.rail(50.0, strips(p2, "VCC"), xa=x_vcc)
-    c.rail(53.5, strips(p2, "d2"), xb=x_d2)
-    c.rail(57.0, strips(p2, "d1"), xa=x_d1)
+    c.rail(48.3, strips(p2, "VCC"), xa=x_vcc)
+    c.rail(49.5, strips(p2, "d2"), xb=x_d2)
+    c.rail(50.7, strips(p2, "d1"), xa=x_d1)
 
     crs = ["d2", ("d1", "t"), "VCC", ("d2", "b"), "d1", ("d2", "b"), "VCC", ("d1", "t"), "d2"]
-    p1 = c.row(xq, 62.0, 14.25, 3.0, crs, True)
+    p1 = c.row(xq, 54.0, 6.6, 1.0, crs, True)
     t1 = bus(c, pads(p1, "d1"), xa=x_d1)
     bus(c, pads(p1, "d2"), xb=x_d2)
-    c.rail(65.0, strips(p1, "VCC"), xa=x_vcc)
-    c.rail(69.0, strips(p1, "d1"), xa=x_d1)
-    c.rail(73.5, strips(p1, "d2"), xb=x_d2)
+    c.rail(55.0, strips(p1, "VCC"), xa=x_vcc)
+    c.rail(57.3, strips(p1, "d1"), xa=x_d1)
+    c.rail(59.6, strips(p1, "d2"), xb=x_d2)
 
-    # n-well tap, vcc
-    c.tapstrip(2.0, g(xr + 5.0), 78.5, False)
+    # n-well tap, vcc; side strips keep every p-diffusion within 15 um of a tap
+    yt = 62.85
+    c.tapstrip(2.0, g(xr + 5.0), yt, False)
     for x in (g(xq - 0.93), g(xq + wq + 0.93)):
-        c.tapv(x, 37.0, 78.0, False)
-        c.box("tap", x - 0.205, 77.9, x + 0.205, 78.5)
-        c.box("nsdm", x - 0.33, 77.9, x + 0.33, 78.5)
-    c.mcon(x_vcc, 78.5)
+        c.tapv(x, 37.0, yt - 0.5, False)
+        c.box("tap", x - 0.205, yt - 0.6, x + 0.205, yt)
+        c.box("nsdm", x - 0.33, yt - 0.6, x + 0.33, yt)
+    c.mcon(x_vcc, yt)
 
     # trunks: d1 left, d2 right
-    c.m1(x_vcc - 0.3, 40.7, x_vcc + 0.3, 78.7)
+    c.m1(x_vcc - 0.3, 40.7, x_vcc + 0.3, yt + 0.2)
     c.m1(x_d1 - 0.25, 23.2, x_d1 + 0.25, t1[3])
-    c.m1(x_d2 - 0.25, 19.2, x_d2 + 0.25, 73.8)
+    c.m1(x_d2 - 0.25, 19.2, x_d2 + 0.25, 59.9)
     c.m1(x_gnd - 0.3, 0.7, x_gnd + 0.3, 33.8)
     c.label("VCC", x_vcc, 60.0)
     c.label("GND", x_gnd, 20.0)
@@ -268,8 +269,8 @@ def draw(name="comp"):
     c.m1(0.8, 5.0, 1.4, 6.0)
     c.label("PBIAS", 1.1, 5.5)
 
-    c.box("nwell", 1.0, 36.5, g(xr + 6.0), 79.5)
-    c.box("hvi", 0.0, 0.0, g(x_gnd + 1.2), 80.5)
+    c.box("nwell", 1.0, 36.5, g(xr + 6.0), yt + 1.0)
+    c.box("hvi", 0.0, 0.0, g(x_gnd + 1.2), yt + 2.0)
     return c
 
 

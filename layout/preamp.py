@@ -8,12 +8,13 @@ import draw as d  # noqa: E402
 LP = 4.0
 PAIR_GATES = "dAABBBBAAd"
 PAIR_STRIPS = "SSaSbSbSaSS"
-MIRROR_UNITS = "TTRTATTRTATRTTATRTT"
-RL = 34.8
+MIRROR_UNITS = "TTRTATTTATTTATRTT"
+RL = 40.6
+RLW = 2.85
 RD = 31.9
-RD2 = 20.2
-YB = 7.5
-Y0 = 30.5
+RD2 = 19.8
+YB = 8.2
+Y0 = 31.2
 
 
 def tie(c, x, y):
@@ -143,36 +144,44 @@ def draw(ly, c):
     qp = pair(c, qx, YB, 12.5, 1, top="B", dummy_side="top")
     dy = mp["dy"]
 
-    # tail mirror: one row of 0.5 um fingers, xmr2 : xmt : xmta = 8 : 24 : 6, each unit two fingers
-    # round a drain, interleaved about the centre (t t r t a t t r t a ...), end dummies shorted to gnd
-    xm, ym, wm, lm = 2.0, 1.2, 0.5, 2.0
+    # tail mirror: xmr2 : xmt : xmta = 8 : 48 : 12 in two rows of 0.5 um fingers, each unit two fingers
+    # round a drain, interleaved about the centre (t t r t a t t t a ...); the second row mirrors the
+    # first across the drain buses, one device a column; end dummies shorted to gnd
+    xm, wm, lm = 2.0, 0.5, 2.0
+    ym1, ym2 = 1.2, 5.56
     ng = 2 * len(MIRROR_UNITS) + 2
-    mm = d.mos(c, xm, ym, wm, lm, ng, top=0.3, bottom=0.2)
-    bar = d.poly_contact(c, mm["gates"][1][0], ym + wm + 0.3, mm["gates"][-2][1], ym + wm + 0.71, metal=False)
-    for gi, si in ((0, 0), (ng - 1, ng)):
-        gx0, gx1 = mm["gates"][gi]
-        li = d.poly_contact(c, gx0, ym + wm + 0.3, gx1, ym + wm + 0.71, metal=False)
-        sx = mm["sd"][si]
-        d.box(c, "li1", sx - 0.085, ym + 0.2, sx + 0.085, li[3])
-        d.box(c, "li1", min(sx - 0.085, li[0]), li[1], max(sx + 0.085, li[2]), li[3])
-    mring = (xm - 1.01, 0.0, mm["x1"] + 1.01, bar[3] + 0.12 + 0.34 + 0.41)
+    bars = []
+    for ym, up in ((ym1, True), (ym2, False)):
+        mm = d.mos(c, xm, ym, wm, lm, ng, top=0.3 if up else 0.2, bottom=0.2 if up else 0.3)
+        yg = ym + wm + 0.3 if up else ym - 0.71
+        bars.append(d.poly_contact(c, mm["gates"][1][0], yg, mm["gates"][-2][1], yg + 0.41, metal=False))
+        for gi, si in ((0, 0), (ng - 1, ng)):
+            gx0, gx1 = mm["gates"][gi]
+            li = d.poly_contact(c, gx0, yg, gx1, yg + 0.41, metal=False)
+            sx = mm["sd"][si]
+            if up:
+                d.box(c, "li1", sx - 0.085, ym + 0.2, sx + 0.085, li[3])
+            else:
+                d.box(c, "li1", sx - 0.085, li[1], sx + 0.085, ym + wm - 0.2)
+            d.box(c, "li1", min(sx - 0.085, li[0]), li[1], max(sx + 0.085, li[2]), li[3])
+    mring = (xm - 1.01, 0.0, mm["x1"] + 1.01, ym2 + wm + 0.79 + 0.41)
     d.tap_ring(c, *mring)
     d.ring_metal(c, *mring, sides="s")
     d.box(c, "hvi", mring[0] - 0.2, mring[1] - 0.2, mring[2] + 0.2, mring[3] + 0.2)
     drains = {"R": [], "T": [], "A": []}
     for i, sx in enumerate(mm["sd"]):
         if i % 2 == 1 or i in (0, ng):
-            d.box(c, "li1", sx - 0.085, 0.2, sx + 0.085, ym + 0.3)
+            d.box(c, "li1", sx - 0.085, 0.2, sx + 0.085, ym1 + 0.3)
+            d.box(c, "li1", sx - 0.085, ym2 + 0.2, sx + 0.085, mring[3] - 0.2)
         else:
             drains[MIRROR_UNITS[i // 2 - 1]].append(sx)
-    y_nt, y_sa, y_s = 4.0, 5.0, 6.0
-    for k, yb_ in (("R", y_nt), ("A", y_sa), ("T", y_s)):
-        for sx in drains[k]:
-            d.box(c, "met1", sx - 0.115, ym + 0.1, sx + 0.115, yb_)
+            d.box(c, "met1", sx - 0.115, ym1 + 0.1, sx + 0.115, ym2 + wm - 0.1)
+    y_nt, y_sa, y_s = 2.95, 3.65, 4.35
     h = d.CUT / 2
     for sx in drains["R"]:
-        yc = (bar[1] + bar[3]) / 2
-        d.box(c, "mcon", sx - h, yc - h, sx + h, yc + h)
+        for bar in bars:
+            yc = (bar[1] + bar[3]) / 2
+            d.box(c, "mcon", sx - h, yc - h, sx + h, yc + h)
 
     # gap between the pairs: s, sa down to the mirror; on, op up to the loads
     gc = [xm + d.SD + i * (lm + d.SD) + lm / 2 for i in range(ng)]
@@ -191,7 +200,7 @@ def draw(ly, c):
 
     # loads rl1 (a) and rl2 (b) folded in two strips each, a b b a between dummies
     rx = qx + 1.6
-    rl, rlx = res_array(c, rx, Y0, [(1.41, RL)] * 6)
+    rl, rlx = res_array(c, rx, Y0, [(RLW, RL)] * 6)
     y_ron, y_rop = Y0 - 0.6, Y0 - 1.5
     d.box(c, "met1", x_on - 0.16, y_on, x_on + 0.16, y_ron + 0.16)
     d.box(c, "met1", x_op - 0.16, y_op, x_op + 0.16, y_rop + 0.16)
@@ -221,9 +230,10 @@ def draw(ly, c):
     d.box(c, "met1", xl, rd[9][1][1], xl + 0.3, rd[8][1][3])
     bridge(c, rd[8][1], (xl, 0, xl + 0.3, 0), rd[8][1][1], rd[8][1][3])
     bridge(c, (xl, 0, xl + 0.3, 0), rd[9][1], rd[9][1][1], rd[9][1][3])
-    # tn straight down to the quarter pair's top gate bus
+    # tn down to the quarter pair's top gate bus, along it where rd2 lies past its end
     tn = qp["gbus"]["B"]
     d.box(c, "met1", rd[9][0][0], tn[1], rd[9][0][2], rd[9][0][3])
+    d.box(c, "met1", min(tn[0], rd[9][0][0]), tn[1], max(tn[2], rd[9][0][2]), tn[3])
 
     # tp round the right of the quarter pair to its bottom gate bus
     x_tp = qp["outer"][2] + 1.2

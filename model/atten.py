@@ -1,8 +1,14 @@
-"""Attenuator: each pin divides by k towards VM, and VM moves with the bus current that it carries."""
+"""Attenuator: each pin divides by k towards VM, and VM moves with the bus current that it carries.
+The compensated divider keeps a residual lag and lead:
+
+    XP - XN = k (1 + b1 s + b2 s^2) / (1 + a1 s + a2 s^2) (A - B)
+"""
 
 from dataclasses import dataclass
 
 import numpy as np
+
+from model.linear import rational
 
 
 @dataclass(frozen=True)
@@ -12,7 +18,8 @@ class Atten:
     vm0: float        # VM with no bus current, V
     r_source: float   # VM's output resistance while the bus draws current from it, ohm
     r_sink: float     # and while the bus pushes current into it, ohm
-    tau: float        # divider node time constant, s
+    num: tuple        # b1, b2 of the numerator, s and s^2
+    den: tuple        # a1, a2 of the denominator, s and s^2
 
     def vm(self, vcm):
         """VM = vm0 + r i, with i = 2 (vcm - VM) / r_in flowing from the bus into VM."""
@@ -25,8 +32,12 @@ class Atten:
         vm = self.vm(vcm)
         return vm + self.k * (vcm - vm)
 
+    def divide(self, bus, dt):
+        """XP - XN for the differential pin voltage sampled every dt, starting settled."""
+        return self.k * rational(bus, self.num, self.den, dt)
+
     @classmethod
-    def fit(cls, vcms, k, vic, vm, ibus, tau):
+    def fit(cls, vcms, k, vic, vm, ibus, num, den):
         """k from the divider's slope; r_in from the pins' current; vm0 and both output resistances by
         least squares on VM = vm0 + r i, with r by the sign of i."""
         vcms, vm, ibus = (np.asarray(v, float) for v in (vcms, vm, ibus))
@@ -36,4 +47,4 @@ class Atten:
         (vm0, r_source, r_sink), *_ = np.linalg.lstsq(rows, vm, rcond=None)
         r_in = float(np.mean(2 * (vcms - vm) / ibus))
         return cls(k=float(np.mean(k)), r_in=r_in, vm0=float(vm0), r_source=float(r_source),
-                   r_sink=float(r_sink), tau=float(tau))
+                   r_sink=float(r_sink), num=tuple(map(float, num)), den=tuple(map(float, den)))

@@ -1,6 +1,7 @@
 """Command bench `model`: fits the model at the corner from block simulations, runs the channel's
 transistor trip points at common modes that the fit did not use, and compares; then the model's eye
-records, delays and delay against overdrive. Writes params.json and model.json in $SIGNOFF_DIR."""
+records, its delays at +-1.5 V and +-200 mV beside the transistor switching runs, and its delay
+against overdrive beside transistor steps. Writes params.json and model.json in $SIGNOFF_DIR."""
 
 import json
 import os
@@ -31,10 +32,11 @@ EYE_BITS = 32767           # one PRBS15 period
 EYE_LEVELS = {"200mv": 0.2, "1v5": 1.5}
 OVERDRIVES = (0.02, 0.03, 0.05, 0.1, 0.2, 0.5, 1.0, 1.5)
 STEP_OVERDRIVES = (0.02, 0.05, 0.2, 1.5)
+VOD = {"1v5": 2.185, "200mv": 0.29}   # the driver's open-circuit level for each level at the pins
 DT = 0.5e-9
 AFTER = 0.5e-6
 SEED = 1
-CELLS = ("atten", "bias", "preamp", "comp", "obuf")
+CELLS = ("atten", "bias", "preamp", "gain", "comp", "obuf")
 
 # A - B steps with 5 ns edges from -1.5 V to VIT+ plus an overdrive, and from +1.5 V to VIT-
 # less one, each end held 0.5 us
@@ -74,26 +76,33 @@ def environment():
     return env
 
 
-def channel_deck(bench, env, vcm):
+def channel_deck(bench, env, vcm, vod=None):
     """A channel bench of benches/ with the corner's header and cells in place of its own includes,
-    at common mode vcm."""
+    at common mode vcm and, where given, the driver's level vod, set by a .param after the last
+    include (the last .param of a name holds in ngspice)."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     lines = text.splitlines()
     out = [lines[0], f".include {env['header']}", f".include {env['netlist']}"]
-    found = False
+    found, sources, last = False, [text], 0
     for line in lines[1:]:
         include = re.match(r"\.include\s+(\S+)", line, re.I)
         if include:
             path = include.group(1)
             if Path(path).stem in CELLS and path.startswith("ip/"):
                 continue
+            sources.append((ROOT / path).read_text())
             line = f".include {ROOT / path}"
+            last = len(out) + 1
         elif re.match(r"\.param\s+vcm=", line, re.I):
             line = re.sub(r"vcm=\S+", f"vcm={vcm}", line)
             found = True
         out.append(line)
     if not found:
         raise BenchError(f"benches/{bench}.sp sets no vcm")
+    if vod is not None:
+        if not any(re.search(r"^\.param\s.*\bvod\s*=", source, re.I | re.M) for source in sources):
+            raise BenchError(f"benches/{bench}.sp and its includes set no vod")
+        out.insert(last, f".param vod={vod}")
     return "\n".join(out) + "\n"
 
 
@@ -109,12 +118,18 @@ def transistor_trip(env, vcm):
     return values["vit_rising_mv"] * 1e-3, values["vit_falling_mv"] * 1e-3
 
 
-def transistor_switching(env):
-    folder, _ = run_in(env, "switching", channel_deck("switching", env, 0.0))
-    time, (differential, output, supply) = measure.read_wrdata(folder / "switching.dat", 3)
-    rising, falling = measure.edge_delays(time, differential, output, 0.5 * supply[-1])
+def switching_figures(rising, falling):
+    """Worst delays, pulse skew and pulse-width distortion, in ns, from (instant, delay) lists."""
     return {"tplh_ns": max(d for _, d in rising) * 1e9, "tphl_ns": max(d for _, d in falling) * 1e9,
-            "skew_ns": max(measure.pulse_skews(rising, falling)) * 1e9}
+            "skew_ns": max(measure.pulse_skews(rising, falling)) * 1e9,
+            "pwd_ns": max(measure.pulse_width_distortions(rising, falling)) * 1e9}
+
+
+def transistor_switching(env, level):
+    name = "switching" if level == "1v5" else f"switching_{level}"
+    folder, _ = run_in(env, name, channel_deck("switching", env, 0.0, VOD[level]))
+    time, (differential, output, supply) = measure.read_wrdata(folder / "switching.dat", 3)
+    return switching_figures(*measure.edge_delays(time, differential, output, 0.5 * supply[-1]))
 
 
 def step_points(rise, fall, overdrives, begin, before=0.2e-6, after=AFTER, edge=5e-9):
@@ -162,22 +177,31 @@ def comparator_ramp(atten, preamp):
     return TEST_RAMP * atten.k * preamp.at(atten.vic(0.0))[1]
 
 
-def fit_channel(env, pool):
-    """The model at this corner: the attenuator, the preamplifier at DC and the comparator's trip
-    points in turn, each setting where the next is taken; the rest alongside in the pool."""
+def fit_channel(env, pool, tripped=None):
+    """The model at this corner: the attenuator, the preamplifier at DC, the comparator's trip
+    points and the gain stage's and comparator's law in turn, each setting where the next is taken;
+    the rest alongside in the pool. tripped(rise, fall) is called with the trip points at 0 V at
+    the bus as soon as they are known. Returns the channel and the fits' own agreement."""
     folder, vdd = env["folder"], env["vdd"]
     atten = fit.fit_atten(folder, env)
     vics = [atten.vic(vcm) for vcm in fit.FIT_VCM]
     preamp = fit.fit_preamp(folder, env, vics)
-    tau = pool.submit(fit.preamp_tau, folder, env, vics[1], preamp.shift[1])
+    pole = pool.submit(fit.preamp_pole, folder, env, preamp, vics[1])
     noise = pool.submit(fit.noise_rms, folder, env, atten, preamp)
     obuf = pool.submit(fit.fit_obuf, folder, env, vdd)
     rise, fall = fit.comp_trips(folder, env, preamp.out_cm, vdd, comparator_ramp(atten, preamp))
-    law = fit.comp_law(folder, env, preamp.out_cm[1], rise[1], fall[1], vdd)
-    comp = Comp(cm=tuple(preamp.out_cm), rise=tuple(rise), fall=tuple(fall), **law)
-    preamp = replace(preamp, tau=tau.result())
-    return Channel(atten=atten, preamp=preamp, comp=comp, obuf=obuf.result(),
-                   noise=Noise(bus_rms=noise.result(), tau=preamp.tau))
+    trips = dict(cm=tuple(preamp.out_cm), rise=tuple(rise), fall=tuple(fall))
+    if tripped:
+        # the trip points alone, before the law is fitted
+        placeholder = Comp(**trips, limit=1.0, tau=1.0, t0_rise=0, q_rise=1, vc_rise=0, t0_fall=0, q_fall=1, vc_fall=0)
+        tripped(*Channel(atten, preamp, placeholder, None, None).trip_points(0.0))
+    law, _, law_miss = fit.comp_law(folder, env, preamp.out_cm[1], rise[1], fall[1], preamp.swing, vdd, DT)
+    tau, tau_zero, step_lags = pole.result()
+    preamp = replace(preamp, tau=tau, tau_zero=tau_zero)
+    agreement = {"preamp_step_lag_ns": {"transistor": step_lags[0] * 1e9, "model": step_lags[1] * 1e9},
+                 "comp_step_miss_pct": law_miss * 100}
+    return Channel(atten=atten, preamp=preamp, comp=Comp(**trips, **law), obuf=obuf.result(),
+                   noise=Noise(bus_rms=noise.result(), tau=preamp.tau)), agreement
 
 
 def worst_in_window(values, window):
@@ -197,18 +221,36 @@ def model_overdrive(model, rise, fall):
     return delays[0::2], delays[1::2]
 
 
-def model_switching(model, line):
-    """The switching bench's bits and driver through the model's cable, at 0 V."""
+def model_switching(model, line, level):
+    """The switching bench's bits and driver, at the driver's level for `level`, through the model's
+    cable at 0 V."""
     bits = pattern.SWITCHING_BITS
     driver = Driver(rate=10e6)
     start = 2e-6
-    t, u = driver.waveform(bits, 2.185, DT, start=start, tail=1e-6)
+    t, u = driver.waveform(bits, VOD[level], DT, start=start, tail=1e-6)
     pins = line.response(u, DT)
     edges = model.receive(t, pins, 0.0, high=True)
     inputs = eye.zero_crossings(t[t > start], pins[t > start])
-    rising, falling = eye.delays(inputs, [e for e in edges if e[0] > start])
-    return {"tplh_ns": max(d for _, d in rising) * 1e9, "tphl_ns": max(d for _, d in falling) * 1e9,
-            "skew_ns": max(measure.pulse_skews(rising, falling)) * 1e9}
+    return switching_figures(*eye.delays(inputs, [e for e in edges if e[0] > start]))
+
+
+def delay_error_pct(overdrives, model, step_overdrives, transistor):
+    """The worst |model - transistor| / transistor x 100 over the transistor steps; model and
+    transistor are (rising, falling) lists of delays at overdrives and step_overdrives, and each
+    step's overdrive must be among the model's."""
+    worst = None
+    for overdrive, *pair in zip(step_overdrives, *transistor, strict=True):
+        near = [n for n, value in enumerate(overdrives) if abs(value - overdrive) < 1e-9]
+        if not near:
+            raise BenchError(f"the model has no step at {overdrive * 1e3:g} mV of overdrive")
+        for edge, delay in enumerate(pair):
+            if not delay > 0:
+                raise BenchError(f"transistor delay {delay!r} at {overdrive * 1e3:g} mV")
+            error = abs(model[edge][near[0]] - delay) / delay * 100
+            worst = error if worst is None else max(worst, error)
+    if worst is None:
+        raise BenchError("no transistor steps")
+    return worst
 
 
 def eye_record(model, line, level, seed):
@@ -233,15 +275,19 @@ def main():
     # the channel's transistor runs go ahead while the blocks are fitted
     with ThreadPoolExecutor(max_workers=2) as pool, ThreadPoolExecutor(max_workers=2) as fits:
         trips = {vcm: pool.submit(transistor_trip, env, vcm) for vcm in CHECK_VCM}
-        switching = pool.submit(transistor_switching, env)
-        model = fit_channel(env, fits)
+        switching = {level: pool.submit(transistor_switching, env, level) for level in VOD}
+        # the overdrive steps are set from the model's trip points at 0 V, within its agreement
+        steps = {}
+        model, agreement = fit_channel(env, fits, lambda rise, fall: steps.update(
+            rise=rise, fall=fall, job=pool.submit(transistor_overdrive, env, rise, fall)))
         params.save(model, folder / "params.json", about)
         model, _ = params.load(folder / "params.json")
-        # the overdrive steps are set from the model's trip points at 0 V, within its agreement
-        model_rise0, model_fall0 = model.trip_points(0.0)
-        overdrive = pool.submit(transistor_overdrive, env, model_rise0, model_fall0)
+        model_rise0, model_fall0 = steps["rise"], steps["fall"]
+        if model.trip_points(0.0) != (model_rise0, model_fall0):
+            raise BenchError("the trip points at 0 V moved between the fit and the saved parameters")
         trips = {vcm: job.result() for vcm, job in trips.items()}
-        switching, overdrive = switching.result(), overdrive.result()
+        switching = {level: job.result() for level, job in switching.items()}
+        overdrive = steps["job"].result()
 
     rows, errors = [], []
     for vcm in CHECK_VCM:
@@ -267,7 +313,9 @@ def main():
     for name, level in EYE_LEVELS.items():
         eyes[name], _ = eye_record(model, line, level, env["seed"])
     od_rise, od_fall = model_overdrive(model, model_rise0, model_fall0)
-    delays = {"model": model_switching(model, line), "transistor": switching}
+    delays = {level: {"model": model_switching(model, line, level), "transistor": switching[level]} for level in VOD}
+    delay_error = delay_error_pct(OVERDRIVES, (od_rise, od_fall), STEP_OVERDRIVES, overdrive)
+    pwd_error = abs(delays["200mv"]["model"]["pwd_ns"] - delays["200mv"]["transistor"]["pwd_ns"])
 
     result = {
         **about,
@@ -282,7 +330,11 @@ def main():
                   "bus_uv_rms": model.noise.bus_rms * 1e6, "band_hz": [1e3, 1e10],
                   "note": "estimate from .noise"},
         "eye": eyes,
-        "delays": delays,
+        "fit": agreement,
+        "delays": delays["1v5"],
+        "delays_200mv": delays["200mv"],
+        "pwd_200mv_error_ns": pwd_error,
+        "delay_error_pct": delay_error,
         "overdrive": {"overdrive_mv": [1e3 * o for o in OVERDRIVES],
                       "model_tplh_ns": [1e9 * d for d in od_rise], "model_tphl_ns": [1e9 * d for d in od_fall],
                       "transistor_overdrive_mv": [1e3 * o for o in STEP_OVERDRIVES],
@@ -303,12 +355,19 @@ def main():
     for name, figures in eyes.items():
         print(f"eye_{name}_height_mv = {figures['height_mv']:.4g}")
         print(f"eye_{name}_width_ui = {figures['width_ui']:.4g}")
-    for source, figures in delays.items():
-        for key, value in figures.items():
-            print(f"{source}_{key} = {value:.4g}")
+    for level, sources in delays.items():
+        tag = "" if level == "1v5" else f"_{level}"
+        for source, figures in sources.items():
+            for key, value in figures.items():
+                print(f"{source}_{key.replace('_ns', tag + '_ns')} = {value:.4g}")
+    print(f"pwd_200mv_error_ns = {pwd_error:.4g}")
     for overdrive_v, rise, fall in zip(OVERDRIVES, od_rise, od_fall):
         print(f"model_tplh_od{1e3 * overdrive_v:g}mv_ns = {rise * 1e9:.4g}")
         print(f"model_tphl_od{1e3 * overdrive_v:g}mv_ns = {fall * 1e9:.4g}")
+    for overdrive_v, rise, fall in zip(STEP_OVERDRIVES, *overdrive):
+        print(f"transistor_tplh_od{1e3 * overdrive_v:g}mv_ns = {rise * 1e9:.4g}")
+        print(f"transistor_tphl_od{1e3 * overdrive_v:g}mv_ns = {fall * 1e9:.4g}")
+    print(f"delay_error_pct = {delay_error:.4g}")
     print(f"noise_bus_uv_rms = {result['noise']['bus_uv_rms']:.4g}")
 
 

@@ -1,22 +1,12 @@
-"""The receive channel: pins -> attenuator -> preamplifier -> comparator -> buffer -> RO."""
+"""The receive channel: pins -> attenuator -> preamplifier -> gain stage and comparator -> buffer -> RO."""
 
 from dataclasses import dataclass
-
-import numpy as np
-from scipy import signal
 
 from model.atten import Atten
 from model.comp import Comp
 from model.noise import Noise
 from model.obuf import Obuf
 from model.preamp import Preamp
-
-
-def one_pole(x, tau, dt):
-    """x through 1 / (1 + s tau), sampled every dt, starting settled at x[0]."""
-    a = np.exp(-dt / tau)
-    y, _ = signal.lfilter([1 - a], [1, -a], x, zi=[a * x[0]])
-    return y
 
 
 @dataclass(frozen=True)
@@ -41,8 +31,8 @@ class Channel:
         dt = t[1] - t[0]
         bus = pins if noise is None else pins + noise
         vic = self.atten.vic(vcm)
-        x = one_pole(self.atten.k * bus, self.atten.tau, dt)
-        u = one_pole(self.preamp.static(x, vic), self.preamp.tau, dt)
+        x = self.atten.divide(bus, dt)
+        u = self.preamp.respond(x, vic, dt)
         cm = self.preamp.at(vic)[2]
         edges = self.comp.decide(t, u, cm, high)
         return [(instant + (self.obuf.delay_rise if sense > 0 else self.obuf.delay_fall), sense)

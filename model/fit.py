@@ -2,8 +2,11 @@
 
 Each deck includes the corner's header and the cells' netlist that signoff supplies, so the drawn
 preamp and comp are simulated as extracted. The fit common modes are -7, 0 and +12 V at the bus.
+The attenuator and the preamplifier are linear in their small signal, taken from .ac; the gain stage
+and comparator are fitted to steps, through the model's own decision.
 """
 
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -11,11 +14,14 @@ from scipy import optimize
 
 from model import eye, spice
 from model.atten import Atten
+from model.comp import Comp
 from model.obuf import Obuf
 from model.preamp import Preamp
 
 FIT_VCM = (-7.0, 0.0, 12.0)
+# OP - ON, clear of the trip points (about +-6 to +-13 mV) at both ends
 COMP_SPAN = 0.025
+BAND = 1e9                 # highest frequency of the small-signal fits, Hz
 
 HEAD = """{title}
 .include {header}
@@ -44,7 +50,8 @@ vpa{j} sa{j} a{j} 0 ac 0.5
 vpb{j} sb{j} b{j} 0 ac -0.5
 x{j} a{j} b{j} xp{j} xn{j} vcc 0 atten
 xp{j} xp{j} xn{j} op{j} on{j} nbias pbias vcc 0 preamp
-xc{j} op{j} on{j} co{j} nbias pbias vcc 0 comp
+xg{j} op{j} on{j} gp{j} gn{j} nbias vcc 0 gain
+xc{j} gp{j} gn{j} co{j} nbias pbias vcc 0 comp
 """
 
 PREAMP = """
@@ -67,19 +74,22 @@ en{j} n{j} c{j} d 0 -0.5
 x{j} p{j} n{j} op{j} on{j} nbias pbias vcc 0 preamp
 """
 
-# large steps about the shift with 1 ns edges: OP - ON swings from one limit to the other and
-# crosses zero after tau ln 2
+# the small signal at the shift, loaded by the gain stage and comparator; then the channel's largest
+# input, the bus at +-1.5 V, as steps about the shift with 1 ns edges
 PREAMP_STEP = """
 xbias vcc 0 nbias pbias bias
 vc c 0 {vic}
-vd d 0 pwl(0 {low} 100n {low} 101n {high} 300n {high} 301n {low} 500n {low})
+vd d 0 dc {shift} ac 1 pwl(0 {low} 100n {low} 101n {high} 300n {high} 301n {low} 500n {low})
 ep p c d 0 0.5
 en n c d 0 -0.5
 x1 p n op on nbias pbias vcc 0 preamp
-xc op on co nbias pbias vcc 0 comp
+xg op on gp gn nbias vcc 0 gain
+xc gp gn co nbias pbias vcc 0 comp
 xo co ro vcc 0 obuf
 cl ro 0 15p
 .control
+ac dec 20 1e5 1e10
+wrdata preamp_ac.dat real(v(op, on)) imag(v(op, on))
 save v(d) v(op) v(on)
 tran 0.02n 500n
 wrdata preamp_step.dat v(d) v(op, on)
@@ -122,20 +132,22 @@ quit
 COMP_STAGE = """vc{j} c{j} 0 {cm}
 ep{j} p{j} c{j} d 0 0.5
 en{j} n{j} c{j} d 0 -0.5
-xc{j} p{j} n{j} co{j} nbias pbias vcc 0 comp
+xg{j} p{j} n{j} gp{j} gn{j} nbias vcc 0 gain
+xc{j} gp{j} gn{j} co{j} nbias pbias vcc 0 comp
 xo{j} co{j} ro{j} vcc 0 obuf
 cl{j} ro{j} 0 15p
 """
 
-# steps at the comparator input from 100 mV beyond one trip point to 2 to 300 mV past the other,
-# 1 ns edges from stiff sources, so its own lag shows apart from the preamp's
+# steps at OP - ON into the gain stage and comparator, 1 ns edges from stiff sources, so their own
+# lag shows apart from the preamp's
 COMP_STEP = """
 xbias vcc 0 nbias pbias bias
 vc c 0 {cm}
 vd d 0 pwl({points})
 ep p c d 0 0.5
 en n c d 0 -0.5
-xc p n co nbias pbias vcc 0 comp
+xg p n gp gn nbias vcc 0 gain
+xc gp gn co nbias pbias vcc 0 comp
 xo co ro vcc 0 obuf
 cl ro 0 15p
 .control
@@ -168,7 +180,8 @@ ea sa c d 0 0.5
 eb sb c d 0 -0.5
 xa sa sb xp xn vcc 0 atten
 x1 xp xn op on nbias pbias vcc 0 preamp
-xc op on co nbias pbias vcc 0 comp
+xg op on gp gn nbias vcc 0 gain
+xc gp gn co nbias pbias vcc 0 comp
 xo co ro vcc 0 obuf
 cl ro 0 15p
 .control
@@ -198,16 +211,40 @@ def crossing(x, y, level=0.0):
     return found[0][0]
 
 
-def first_order_tau(frequency, magnitude):
-    """Time constant of a single pole from where the response falls to 1/sqrt(2) of its low-frequency value."""
-    f3 = crossing(np.log(frequency), magnitude / magnitude[0], 2 ** -0.5)
-    return 1.0 / (2 * np.pi * np.exp(f3))
+def rational_fit(frequency, response, zeros, poles, name, band=BAND, iterations=30, tolerance=0.1):
+    """(num, den) of (1 + b1 s + ...) / (1 + a1 s + ...) with `zeros` and `poles` coefficients, fitted
+    to a response of unit gain at low frequency up to `band`: Sanathanan and Koerner's iteration,
+    linear least squares on (N - H D) / (H D) with D from the step before. Fails on a pole in the
+    right half plane or a miss of more than `tolerance` of the response."""
+    frequency, response = np.asarray(frequency, float), np.asarray(response, complex)
+    keep = frequency <= band
+    scale = 1.0 / (2 * np.pi * band)
+    s, h = 2j * np.pi * frequency[keep] * scale, response[keep]
+    power = lambda n: np.column_stack([s ** (j + 1) for j in range(n)])
+    rows = np.column_stack([power(zeros), -h[:, None] * power(poles)])
+    weight = 1.0 / np.abs(h)
+    for _ in range(iterations):
+        a = rows * weight[:, None]
+        b = (h - 1) * weight
+        theta, *_ = np.linalg.lstsq(np.vstack([a.real, a.imag]), np.concatenate([b.real, b.imag]), rcond=None)
+        den = 1 + power(poles) @ theta[zeros:]
+        weight = 1.0 / np.abs(h * den)
+    num = np.array([theta[j] * scale ** (j + 1) for j in range(zeros)])
+    den = np.array([theta[zeros + j] * scale ** (j + 1) for j in range(poles)])
+    if np.any(np.roots([*reversed(den), 1.0]).real >= 0):
+        raise FitError(f"{name}: the fitted response has a pole in the right half plane")
+    w = 2j * np.pi * frequency[keep]
+    model = np.polyval([*reversed(num), 1.0], w) / np.polyval([*reversed(den), 1.0], w)
+    miss = np.max(np.abs(model / h - 1))
+    if miss > tolerance:
+        raise FitError(f"{name}: the fitted response misses the small signal by {100 * miss:.1f} %")
+    return tuple(num), tuple(den)
 
 
 def fit_atten(folder, env):
     pins = "".join(ATTEN_PINS.format(j=j, vcm=vcm) for j, vcm in enumerate(FIT_VCM))
     vectors = " ".join(f"v(xp{j},xn{j}) v(xp{j}) v(xn{j}) v(x{j}.vm) i(vpa{j}) i(vpb{j})" for j in range(3))
-    ac = " ".join(f"mag(v(xp{j},xn{j}))" for j in range(3))
+    ac = " ".join(f"real(v(xp{j},xn{j})) imag(v(xp{j},xn{j}))" for j in range(3))
     spice.run(folder, "atten", head("attenuator at the fit common modes", env)
               + ATTEN.format(pins=pins, vectors=vectors, ac=ac))
     dc = spice.table(Path(folder) / "atten_dc.dat", 18)
@@ -221,14 +258,19 @@ def fit_atten(folder, env):
         vm.append(dc[near, column + 3])
         # currents into the pins, out of the bus, reach VM
         ibus.append(dc[near, column + 4] + dc[near, column + 5])
-    ac_data = spice.table(Path(folder) / "atten_ac.dat", 3)
-    tau = max(first_order_tau(ac_data[:, 0], ac_data[:, 1 + j]) for j in range(3))
-    return Atten.fit(FIT_VCM, k, vic, vm, ibus, tau)
+    ac_data = spice.table(Path(folder) / "atten_ac.dat", 6)
+    frequency = np.tile(ac_data[:, 0], 3)
+    # each common mode's response over its own at the lowest frequency (the source drives A - B
+    # negative there)
+    response = [ac_data[:, 1 + 2 * j] + 1j * ac_data[:, 2 + 2 * j] for j in range(3)]
+    response = np.concatenate([h / h[0].real for h in response])
+    num, den = rational_fit(frequency, response, 2, 2, "attenuator")
+    return Atten.fit(FIT_VCM, k, vic, vm, ibus, num, den)
 
 
 def fit_preamp(folder, env, vics):
-    """Shift, gain, output common mode and swing at DC; the comparator's gates draw no current, so
-    it is left off here. The pole comes from preamp_tau."""
+    """Shift, gain, output common mode and swing at DC; the gain stage's gates draw no current, so
+    it is left off here. The pole and zero come from preamp_pole."""
     stages = "".join(PREAMP_STAGE.format(j=j, vic=vic) for j, vic in enumerate(vics))
     vectors = " ".join(f"v(op{j},on{j}) v(op{j}) v(on{j})" for j in range(3))
     spice.run(folder, "preamp", head("preamplifier at the fit input common modes", env)
@@ -247,20 +289,35 @@ def fit_preamp(folder, env, vics):
         out_cm.append(np.interp(s, x, cm))
         swing.append(0.5 * (wide[-1, column] - wide[0, column]))
     return Preamp(vic=tuple(vics), shift=tuple(shift), gain=tuple(gain), out_cm=tuple(out_cm),
-                  swing=float(np.mean(swing)), tau=float("nan"))
+                  swing=float(np.mean(swing)), tau=float("nan"), tau_zero=float("nan"))
 
 
-def preamp_tau(folder, env, vic, shift):
-    """The pole, from the zero crossing of OP - ON after large steps, loaded by the comparator."""
-    spice.run(folder, "preamp_step", head("preamplifier step", env)
-              + PREAMP_STEP.format(vic=vic, low=shift - 0.15, high=shift + 0.15))
+def preamp_pole(folder, env, preamp, vic):
+    """(tau, tau_zero, lags): the pole and the feedthrough zero from the small signal of OP - ON at
+    the shift, loaded by the gain stage and comparator; then the zero crossings of OP - ON after the
+    large steps, transistors and model, as (transistor, model) in s. A model that misses the large
+    step by more than 20 % fails."""
+    shift, gain, _ = preamp.at(vic)
+    spice.run(folder, "preamp_step", head("preamplifier small signal and step", env)
+              + PREAMP_STEP.format(vic=vic, shift=shift, low=shift - 0.15, high=shift + 0.15))
+    ac = spice.table(Path(folder) / "preamp_ac.dat", 2)
+    (b1,), (a1,) = rational_fit(ac[:, 0], (ac[:, 1] + 1j * ac[:, 2]) / gain, 1, 1, "preamplifier")
+    fitted = replace(preamp, tau=a1, tau_zero=-b1)
     step = spice.table(Path(folder) / "preamp_step.dat", 2)
     t, d, od = step[:, 0], step[:, 1], step[:, 2]
+    dt = 0.02e-9
+    grid = np.arange(0, t[-1], dt)
+    model = fitted.respond(np.interp(grid, t, d), vic, dt)
     lags = []
     for lo, hi in ((50e-9, 250e-9), (250e-9, 450e-9)):
-        window = (t >= lo) & (t <= hi)
-        lags.append(crossing(t[window], od[window]) - crossing(t[window], d[window], shift))
-    return float(np.mean(lags)) / np.log(2)
+        window, near = (t >= lo) & (t <= hi), (grid >= lo) & (grid <= hi)
+        edge = crossing(t[window], d[window], shift)
+        lags.append((crossing(t[window], od[window]) - edge, crossing(grid[near], model[near]) - edge))
+    transistor, model = np.mean(lags, axis=0)
+    if abs(model - transistor) > 0.2 * transistor:
+        raise FitError(f"preamplifier: the small-signal fit crosses zero {model * 1e9:.2f} ns after the large "
+                       f"step, the transistors {transistor * 1e9:.2f} ns")
+    return fitted.tau, fitted.tau_zero, (float(transistor), float(model))
 
 
 def comp_trips(folder, env, cms, vdd, ramp):
@@ -304,44 +361,87 @@ def comp_slow(folder, env, cm, vdd, ramp, rise, fall, near=0.003):
 
 
 LAW_OVERDRIVES = (0.002, 0.005, 0.02, 0.1, 0.3)
+LAW_FAR = 0.1              # beyond the other trip point, V
+LAW_PERIOD = 300e-9        # each step's start held for half, its end for half
 
 
-def comp_law(folder, env, cm, rise, fall, vdd):
-    """Delay against overdrive from steps that start 100 mV beyond the other trip point:
-    t = t0 + q / (overdrive + vc), fitted for each edge."""
-    far, period = 0.1, 600e-9
-    levels = []
-    for overdrive in LAW_OVERDRIVES:
-        levels += [(fall - far, rise + overdrive), (rise + far, fall - overdrive)]
-    points = [(0.0, fall - far)]
-    starts = []
+def law_steps(rise, fall, swing):
+    """(start, end) of each step at OP - ON, a rise then a fall for each overdrive, from three
+    starts: the middle of the hysteresis, which leaves the gain stage near the trip point as a slow
+    input does; LAW_FAR beyond the other trip point; and the preamplifier's full swing."""
+    middle = 0.5 * (rise + fall)
+    starts = ((middle, middle), (fall - LAW_FAR, rise + LAW_FAR), (-swing, swing))
+    return [pair for low, high in starts for overdrive in LAW_OVERDRIVES
+            for pair in ((low, rise + overdrive), (high, fall - overdrive))]
+
+
+def step_train(levels, first, period=LAW_PERIOD):
+    """PWL points from `first` through each (start, end) in turn, and the instant of each step."""
+    points, instants = [(0.0, first)], []
     for n, (start, end) in enumerate(levels):
         t = (n + 1) * period
         points += [(t - 1e-9, points[-1][1]), (t, start), (t + period / 2 - 1e-9, start), (t + period / 2, end)]
-        starts.append(t + period / 2)
+        instants.append(t + period / 2)
+    return points, instants, (len(levels) + 1) * period + period / 2
+
+
+def first_delays(edges, instants, window=LAW_PERIOD / 2):
+    """From each step instant to the first edge of the sense the steps take in turn (rise, fall,
+    ...) within window; none gives the window."""
+    out = []
+    for n, instant in enumerate(instants):
+        sense = 1 if n % 2 == 0 else -1
+        found = [e for e, s in edges if s == sense and instant - 0.5e-9 <= e <= instant + window]
+        out.append(found[0] - instant if found else window)
+    return np.array(out)
+
+
+def comp_law(folder, env, cm, rise, fall, swing, vdd, dt):
+    """The steps of law_steps at OP - ON into the gain stage and comparator, and law_fit to their
+    delays on the model's grid dt. Returns (parameters, measured delays, worst miss)."""
+    levels = law_steps(rise, fall, swing)
+    points, instants, stop = step_train(levels, -swing)
     text = " ".join(f"{t:.12g} {v:.9g}" for t, v in points)
-    stop = (len(levels) + 1) * period + period / 2
-    spice.run(folder, "comp_step", head("comparator delay against overdrive", env)
+    spice.run(folder, "comp_step", head("gain stage and comparator delay against overdrive", env)
               + COMP_STEP.format(cm=cm, points=text, stop=f"{stop:.9g}"))
     data = spice.table(Path(folder) / "comp_step.dat", 2)
-    t, co = data[:, 0], data[:, 2]
-    delays = []
-    for instant in starts:
-        window = (t >= instant - 0.5e-9) & (t <= instant + period / 2)
-        delays.append(crossing(t[window], co[window], vdd / 2) - instant)
-    law = {}
-    for name, offset in (("rise", 0), ("fall", 1)):
-        # in ns and mV, so the three unknowns are of one size
-        measured = np.array(delays[offset::2]) * 1e9
-        (t0, q, vc), _ = optimize.curve_fit(
-            lambda v, t0, q, vc: t0 + q / (v + vc), 1e3 * np.array(LAW_OVERDRIVES), measured,
-            p0=(10.0, 700.0, 1.0), bounds=((0, 0, 0), (1e3, 1e6, 1e3)))
-        law[f"t0_{name}"], law[f"q_{name}"], law[f"vc_{name}"] = t0 * 1e-9, q * 1e-12, vc * 1e-3
-        model = t0 + q / (1e3 * np.array(LAW_OVERDRIVES) + vc)
-        if np.max(np.abs(model - measured) / measured) > 0.15:
-            raise FitError(f"comparator {name} delay law misses its steps by over 15 %: "
-                           f"{np.round(measured, 2)} ns against {np.round(model, 2)} ns")
-    return law
+    measured = first_delays(eye.zero_crossings(data[:, 0], data[:, 2] - vdd / 2), instants)
+    if np.any(measured >= LAW_PERIOD / 2):
+        raise FitError(f"no CO edge within {LAW_PERIOD / 2 * 1e9:g} ns of a step: {np.round(measured * 1e9, 2)} ns")
+    law, miss = law_fit(points, instants, stop, measured, cm, rise, fall, dt)
+    return law, measured, miss
+
+
+LAW_FIELDS = ("limit", "tau", "t0_rise", "q_rise", "vc_rise", "t0_fall", "q_fall", "vc_fall")
+
+
+def law_fit(points, instants, stop, measured, cm, rise, fall, dt, tolerance=0.1):
+    """The gain stage's limit and pole and each edge's t0, q and vc, fitted at once through
+    Comp.decide on the grid dt to the measured delays of the steps that the PWL points make: least
+    squares on the relative error, from three starts of the pole. A miss of more than `tolerance`
+    on any step fails. Returns ({field: value}, worst miss)."""
+    grid = np.arange(0, stop, dt)
+    u = np.interp(grid, [p[0] for p in points], [p[1] for p in points])
+    measured = np.asarray(measured, float)
+
+    def comparator(x):
+        # in mV, ns and mV ns, so the unknowns are of one size
+        scale = (1e-3, 1e-9, 1e-9, 1e-12, 1e-3, 1e-9, 1e-12, 1e-3)
+        return Comp(cm=(cm,), rise=(rise,), fall=(fall,), **{f: v * k for f, v, k in zip(LAW_FIELDS, x, scale)})
+
+    def misses(x):
+        return first_delays(comparator(x).decide(grid, u, cm, high=False), instants) / measured - 1
+
+    low, high = [5, 0.1, 0, 1, 0, 0, 1, 0], [1e3, 30, 50, 1e5, 100, 50, 1e5, 100]
+    fits = [optimize.least_squares(misses, [100, tau, 1, 200, 1, 1, 200, 1], bounds=(low, high), diff_step=1e-3)
+            for tau in (1.0, 3.0, 10.0)]
+    best = min(fits, key=lambda f: f.cost)
+    miss = float(np.max(np.abs(best.fun)))
+    if miss > tolerance:
+        raise FitError(f"gain stage and comparator miss their steps by {100 * miss:.1f} %: "
+                       f"{np.round(measured * 1e9, 2)} ns against {np.round((best.fun + 1) * measured * 1e9, 2)} ns")
+    law = comparator(best.x)
+    return {name: float(getattr(law, name)) for name in LAW_FIELDS}, miss
 
 
 def fit_obuf(folder, env, vdd):

@@ -1,9 +1,15 @@
-"""Preamplifier: a differential pair whose output is tanh-limited, shifted by the fail-safe offset and
-followed by one pole. Shift, gain and output common mode follow the input common mode."""
+"""Preamplifier: a differential pair whose output is tanh-limited and shifted by the fail-safe offset,
+through its load's pole and the pair's gate-drain feedthrough, a zero in the right half plane:
+
+    OP - ON = (1 - s tau_zero) / (1 + s tau) swing tanh(gain (x - shift) / swing)
+
+Shift, gain and output common mode follow the input common mode."""
 
 from dataclasses import dataclass
 
 import numpy as np
+
+from model.linear import rational
 
 
 def through(points, values, x):
@@ -21,6 +27,7 @@ class Preamp:
     out_cm: tuple     # (OP + ON) / 2 there, V
     swing: float      # largest |OP - ON|, V
     tau: float        # output pole, s
+    tau_zero: float   # feedthrough zero, s
 
     def at(self, vic):
         """(shift, gain, output common mode) at input common mode vic."""
@@ -30,6 +37,10 @@ class Preamp:
         """OP - ON = swing tanh(gain (x - shift) / swing)."""
         shift, gain, _ = self.at(vic)
         return self.swing * np.tanh(gain * (np.asarray(x) - shift) / self.swing)
+
+    def respond(self, x, vic, dt):
+        """OP - ON for the input x sampled every dt, starting settled."""
+        return rational(self.static(x, vic), (-self.tau_zero,), (self.tau,), dt)
 
     def inverse(self, od, vic):
         """The input x at which OP - ON = od."""

@@ -15,10 +15,12 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def run(folder, name, text):
-    """Writes NAME.sp into folder, runs it and returns the log; any error or a missing end fails."""
+    """Writes NAME.sp into folder, runs it on one thread and returns the log; any error or a missing end fails."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
+    # one thread a run; ngspice reads .spiceinit from the folder it starts in
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)

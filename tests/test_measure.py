@@ -54,6 +54,25 @@ def test_worst_delay_and_skew_either_order(delays):
     assert round(max(measure.pulse_skews(rising, falling)) * 1e9, 3) == 16.0
 
 
+@pytest.mark.parametrize("slow", [0, 1])
+def test_pulse_width_distortion_takes_high_and_low_pulses(slow):
+    # falls 18 ns late against rises of 12 ns, once 40 ns late in a low pulse or a high one
+    rising = [(100e-9, 12e-9), (300e-9, 12e-9)]
+    falling = [(200e-9, 18e-9), (400e-9, 18e-9)]
+    if slow:
+        falling[0] = (200e-9, 40e-9)
+    else:
+        rising[1] = (300e-9, 40e-9)
+    found = measure.pulse_width_distortions(rising, falling)
+    assert [round(value * 1e9, 3) for value in found] == ([28.0, 28.0, 6.0] if slow else [6.0, 22.0, 22.0])
+    assert round(max(found) * 1e9, 3) == (28.0 if slow else 22.0)
+
+
+def test_pulse_width_distortion_needs_a_whole_pulse():
+    with pytest.raises(measure.RecordError):
+        measure.pulse_width_distortions([(100e-9, 12e-9)], [])
+
+
 def test_missing_output_edge_fails():
     time = [index * 1e-9 for index in range(200)]
     differential = square(time, [50e-9])

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import integrate, optimize
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -14,8 +15,9 @@ import measure  # noqa: E402
 from model import bench, eye, fit, params  # noqa: E402
 from model.atten import Atten  # noqa: E402
 from model.cable import Driver, Line  # noqa: E402
-from model.channel import Channel, one_pole  # noqa: E402
+from model.channel import Channel  # noqa: E402
 from model.comp import Comp  # noqa: E402
+from model.linear import one_pole, rational  # noqa: E402
 from model.noise import Noise  # noqa: E402
 from model.obuf import Obuf  # noqa: E402
 from model.preamp import Preamp, through  # noqa: E402
@@ -24,17 +26,17 @@ CASES = ROOT / "tests" / "cases"
 
 
 def divider(vm0=3.0, r_source=100.0, r_sink=300.0):
-    return Atten(k=0.1, r_in=18e3, vm0=vm0, r_source=r_source, r_sink=r_sink, tau=5e-9)
+    return Atten(k=0.1, r_in=18e3, vm0=vm0, r_source=r_source, r_sink=r_sink, num=(6e-9, 3e-18), den=(8e-9, 2.5e-18))
 
 
 def preamp(shift=-0.0115, gain=5.0):
     return Preamp(vic=(1.9, 2.6, 4.1), shift=(shift,) * 3, gain=(gain,) * 3, out_cm=(4.65,) * 3,
-                  swing=10.0, tau=10e-9)
+                  swing=10.0, tau=2e-9, tau_zero=1.5e-9)
 
 
-def comparator(rise=0.0075, fall=-0.0075, q=1e-15):
-    return Comp(cm=(4.65, 4.65, 4.65), rise=(rise,) * 3, fall=(fall,) * 3, t0_rise=5e-9, q_rise=q,
-                vc_rise=1e-3, t0_fall=7e-9, q_fall=q, vc_fall=1e-3)
+def comparator(rise=0.0075, fall=-0.0075, q=1e-15, limit=10.0, tau=1e-15):
+    return Comp(cm=(4.65, 4.65, 4.65), rise=(rise,) * 3, fall=(fall,) * 3, limit=limit, tau=tau,
+                t0_rise=5e-9, q_rise=q, vc_rise=1e-3, t0_fall=7e-9, q_fall=q, vc_fall=1e-3)
 
 
 def channel(**parts):
@@ -67,7 +69,7 @@ def test_atten_fit_recovers_known_values():
     vcms = (-7.0, 0.0, 12.0)
     vm = [truth.vm(v) for v in vcms]
     ibus = [2 * (v - m) / truth.r_in for v, m in zip(vcms, vm)]
-    fitted = Atten.fit(vcms, [0.1] * 3, [0] * 3, vm, ibus, 5e-9)
+    fitted = Atten.fit(vcms, [0.1] * 3, [0] * 3, vm, ibus, (6e-9, 3e-18), (8e-9, 2.5e-18))
     assert fitted.vm0 == pytest.approx(3.0, abs=1e-9)
     assert fitted.r_source == pytest.approx(100.0, rel=1e-6)
     assert fitted.r_sink == pytest.approx(300.0, rel=1e-6)
@@ -76,7 +78,7 @@ def test_atten_fit_recovers_known_values():
 
 def test_atten_fit_needs_current_both_ways():
     with pytest.raises(ValueError):
-        Atten.fit((-7.0, -4.0, 0.0), [0.1] * 3, [0] * 3, [3.0, 3.0, 3.0], [-1e-3, -0.8e-3, -0.3e-3], 5e-9)
+        Atten.fit((-7.0, -4.0, 0.0), [0.1] * 3, [0] * 3, [3.0, 3.0, 3.0], [-1e-3, -0.8e-3, -0.3e-3], (), ())
 
 
 def test_parabola_through_three_points():
@@ -85,7 +87,7 @@ def test_parabola_through_three_points():
 
 def test_preamp_gain_shift_and_inverse():
     amp = Preamp(vic=(1.9, 2.6, 4.1), shift=(-0.0115,) * 3, gain=(5.0,) * 3, out_cm=(4.65,) * 3,
-                 swing=0.5, tau=10e-9)
+                 swing=0.5, tau=10e-9, tau_zero=0.0)
     assert amp.static(-0.0115, 2.6) == pytest.approx(0.0, abs=1e-15)
     slope = (amp.static(-0.0114, 2.6) - amp.static(-0.0116, 2.6)) / 0.0002
     assert slope == pytest.approx(5.0, rel=1e-4)
@@ -110,8 +112,8 @@ def test_comparator_hysteresis_and_order():
 
 
 def test_comparator_step_follows_its_law():
-    comp = Comp(cm=(4.65,) * 3, rise=(0.007,) * 3, fall=(-0.007,) * 3, t0_rise=8e-9, q_rise=0.7e-9,
-                vc_rise=2e-3, t0_fall=9e-9, q_fall=0.7e-9, vc_fall=2e-3)
+    comp = Comp(cm=(4.65,) * 3, rise=(0.007,) * 3, fall=(-0.007,) * 3, limit=10.0, tau=1e-15, t0_rise=8e-9,
+                q_rise=0.7e-9, vc_rise=2e-3, t0_fall=9e-9, q_fall=0.7e-9, vc_fall=2e-3)
     dt = 0.01e-9
     t = np.arange(0, 400e-9, dt)
     u = np.where(t < 100e-9, -0.1, 0.007 + 0.02)
@@ -134,9 +136,9 @@ def test_comparator_holds_inside_its_hysteresis():
 
 
 def test_receive_delays_add_buffer_by_edge():
-    ch = channel(atten=Atten(k=0.1, r_in=18e3, vm0=3.0, r_source=0, r_sink=0, tau=1e-15),
+    ch = channel(atten=Atten(k=0.1, r_in=18e3, vm0=3.0, r_source=0, r_sink=0, num=(), den=()),
                  preamp=Preamp(vic=(1.9, 2.6, 4.1), shift=(-0.0115,) * 3, gain=(5.0,) * 3,
-                               out_cm=(4.65,) * 3, swing=10.0, tau=1e-15))
+                               out_cm=(4.65,) * 3, swing=10.0, tau=1e-15, tau_zero=0.0))
     dt = 0.01e-9
     t = np.arange(0, 200e-9, dt)
     pins = np.where((t > 50e-9) & (t < 120e-9), 1.0, -1.0)
@@ -245,11 +247,10 @@ def test_worst_in_window_both_orders():
     assert bench.worst_in_window([-33.0, -100.0], (-200, -30)) == -33.0
 
 
-def test_crossing_and_pole():
+def test_crossing():
     x = np.linspace(0, 1, 11)
     assert fit.crossing(x, 2 * x - 0.5) == pytest.approx(0.25)
-    f = np.logspace(4, 10, 400)
-    assert fit.first_order_tau(f, 1 / np.sqrt(1 + (f / 1e7) ** 2)) == pytest.approx(1 / (2 * np.pi * 1e7), rel=1e-3)
+    assert fit.crossing(x, 0.5 - 2 * x) == pytest.approx(0.25)
     with pytest.raises(fit.FitError):
         fit.crossing(x, x + 1)
 
@@ -259,7 +260,26 @@ def test_channel_deck_takes_the_corner_and_common_mode(tmp_path):
     text = bench.channel_deck("trip", env, -4.0)
     assert ".include /h/header.spice" in text and ".include /h/cells.spice" in text
     assert ".param vcm=-4.0" in text
-    assert "ip/atten.sp" not in text and f"{ROOT}/ip/needlerx.sp" in text
+    assert "ip/atten.sp" not in text and "ip/gain.sp" not in text and f"{ROOT}/ip/needlerx.sp" in text
+    assert "vod" not in text
+
+
+def test_channel_deck_sets_the_driver_level():
+    env = {"header": "/h/header.spice", "netlist": "/h/cells.spice"}
+    lines = bench.channel_deck("switching", env, 0.0, 0.29).splitlines()
+    bus = lines.index(f".include {ROOT}/benches/bus.inc")
+    # after the include that sets 2.185, so that it holds
+    assert lines[bus + 1] == ".param vod=0.29"
+    assert [line for line in lines if "vod=" in line] == [".param vod=0.29"]
+    assert ".param vod" not in bench.channel_deck("switching", env, 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.channel_deck("trip", env, 0.0, 0.29)
+
+
+def test_driver_levels_give_the_pins_their_levels():
+    gain = Line().dc_gain
+    assert bench.VOD["1v5"] * gain == pytest.approx(1.5, rel=0.005)
+    assert bench.VOD["200mv"] * gain == pytest.approx(0.2, rel=0.01)
 
 
 def test_params_round_trip(tmp_path):
@@ -282,6 +302,16 @@ def test_params_missing_or_garbled_fail(tmp_path):
     with pytest.raises(params.ParameterError):
         params.load(path)
     data = json.loads((CASES / "params_tt.json").read_text())
+    del data["comp"]["limit"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(params.ParameterError):
+        params.load(path)
+    data = json.loads((CASES / "params_tt.json").read_text())
+    data["atten"]["den"] = [8e-9, "2.5e-18"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(params.ParameterError):
+        params.load(path)
+    data = json.loads((CASES / "params_tt.json").read_text())
     data["atten"]["k"] = "0.1"
     path.write_text(json.dumps(data))
     with pytest.raises(params.ParameterError):
@@ -292,3 +322,212 @@ def test_params_case_gives_trip_points_in_window():
     model, _ = params.load(CASES / "params_tt.json")
     rise, fall = model.trip_points(0.0)
     assert -0.2 < fall < rise < -0.03
+
+
+def test_one_pole_and_rational_ramp_known_answer():
+    # (1 - s tz) / (1 + s tp) on a ramp r t: r (t - (tp + tz)(1 - exp(-t / tp)))
+    dt, tp, tz, r = 0.1e-9, 2e-9, 1.5e-9, 1e6
+    t = np.arange(0, 40e-9, dt)
+    x = np.maximum(t - 5e-9, 0) * r
+    y = rational(x, (-tz,), (tp,), dt)
+    after = np.maximum(t - 5e-9, 0)
+    assert y == pytest.approx(r * (after - (tp + tz) * (1 - np.exp(-after / tp))), abs=1e-6)
+    # one pole alone lags the ramp by tp
+    assert rational(x, (), (tp,), dt)[-1] == pytest.approx(x[-1] - r * tp, rel=1e-6)
+
+
+def test_rational_settles_and_refuses_bad_filters():
+    dt = 0.5e-9
+    x = np.concatenate([np.zeros(20), np.ones(400)])
+    y = rational(x, (6e-9, 3e-18), (8e-9, 2.5e-18), dt)
+    assert y[:20] == pytest.approx(0.0, abs=1e-12) and y[-1] == pytest.approx(1.0, abs=1e-6)
+    # the lag of 6 ns against 8 ns sags the step by 1 - 6/8 a little after the edge
+    assert np.interp(22, np.arange(len(y)), y) == pytest.approx(0.75, abs=0.06)
+    assert rational(np.full(5, 2.0), (1e-9,), (3e-9,), dt) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        rational(x, (), (-1e-9,), dt)
+    with pytest.raises(ValueError):
+        rational(x, (1e-9, 1e-18), (1e-9,), dt)
+
+
+def test_preamp_feedthrough_dips_against_the_step():
+    amp = preamp()
+    dt = 0.01e-9
+    t = np.arange(0, 20e-9, dt)
+    step = 1e-3
+    x = np.where(t >= 5e-9, -0.0115 + step, -0.0115)
+    u = amp.respond(x, 2.6, dt)
+    # a step of gain x step through (1 - s 1.5n) / (1 + s 2n): 5 mV (1 - 1.75 exp(-t / 2n))
+    after = t - 5e-9
+    expected = 5e-3 * (1 - 1.75 * np.exp(-after / 2e-9))
+    later = after > 0.1e-9
+    assert u[later] == pytest.approx(expected[later], abs=5e-3 * 0.02)
+    assert u[np.searchsorted(t, 5.02e-9)] < -3e-3
+
+
+def test_gain_stage_limits_and_lags():
+    comp = comparator(limit=0.1, tau=4e-9)
+    dt = 0.01e-9
+    u = np.concatenate([np.zeros(100), np.full(10000, 1.0)])
+    w = comp.stage(u, dt)
+    assert w[-1] == pytest.approx(0.1 * np.tanh(10.0), rel=1e-6)
+    assert w[100 + 400] == pytest.approx(0.1 * (1 - np.exp(-1)), rel=0.01)
+    assert comp.stage(np.full(10, -0.01), dt) == pytest.approx(0.1 * np.tanh(-0.1))
+
+
+def step_through_pole(start, end, trip, tau, q, vc, t0):
+    """Delay of the law after a step of w through one pole from start to end, from quadrature."""
+    sense = 1 if end > start else -1
+    w = lambda s: end + (start - end) * np.exp(-s / tau)
+    meet = optimize.brentq(lambda s: w(s) - trip, 0, 50 * tau)
+    charge = lambda span: integrate.quad(lambda s: sense * (w(s) - trip) + vc, meet, meet + span)[0] - q
+    return meet + optimize.brentq(charge, 0, 1e-6) + t0
+
+
+def test_comparator_through_the_gain_stage_known_answer():
+    tau = 4e-9
+    comp = Comp(cm=(4.65,) * 3, rise=(0.0075,) * 3, fall=(-0.0075,) * 3, limit=10.0, tau=tau, t0_rise=5e-9,
+                q_rise=0.2e-9, vc_rise=1e-3, t0_fall=9e-9, q_fall=0.4e-9, vc_fall=2e-3)
+    dt = 0.01e-9
+    t = np.arange(0, 400e-9, dt)
+    # from the middle of the hysteresis to 20 mV past VIT+, then to 50 mV past VIT-
+    u = np.where(t < 100e-9, 0.0, 0.0275)
+    u = np.where(t < 250e-9, u, -0.0575)
+    edges = comp.decide(t, u, 4.65, high=False)
+    assert [s for _, s in edges] == [1, -1]
+    rise = step_through_pole(0.0, 0.0275, 0.0075, tau, 0.2e-9, 1e-3, 5e-9)
+    fall = step_through_pole(0.0275, -0.0575, -0.0075, tau, 0.4e-9, 2e-3, 9e-9)
+    assert edges[0][0] - 100e-9 == pytest.approx(rise, rel=2e-3)
+    assert edges[1][0] - 250e-9 == pytest.approx(fall, rel=2e-3)
+    # the pole alone adds tau ln(20 / 27.5 ...) and more: well beyond the law without it
+    assert rise > comp.step_delay(0.02, True) + 0.5 * tau
+
+
+def test_comparator_decides_at_the_limited_trip_point():
+    # with the trip at 0.8 of the limit, w meets it where u = trip, not at u = limit tanh(trip)
+    comp = Comp(cm=(4.65,) * 3, rise=(0.008,) * 3, fall=(-0.008,) * 3, limit=0.01, tau=1e-15, t0_rise=0.0,
+                q_rise=1e-15, vc_rise=1e-3, t0_fall=0.0, q_fall=1e-15, vc_fall=1e-3)
+    t = np.arange(0, 100e-9, 0.01e-9)
+    u = -0.02 + 0.04 * t / 100e-9
+    edges = comp.decide(t, u, 4.65, high=False)
+    assert edges[0][1] == 1
+    assert np.interp(edges[0][0], t, u) == pytest.approx(0.008, abs=2e-5)
+
+
+def test_rational_fit_recovers_known_responses():
+    f = np.logspace(5, 10, 201)
+    s = 2j * np.pi * f
+    h = (1 + 6e-9 * s + 3e-18 * s ** 2) / (1 + 8e-9 * s + 2.5e-18 * s ** 2)
+    num, den = fit.rational_fit(f, h, 2, 2, "test")
+    assert num == pytest.approx((6e-9, 3e-18), rel=1e-6)
+    assert den == pytest.approx((8e-9, 2.5e-18), rel=1e-6)
+    (b1,), (a1,) = fit.rational_fit(f, (1 - 1.3e-9 * s) / (1 + 1.7e-9 * s), 1, 1, "test")
+    assert (b1, a1) == pytest.approx((-1.3e-9, 1.7e-9), rel=1e-6)
+
+
+def test_rational_fit_refuses_unstable_or_garbled_responses():
+    f = np.logspace(5, 10, 201)
+    s = 2j * np.pi * f
+    with pytest.raises(fit.FitError):
+        fit.rational_fit(f, 1 / (1 - 2e-9 * s), 1, 1, "test")
+    garbled = 1 + 0.5 * np.random.default_rng(3).standard_normal(len(f))
+    with pytest.raises(fit.FitError):
+        fit.rational_fit(f, garbled, 1, 1, "test")
+
+
+def test_law_steps_and_train():
+    levels = fit.law_steps(0.008, -0.006, 0.6)
+    n = len(fit.LAW_OVERDRIVES)
+    assert len(levels) == 6 * n
+    assert levels[0] == pytest.approx((0.001, 0.008 + fit.LAW_OVERDRIVES[0]))
+    assert levels[1] == pytest.approx((0.001, -0.006 - fit.LAW_OVERDRIVES[0]))
+    assert levels[2 * n] == pytest.approx((-0.006 - fit.LAW_FAR, 0.008 + fit.LAW_OVERDRIVES[0]))
+    assert levels[2 * n + 1] == pytest.approx((0.008 + fit.LAW_FAR, -0.006 - fit.LAW_OVERDRIVES[0]))
+    assert levels[-2] == pytest.approx((-0.6, 0.008 + fit.LAW_OVERDRIVES[-1]))
+    assert levels[-1] == pytest.approx((0.6, -0.006 - fit.LAW_OVERDRIVES[-1]))
+    points, instants, stop = fit.step_train(levels[:2], -0.6, period=100e-9)
+    assert instants == pytest.approx([150e-9, 250e-9])
+    assert stop == pytest.approx(350e-9)
+    assert points[0] == (0.0, -0.6) and points[4] == pytest.approx((150e-9, levels[0][1]))
+
+
+def test_first_delays_by_sense_and_window():
+    instants = [100e-9, 200e-9, 300e-9]
+    edges = [(90e-9, 1), (105e-9, -1), (112e-9, 1), (230e-9, -1), (390e-9, 1)]
+    delays = fit.first_delays(edges, instants, window=50e-9)
+    assert delays == pytest.approx([12e-9, 30e-9, 50e-9])
+
+
+def test_law_fit_recovers_a_known_comparator():
+    truth = dict(limit=0.1, tau=3.5e-9, t0_rise=1.5e-9, q_rise=150e-12, vc_rise=1e-3,
+                 t0_fall=2.5e-9, q_fall=250e-12, vc_fall=2e-3)
+    comp = Comp(cm=(4.6,), rise=(0.008,), fall=(-0.008,), **truth)
+    points, instants, stop = fit.step_train(fit.law_steps(0.008, -0.008, 0.6), -0.6)
+    dt = 0.5e-9
+    grid = np.arange(0, stop, dt)
+    u = np.interp(grid, [p[0] for p in points], [p[1] for p in points])
+    measured = fit.first_delays(comp.decide(grid, u, 4.6, high=False), instants)
+    law, miss = fit.law_fit(points, instants, stop, measured, 4.6, 0.008, -0.008, dt)
+    assert miss < 1e-4
+    for name, value in truth.items():
+        assert law[name] == pytest.approx(value, rel=0.01), name
+    with pytest.raises(fit.FitError):
+        fit.law_fit(points, instants, stop, measured * np.tile([1.0, 2.0], len(measured) // 2),
+                    4.6, 0.008, -0.008, dt)
+
+
+def test_delay_error_is_the_worst_relative_miss():
+    overdrives = (0.02, 0.03, 0.05)
+    model = ([11e-9, 8e-9, 5.5e-9], [12e-9, 9e-9, 7e-9])
+    # transistor steps in another order and a subset: misses 10 %, 20 % (rise) and 0 %, 12.5 % (fall)
+    transistor = ([5e-9, 10e-9], [8e-9, 12e-9])
+    assert bench.delay_error_pct(overdrives, model, (0.05, 0.02), transistor) == pytest.approx(12.5)
+    assert bench.delay_error_pct(overdrives, model, (0.02, 0.05), ([10e-9, 5e-9], [12e-9, 8e-9])) == pytest.approx(12.5)
+    # the edges swapped
+    assert bench.delay_error_pct(overdrives, model[::-1], (0.05, 0.02), transistor) == pytest.approx(40.0)
+    with pytest.raises(bench.BenchError):
+        bench.delay_error_pct(overdrives, model, (0.05, 0.2), transistor)
+    with pytest.raises(ValueError):
+        bench.delay_error_pct(overdrives, model, (0.05,), transistor)
+    with pytest.raises(bench.BenchError):
+        bench.delay_error_pct(overdrives, model, (0.05, 0.02), ([5e-9, 0.0], [8e-9, 12e-9]))
+
+
+def test_switching_figures_cover_low_pulses():
+    rising = [(0.0, 10e-9), (200e-9, 5e-9)]
+    falling = [(100e-9, 20e-9), (300e-9, 15e-9)]
+    figures = bench.switching_figures(rising, falling)
+    assert figures["tplh_ns"] == pytest.approx(10.0) and figures["tphl_ns"] == pytest.approx(20.0)
+    # the high pulses: 10 and 10 ns; the low pulse between them: 15 ns
+    assert figures["skew_ns"] == pytest.approx(10.0)
+    assert figures["pwd_ns"] == pytest.approx(15.0)
+    figures = bench.switching_figures([(0.0, 5e-9), (200e-9, 10e-9)], [(100e-9, 15e-9), (300e-9, 20e-9)])
+    assert (figures["tplh_ns"], figures["tphl_ns"], figures["pwd_ns"]) == pytest.approx((10.0, 20.0, 10.0))
+    with pytest.raises(measure.RecordError):
+        bench.switching_figures([(100e-9, 10e-9)], [(0.0, 12e-9)])
+    with pytest.raises(ValueError):
+        bench.switching_figures([(0.0, 10e-9)], [])
+
+
+def test_model_switching_at_200mv_delays_the_fall():
+    model, _ = params.load(CASES / "params_tt.json")
+    line = Line()
+    low, high = bench.model_switching(model, line, "200mv"), bench.model_switching(model, line, "1v5")
+    # a fall at +-200 mV has a third of the rise's overdrive past the shifted trip points
+    assert low["tphl_ns"] > low["tplh_ns"] + 5
+    assert high["pwd_ns"] < 2 < low["pwd_ns"]
+    with pytest.raises(KeyError):
+        bench.model_switching(model, line, "1v0")
+
+
+def test_atten_divides_with_its_lag():
+    atten = Atten(k=0.1, r_in=18e3, vm0=3.0, r_source=0, r_sink=0, num=(6e-9,), den=(8e-9,))
+    dt = 0.01e-9
+    t = np.arange(0, 60e-9, dt)
+    bus = np.where(t >= 10e-9, 1.0, -1.0)
+    x = atten.divide(bus, dt)
+    # k (1 + 6n s) / (1 + 8n s) on a 2 V step: 0.1 (1 - 2 (1 - 0.75) exp(-t / 8n)) after it
+    after = t - 10e-9
+    later = after > 0.05e-9
+    assert x[later] == pytest.approx(0.1 * (1 - 0.5 * np.exp(-after[later] / 8e-9)), abs=2e-4)
+    assert x[0] == pytest.approx(-0.1)

@@ -51,6 +51,20 @@ Failures met while building the channel, each with its cause and fix. Figures in
 - The preamplifier's pole taken from its AC response (13.4 ns at tt) made the model's delay at +-1.5 V 4 ns longer than the transistors'. The pole is now taken from a large step, as the channel sees it (8.8 ns at tt), and the model's tPLH and tPHL at +-1.5 V sit within 0.95 ns of the transistors' at every corner (`signoff sim signoff/needlerx.toml model`, five corners). At 20 mV of overdrive the model is still 27 to 32 ns early at tt, since one pole does not hold both small and large signals.
 - The lumped cable of 20 sections rings near its cut-off of 305 MHz with a 2.2 us time constant, as the benches' ladder does. The model solves the same ladder and keeps 3 us of its response.
 
+## Even edges at +-200 mV
+
+At the specification's minimum of +-200 mV at the pins the thresholds sit near -115 mV, so a rise ends about 300 mV past VIT+ and a fall only 57 to 75 mV past VIT-. The figures below are from the switching bench with the driver's vod at 0.29 V (+-200 mV at the pins) at sf, 125 C and 0 V, which was the worst case, on the schematic unless they say extracted.
+
+- The drawn channel gave tPHL of 73.3 ns against tPLH of 30.1 ns (extracted), a pulse-width distortion of 43.8 ns. OP - ON crossed zero 21 ns after the pins for a fall against 8 ns for a rise, and CO followed 50 ns later for a fall against 20 ns. In the comparator's latched state the off side of its first stage sits within 0.06 V of VCC, so a decision slews that node about 1.3 V with the few tens of uA that a 30 mV overdrive steers.
+- Any pole ahead of the decision adds about 1.2 tau of distortion on its own. With the centre of the trip points at -115 mV a rise has to cover 23 % of its swing to reach it and a fall 77 %, and tau ln(1/0.23) - tau ln(1/0.77) is 1.2 tau. The divider node (6 ns) and the preamplifier's output pole (9 ns) were therefore worth about 18 ns of the 44 ns.
+- Attempt 1: the comparator pair and tail doubled (W = 120 um, 120 uA). The distortion rose from 38.4 to 49.6 ns, because the wider pair loaded the preamplifier (its output crossed zero 9 ns later) and the comparator was no faster.
+- Attempt 2: a gain stage of about 3 between the preamplifier and the comparator (ip/gain.sp), with the comparator's cross-coupled ratio raised from 1.19 to 1.69 to keep the hysteresis at the bus. The distortion fell to 15 to 19 ns, but the first stage, a pair at 60 uA in moderate inversion, lost 12 % of its gain from -40 C to 125 C on top of the comparator's width growing with U_T, and the hysteresis at the bus spread from 8 to 21 mV. The pair now runs at 10 uA, nearer weak inversion, with a common-mode resistor that carries the whole tail and keeps its outputs 0.26 to 0.60 V below VCC. Its gain then rises 8 % over temperature, and the hysteresis spans 20 to 50 mV at the bus.
+- Attempt 3: the divider compensated with MIM capacitors across R1 (R1 C1 = R2 C2). XP - XN then crossed the centre 3.1 ns apart for a rise and a fall (the pins' own edge gives 2.8 ns) against 10 ns before, but the distortion stayed at 19 ns, because the preamplifier's 9 ns pole now held it.
+- Attempt 4: the preamplifier at twice the tail current with half the load (gain 4.5 kept, pole from 9 to 5 ns), the gain stage pair at 30 um and the comparator's loads at 8/1 and 13.2/1 with a ratio of 1.65. The distortion is 9.4 to 14.9 ns over the five corners, -40, 27 and 125 C and -7, 0 and +12 V on the schematic (worst sf, 125 C, -7 V). This is the design as built.
+- The cross-coupled ratio trades the two locked rows that the wider spread of hysteresis reaches. At 1.69, VIT- was -148.1 mV at ff, 125 C, -7 V; at 1.65 it is -146.7 mV, with the least hysteresis at 20.1 mV (ss, -40 C, +12 V).
+- The comparator's block row held the width to 10 to 20 mV at its input, set by a preamplifier gain of 5 ahead of it. Behind the gain stage the width is 31 to 63 mV there, so the row is re-derived in signoff/comp.toml from the bus: 24 to 100 mV.
+- The comparator block bench ramped +-25 mV at its input and found no trip point at ff, 125 C once the width passed 50 mV. It ramps +-50 mV at the same 0.5 mV/us.
+
 ## Layout
 
 - The preamplifier's mirror dummies had their gates on NT and source and drain on GND, and lvs counted them as an extra device, because netgen drops a dummy only when every terminal is on one net. The dummy gates now have their own pads on GND.
@@ -62,6 +76,8 @@ Failures met while building the channel, each with its cause and fix. Figures in
 - The comparator's PMOS quad had only one n-tap strip, above its top row, so p-diffusion lay more than 15 um from an n-tap (LU.3). A vertical n-tap strip now runs on each side of the quad, joined to the top strip.
 - Those vertical strips first stopped short of the top strip, and their nsdm shapes were closer than 0.38 um to its own (nsdm.1). Tap and implant now run through to the strip.
 - An unused port (NBIAS in the preamplifier, PBIAS in the comparator) must still be a labelled metal shape, or lvs reports that the port has no label on a drawn shape. Each is an isolated metal 1 stub.
+- The preamplifier's tail mirror at 68 fingers would be one row 169 um long. It is two rows of 17 units each (t t r t a t t t a t t t a t r t t), the second a mirror of the first, so both rows share the centroid.
+- Moving the preamplifier's pairs down to 0.44 um above the mirror ring's hvi broke hvi.2a (0.7 um). YB is 8.2 um, which leaves 0.74 um.
 
 ## Crossings
 
