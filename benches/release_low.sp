@@ -16,7 +16,8 @@ needlerx fail-safe settling when the driver releases the bus after a low bit
 
 * settling runs from the release as seen at the pins
 .tran 0.5n {tstop}
-.meas tran ro_end_v find v(ro) at={tstop}
+* read 1 ns short of the end, since the last time point can fall a rounding short of tstop
+.meas tran ro_end_v find v(ro) at={tstop-1n}
 .meas tran ro_rise when v(ro)={vdd/2} rise=last
 .meas tran failsafe_settle_ns param='(ro_rise - release - cable_delay)*1e9'
 .end

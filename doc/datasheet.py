@@ -210,6 +210,9 @@ MODEL_FIELDS = [
     "eye.1v5.height_mv", "eye.1v5.width_ui", "eye.1v5.bits",
     "delays.model.tplh_ns", "delays.model.tphl_ns", "delays.model.skew_ns",
     "delays.transistor.tplh_ns", "delays.transistor.tphl_ns", "delays.transistor.skew_ns",
+    "delays_200mv.model.tplh_ns", "delays_200mv.model.tphl_ns", "delays_200mv.model.pwd_ns",
+    "delays_200mv.transistor.tplh_ns", "delays_200mv.transistor.tphl_ns", "delays_200mv.transistor.pwd_ns",
+    "delay_error_pct", "pwd_200mv_error_ns",
     "overdrive.overdrive_mv", "overdrive.model_tplh_ns", "overdrive.model_tphl_ns",
     "overdrive.transistor_overdrive_mv", "overdrive.transistor_tplh_ns", "overdrive.transistor_tphl_ns",
 ]
@@ -408,6 +411,9 @@ def electrical_lines(run, limits, sweeps, models, sources):
     row("tPHL", "+-1.5 V, 10 Mbps, -7, 0 and +12 V", "tphl")
     row("Pulse skew", "+-1.5 V, 10 Mbps, -7, 0 and +12 V", "skew")
     row("Pulse skew with mismatch", "tt, 0 V, 10 samples", "skew_mismatch", {"vcm": 0}, True)
+    row("tPLH, +-200 mV", "10 Mbps, -7, 0 and +12 V", "tplh_200mv")
+    row("tPHL, +-200 mV", "10 Mbps, -7, 0 and +12 V", "tphl_200mv")
+    row("Pulse-width distortion, +-200 mV", "tPHL less tPLH of each pulse, either sign, 10 Mbps, -7, 0 and +12 V", "pwd_200mv")
     row("tPLH, 20 Mbps (stretch)", "+-1.5 V, -7, 0 and +12 V, corner temperature", "tplh_20mbps", {"vcm": 0})
     row("tPHL, 20 Mbps (stretch)", "+-1.5 V, -7, 0 and +12 V, corner temperature", "tphl_20mbps", {"vcm": 0})
     row("Pulse skew, 20 Mbps (stretch)", "+-1.5 V, -7, 0 and +12 V, corner temperature", "skew_20mbps", {"vcm": 0})
@@ -433,6 +439,10 @@ def electrical_lines(run, limits, sweeps, models, sources):
         lines.append(Line(label, conditions, low, values.get("tt"), high, limit_text(specs.get(spec_name)), unit, "model", "model"))
 
     model_row("Model trip points against transistors", "-4, +5, +9 V common mode", "trip_error_mv", "mV", "model_trip_agreement")
+    model_row("Model delay against transistors", "worst of 20, 50, 200 and 1500 mV overdrive steps", "delay_error_pct", "%",
+              "model_delay_agreement")
+    model_row("Model pulse-width distortion against transistors", "+-200 mV, 10 Mbps, 0 V", "pwd_200mv_error_ns", "ns",
+              "model_pwd_200mv_agreement")
     model_row("Input-referred noise at the preamplifier", "estimate from .noise", "noise.preamp_input_uv_rms", "uV rms")
     model_row("Input-referred noise at the bus", "estimate from .noise", "noise.bus_uv_rms", "uV rms")
     model_row("Eye height, +-200 mV", "PRBS at 10 Mbps, at the bus", "eye.200mv.height_mv", "mV")
@@ -688,19 +698,21 @@ def description(links):
         "resolves 200 mV differential over -7 V to +12 V common mode at 10 Mbps, and drives a CMOS level RO into a UART pin. "
         "Both trip points are shifted negative inside the preamplifier by an offset current that tracks the input pair's gm, "
         "so an open, shorted or idle bus reads high without external bias resistors. "
-        "Every device is a g5v0d10v5 transistor or a res_high_po resistor, and nothing is trimmed.",
+        "Every device is a g5v0d10v5 transistor, a res_high_po resistor or a MIM capacitor, and nothing is trimmed.",
         "",
         "```",
-        " A --[R1]--+--[R2]--+            +--------+   OP   +--------+  CO  +--------+",
-        "           | XP     |            |        |------->|        |----->|        |",
-        "           +------->|            | preamp |   ON   |  comp  |      |  obuf  |--> RO (15 pF)",
-        " B --[R1]--+--[R2]--+ VM         | + Ioff |------->| + hyst |      |        |",
-        "           | XN    (push-pull    +--------+        +--------+      +--------+",
-        "           +------->  follower)       ^ NBIAS, PBIAS  ^",
-        "                                      +---- bias -----+   (beta multiplier + start-up)",
+        " A --[R1 || C1]--+--[R2]--+      +--------+  OP  +------+  GP  +--------+  CO  +------+",
+        "                 | XP     |      |        |----->|      |----->|        |----->|      |",
+        "                 +------->|      | preamp |  ON  | gain |  GN  |  comp  |      | obuf |--> RO (15 pF)",
+        " B --[R1 || C1]--+--[R2]--+ VM   | + Ioff |----->|      |----->| + hyst |      |      |",
+        "                 | XN  (push-pull +--------+      +------+      +--------+      +------+",
+        "                 +-----> follower)     ^ NBIAS, PBIAS ^              ^",
+        "                                       +------------- bias ----------+   (beta multiplier + start-up)",
         "```",
         "",
-        "The attenuator divides each pin by 10 (16.2 kohm and 1.8 kohm) to VM, about 0.6 VCC, so each pin is two thirds of a unit load. "
+        "The attenuator divides each pin by 10 (16.2 kohm and 1.8 kohm) to VM, about 0.6 VCC, so each pin is two thirds of a unit load, "
+        "and capacitors across R1 make the ratio hold at high frequency. A gain stage between the preamplifier and the comparator "
+        "keeps the two edges even at the specification's minimum input of +-200 mV. "
         "The preamplifier and the comparator are drawn and every figure below marked extracted comes from their extracted layouts.",
         "",
         f"![preamplifier layout]({links['layout_preamp']}) ![comparator layout]({links['layout_comp']})",
@@ -755,7 +767,8 @@ def corner_section(run, sweeps, models):
         for temp in TEMPS:
             cells = [corner, f"{temp}"]
             for name, worst in (("vit_rising", max), ("vit_falling", min), ("hysteresis", min),
-                                ("tplh", max), ("tphl", max), ("skew", max)):
+                                ("tplh", max), ("tphl", max), ("skew", max), ("tplh_200mv", max), ("tphl_200mv", max),
+                                ("pwd_200mv", max)):
                 values = [figure.value for figure in run if figure.name == name and figure.point.corner == corner
                           and figure.point.temp == temp and figure.point.sample is None]
                 cells.append(show(worst(values)) if values else NOT_RUN)
@@ -767,7 +780,8 @@ def corner_section(run, sweeps, models):
             cells.append(show(max(values)) if values else NOT_RUN)
             rows.append(cells)
     text += [table(["Corner", "Temp (C)", "VIT+ max (mV)", "VIT- min (mV)", "Hysteresis min (mV)", "tPLH max (ns)",
-                    "tPHL max (ns)", "Skew max (ns)", "Start-up (us)", "Reference settling (us)", "Fail-safe settling (ns)"], rows), ""]
+                    "tPHL max (ns)", "Skew max (ns)", "tPLH at +-200 mV max (ns)", "tPHL at +-200 mV max (ns)",
+                    "Distortion at +-200 mV max (ns)", "Start-up (us)", "Reference settling (us)", "Fail-safe settling (ns)"], rows), ""]
     text += ["Start-up and reference settling run from the instant VCC crosses 4.5 V, so a negative time means RO or the reference "
              "was already valid before then. Fail-safe settling runs from the driver's release after a low bit, as it reaches the pins, "
              "to RO crossing VCC/2 (release_low, 0 V common mode, no mismatch).", ""]
@@ -793,17 +807,22 @@ def corner_section(run, sweeps, models):
     text += [table(header, rows), ""]
 
     text += ["### Model against transistors", "",
-             "Delays at +-1.5 V through the cable at 10 Mbps, from the model and from the transistor run that the model bench makes at the same corner.", ""]
-    rows = []
-    for corner in CORNERS:
-        if corner not in models:
-            rows.append([corner] + [NOT_RUN] * 7)
-            continue
-        delays = models[corner]["delays"]
-        rows.append([corner] + [show(delays[side][name]) for name in ("tplh_ns", "tphl_ns", "skew_ns") for side in ("model", "transistor")]
-                    + [show(models[corner]["trip_error_mv"])])
-    text += [table(["Corner", "tPLH model (ns)", "tPLH transistors (ns)", "tPHL model (ns)", "tPHL transistors (ns)",
-                    "Skew model (ns)", "Skew transistors (ns)", "Trip error (mV)"], rows), ""]
+             "Delays through the cable at 10 Mbps at +-1.5 V and +-200 mV at the pins, from the model and from the transistor runs "
+             "that the model bench makes at the same corner and 0 V common mode.", ""]
+    for key, third, extra in (("delays", ("skew_ns", "Skew"), [("trip_error_mv", "Trip error (mV)")]),
+                              ("delays_200mv", ("pwd_ns", "Distortion"), [("pwd_200mv_error_ns", "Distortion error (ns)"),
+                                                                         ("delay_error_pct", "Delay error against overdrive (%)")])):
+        names = ("tplh_ns", "tphl_ns", third[0])
+        header = ["Corner"] + [f"{label} {side} (ns)" for label in ("tPLH", "tPHL", third[1]) for side in ("model", "transistors")]
+        rows = []
+        for corner in CORNERS:
+            if corner not in models:
+                rows.append([corner] + [NOT_RUN] * (6 + len(extra)))
+                continue
+            delays = models[corner][key]
+            rows.append([corner] + [show(delays[side][name]) for name in names for side in ("model", "transistor")]
+                        + [show(models[corner][name]) for name, _ in extra])
+        text += [table(header + [label for _, label in extra], rows), ""]
     return text
 
 

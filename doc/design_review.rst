@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up (R1 to R7), and the first transistor-level cut was reviewed again through its netlist and records (F1 to F6). Each finding names a failing case and the fix made for it. The last column gives the run that covers the fix and its result. "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``. Results of R1 to R7 are from the all-schematic cut (estimated junction areas and wire loads) unless they say extracted; F1 to F6 are from runs with the preamplifier and comparator extracted from their layouts and the attenuator, bias and buffer as schematics.
+The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up (R1 to R7), the first transistor-level cut was reviewed again through its netlist and records (F1 to F6), and the drawn channel was run again as a new user would, with the driver at the specification's minimum of +-200 mV (G1, G2). Each finding names a failing case and the fix made for it. The last column gives the run that covers the fix and its result. "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``. Results of R1 to R7 are from the all-schematic cut (estimated junction areas and wire loads) unless they say extracted; F1 to F6 are from runs with the preamplifier and comparator extracted from their layouts and the attenuator, bias and buffer as schematics, before the gain stage was added. G1 and G2 are from the full run at commit 91b7c3c, with the preamplifier and comparator extracted and the attenuator, bias, gain stage and buffer as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,13 @@ The plan of the channel was reviewed against the specification and the locked li
      - minor
      - XP runs on metal 1 along the pair's rows and XN on one metal 2 bus over the middle tap strip; the extracted figures are reported beside the schematic ones.
      - Extracted wiring 57.6 fF on XP and 46.0 fF on XN. atten_block at ss, 125 C: 5.99 ns extracted, 5.76 ns schematic; 6.01 ns at the ff_res_high crossing. Full run: tplh 29.9 ns, tphl 31.7 ns at sf, -40 C (schematic 27.9 and 29.5 ns), met.
+   * - G1
+     - The model's delay against overdrive was 18 % short at 20 mV and 11 % short at 50 mV, because one pole fitted on a large step held the large step only, so its eye at +-200 mV read wider than the transistors allow.
+     - serious
+     - The attenuator gets two zeros and two poles from its complex AC response, the preamplifier a pole and its feedthrough zero from AC checked against a large step, and the gain stage and comparator a limit and a pole ahead of the charge law, fitted through the model's own decision on comparator steps from three starting levels. The model bench runs the transistor switching bench at +-200 mV beside its own record of the same bits. Rows of the project's own hold the worst delay error over the overdrive steps to 10 % and the distortion at +-200 mV to 3 ns of the transistors'.
+     - Full run: model_delay_agreement 3.9 to 5.1 % (worst ss, the 20 mV rise, model late), met; model_pwd_200mv_agreement 0.41 to 0.87 ns (worst ff), met; model_trip_agreement 0.08 to 0.15 mV. The model's eye at +-200 mV is 0.85 to 0.88 UI wide, the transistors' distortion there is 11.6 to 17.3 ns (0.12 to 0.17 UI). The offset-divider fault still moves model_vit_rising out of its window (-5.7 to +2.3 mV).
+   * - G2
+     - At +-200 mV a fall passed VIT- by only 57 to 71 mV against about 300 mV past VIT+ for a rise, so tPHL was 52.7 to 73.3 ns against tPLH of 22.7 to 31.2 ns, and the pulse-width distortion reached 43.8 ns (sf, 125 C).
+     - serious
+     - Any pole ahead of the decision adds about 1.2 tau of distortion, because a fall must cover 77 % of its swing to reach the centre of the trip points and a rise 23 %; the comparator's first stage latched its off side to VCC and slewed it back with a few tens of uA. The divider is compensated with MIM capacitors across R1, the preamplifier runs at twice the current with half the load (gain 4.5 kept, pole from 9 to 5 ns), a gain stage of 2.7 sits ahead of the comparator, and the comparator's loads are 8/1 and 13.2/1 with a ratio of 1.65, which keeps the hysteresis at the bus. Supply current at tt and 2.5 V rises from 0.663 to 0.720 mA. Four attempts are recorded in doc/notes.md.
+     - Full run: pwd_200mv 11.6 to 17.3 ns at every corner, -40, 27 and 125 C and -7, 0 and +12 V (worst sf, 125 C, -7 V), met; tPLH 11.8 to 17.2 ns and tPHL 25.1 to 32.2 ns there. Every locked row holds within 5 mV or 5 ns of its earlier margin: VIT- with mismatch -162.9 mV (was -159.1), hysteresis with mismatch 15.9 mV (was 19.8), hysteresis 19.1 mV (was 21.7), VIT+ with mismatch -76.8 mV (was -78.2); tPLH 17.7 ns and tPHL 18.5 ns at +-1.5 V (were 29.9 and 31.7), skew 1.29 ns.

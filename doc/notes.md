@@ -50,6 +50,12 @@ Failures met while building the channel, each with its cause and fix. Figures in
 - scipy's curve_fit returned its starting guess for the comparator's delay law when the unknowns were in seconds and volts, so the law was never fitted and the model's delays ran 15 % long. The law is fitted in ns and mV, and the fit fails if it misses any of its five steps by more than 15 %.
 - The preamplifier's pole taken from its AC response (13.4 ns at tt) made the model's delay at +-1.5 V 4 ns longer than the transistors'. The pole is now taken from a large step, as the channel sees it (8.8 ns at tt), and the model's tPLH and tPHL at +-1.5 V sit within 0.95 ns of the transistors' at every corner (`signoff sim signoff/needlerx.toml model`, five corners). At 20 mV of overdrive the model is still 27 to 32 ns early at tt, since one pole does not hold both small and large signals.
 - The lumped cable of 20 sections rings near its cut-off of 305 MHz with a 2.2 us time constant, as the benches' ladder does. The model solves the same ladder and keeps 3 us of its response.
+- Once the divider was compensated its response no longer fell to 1/sqrt(2), so the one-pole attenuator fit stopped with "no crossing". The attenuator is fitted with two zeros and two poles to its complex AC response; at tt it sags 20 % and recovers with about 8 ns, then leads.
+- The model was 18 % short at 20 mV of overdrive. The comparator's delay depends on where its input starts (at 2 mV of overdrive 57, 65 or 66 ns from the middle of the hysteresis, from 100 mV beyond the other trip point, or from full swing), which a law fitted from one start can't follow. The gain stage's limit and pole now sit ahead of the charge law, fitted through the model's own decision to steps from three starts, and the worst delay error over 20 mV to 1.5 V is 3.9 to 5.1 % (full run).
+- One preamplifier pole missed the feedthrough of the pair's gate-drain capacitance, about -0.8 of the gain at high frequency with stiff inputs. The preamplifier has a pole and a right-half-plane zero from its AC response, checked against the large step.
+- signoff read a trip error of 0.09 mV against a 5 mV limit as a lost unit prefix. The model bench lists its three agreement figures in as_printed.
+- ngspice ran two threads for each of the model bench's runs with no gain in wall time. Each run folder gets a .spiceinit with num_threads=1.
+- The +-200 mV transistor run needs vod set after benches/bus.inc, whose own .param vod=2.185 would otherwise hold. The model bench puts the .param after the last include and fails if the bench defines no vod.
 
 ## Even edges at +-200 mV
 
@@ -60,8 +66,10 @@ At the specification's minimum of +-200 mV at the pins the thresholds sit near -
 - Attempt 1: the comparator pair and tail doubled (W = 120 um, 120 uA). The distortion rose from 38.4 to 49.6 ns, because the wider pair loaded the preamplifier (its output crossed zero 9 ns later) and the comparator was no faster.
 - Attempt 2: a gain stage of about 3 between the preamplifier and the comparator (ip/gain.sp), with the comparator's cross-coupled ratio raised from 1.19 to 1.69 to keep the hysteresis at the bus. The distortion fell to 15 to 19 ns, but the first stage, a pair at 60 uA in moderate inversion, lost 12 % of its gain from -40 C to 125 C on top of the comparator's width growing with U_T, and the hysteresis at the bus spread from 8 to 21 mV. The pair now runs at 10 uA, nearer weak inversion, with a common-mode resistor that carries the whole tail and keeps its outputs 0.26 to 0.60 V below VCC. Its gain then rises 8 % over temperature, and the hysteresis spans 20 to 50 mV at the bus.
 - Attempt 3: the divider compensated with MIM capacitors across R1 (R1 C1 = R2 C2). XP - XN then crossed the centre 3.1 ns apart for a rise and a fall (the pins' own edge gives 2.8 ns) against 10 ns before, but the distortion stayed at 19 ns, because the preamplifier's 9 ns pole now held it.
-- Attempt 4: the preamplifier at twice the tail current with half the load (gain 4.5 kept, pole from 9 to 5 ns), the gain stage pair at 30 um and the comparator's loads at 8/1 and 13.2/1 with a ratio of 1.65. The distortion is 9.4 to 14.9 ns over the five corners, -40, 27 and 125 C and -7, 0 and +12 V on the schematic (worst sf, 125 C, -7 V). This is the design as built.
-- The cross-coupled ratio trades the two locked rows that the wider spread of hysteresis reaches. At 1.69, VIT- was -148.1 mV at ff, 125 C, -7 V; at 1.65 it is -146.7 mV, with the least hysteresis at 20.1 mV (ss, -40 C, +12 V).
+- Attempt 4: the preamplifier at twice the tail current with half the load (gain 4.5 kept, pole from 9 to 5 ns), the gain stage pair at 30 um and the comparator's loads at 8/1 and 13.2/1 with a ratio of 1.65. The distortion was 9.4 to 14.9 ns over the five corners, -40, 27 and 125 C and -7, 0 and +12 V on the schematic and 16.7 ns worst with the preamplifier and comparator extracted (sf, 125 C, -7 V).
+- Attempt 4 broke the mismatch rows' margins: VIT- with mismatch reached -172.3 mV at ff, -7 V (extracted, 30 samples), 13 mV past the -159.1 mV it had been, and the centre's sample sigma at ff rose from 8.8 to 11.3 mV. Trial runs of the 30 samples with one block's devices at four times the area found the two causes. The preamplifier's loads, shortened from 34.8 to 20 um strips, offset the input by dr/r x 0.41 V / 4.5, and four times their area took the sigma from 11.0 to 9.2 mV. The gain stage's pair at 30 um2 gave about 4.4 mV. The loads are now 2.85 um wide strips of 40.6 um, the gain stage's pair 42/1.4 and its tail 16/4, whose current scales the gain and so the hysteresis at the bus (the hysteresis sample sigma at ff fell from 3.3 to 2.3 mV on the schematic). The offset divider's middle strip went from 20.2 to 19.8 um, which moves the centre 2 mV towards zero and balances VIT- with mismatch (-162.9 mV) against VIT+ with mismatch (-76.8 mV).
+- The design as built gives a distortion of 11.6 to 17.3 ns at +-200 mV with the preamplifier and comparator extracted (full run, worst sf, 125 C, -7 V), and every locked row within 5 mV or 5 ns of its earlier margin.
+- The cross-coupled ratio trades the two locked rows that the wider spread of hysteresis reaches. At 1.69, VIT- was -148.1 mV at ff, 125 C, -7 V on the schematic; at 1.65 it was -146.7 mV, with the least hysteresis at 20.1 mV (ss, -40 C, +12 V). The hysteresis at the bus spreads 2.7 to 1 over the corners and temperatures (19.1 to 51.8 mV in the full run), against 1.9 to 1 before, because both gains ahead of the comparator run higher at ss and cold while its width follows U_T.
 - The comparator's block row held the width to 10 to 20 mV at its input, set by a preamplifier gain of 5 ahead of it. Behind the gain stage the width is 31 to 63 mV there, so the row is re-derived in signoff/comp.toml from the bus: 24 to 100 mV.
 - The comparator block bench ramped +-25 mV at its input and found no trip point at ff, 125 C once the width passed 50 mV. It ramps +-50 mV at the same 0.5 mV/us.
 
@@ -90,31 +98,33 @@ The crossings run is `make crossings`, outside CI: `signoff sim benches/crossing
 | ff_res_high | ff | 4.5 V | 125 C | high |
 | ss_res_low | ss | 4.5 V | -40 C | low |
 
-Every channel row held at every crossing corner:
+The run was made again on the channel with the gain stage and the compensated divider (commit 91b7c3c, the preamplifier and comparator extracted, the attenuator, bias, gain stage and buffer as schematics). Every channel row held at every crossing corner:
 
 | Row | Worst figure | Where |
 |---|---|---|
-| vit_rising | -78.2 mV | ff_res_high, 125 C, +12 V |
-| vit_falling | -126.4 mV | ss_res_low, 125 C, -7 V |
-| hysteresis | 21.3 mV | ss_res_low, -40 C, +12 V |
+| vit_rising | -72.8 mV | ff_res_high, 125 C, +12 V |
+| vit_falling | -127.3 mV | ss_res_low, 125 C, -7 V |
+| hysteresis | 19.1 mV | ss_cold, -40 C, +12 V |
 | iin_12v | 0.617 mA | ss_res_low, -40 C |
 | iin_m7v | -0.643 mA | ss_res_low, -40 C |
-| tplh, tphl | 33.8 ns, 35.7 ns | ff_res_high, -40 C, -7 V |
-| skew | 2.36 ns | ff_res_high, 125 C, +12 V |
-| icc | 0.712 mA | ff_hot_4v5, 2.5 V |
-| startup, bias_startup | -4.79 us, -0.43 us | ss_cold, ss_res_low |
+| tplh, tphl | 19.5 ns, 20.4 ns | ff_res_high, -40 C, +12 V |
+| skew | 1.13 ns | ss_res_low, 125 C, +12 V |
+| pwd_200mv | 16.7 ns | ff_res_high, 125 C, -7 V |
+| icc | 0.806 mA | ff_hot_4v5, 2.5 V |
+| startup, bias_startup | -4.72 us, -0.43 us | ss_cold, ss_res_low |
+| bias_reference | 5.80 uA | ff_res_high, -40 C |
 | trip_edges | 2 | every case |
 | bias_loop_gain | 0.648 | ff_hot_4v5, 125 C |
 
-The blocks kept working at every crossing corner. The reference runs at 8.9 uA (ss_cold) to 17.5 uA (ff_hot_4v5), and high resistors with fast transistors bring it back to 10.7 uA. The preamplifier's shift stays between -10.6 and -9.9 mV at its input, with gain 4.25 (ff_res_high) to 5.76 (ss_res_low). The comparator's width at its input stays between 10.5 and 18.0 mV over its three common modes.
+The blocks kept working at every crossing corner. The preamplifier's shift stays between -10.6 and -9.85 mV at its input, with gain 4.20 (ff_res_high) to 5.46 (ss_res_low) and delay 5.7 to 7.3 ns. The comparator's width at its input stays between 32.6 and 62.0 mV over its three common modes, with delay 7.2 to 8.4 ns. The compensated divider's 10 to 90 % step is under 0.04 ns in the attenuator bench. VIT+ at ff_res_high sits 4 mV nearer -30 mV than at the locked corners, because high resistors with fast transistors lower both gains ahead of the comparator.
 
-Four of the architecture's budget lines are missed there, none of them a row of the specification, so no row was added: the divider node time constant is 6.01 ns at ff_res_high against 6 ns, the preamplifier delay 11.0 ns at ff_res_high against 10 ns, the comparator delay 16.8 ns at ss_cold against 10 ns, and the hysteresis at the bus 43.1 mV at ff_res_high, 125 C, -7 V against 40 mV. The channel's delays keep at least 14 ns to the specification's 50 ns.
+The architecture's budget lines that the earlier cut missed there (divider node, preamplifier delay, comparator delay) are now met. The hysteresis at the bus is 52.2 mV at its widest, over the 40 mV line, as at the locked corners (51.8 mV); that line is no row of the specification, which asks for 15 mV at least.
 
 ## Extracted blocks against their budget lines
 
-These figures come from the extracted blocks at the five corners. None of them is a row of the specification, and every channel row holds on the same netlists.
+These figures come from the extracted blocks at the five corners, with the gain stage (commit 91b7c3c; preamp_block with `signoff sim`, comp_block from `signoff run signoff/comp.toml`). None of them is a row of the specification, and every channel row holds on the same netlists.
 
-- The preamplifier delay is 10.2 ns at ss against its 10 ns line (preamp_block, extracted; 9.3 ns on the schematic).
-- The comparator delay is 14 to 19 ns against its 10 ns line at every corner (comp_block, extracted; 14.2 ns at tt on the schematic), so the layout did not cause the miss. The buffer's spare covers it, and the channel delay stays under 32 ns.
-- The comparator's width at its input is 9.86 mV at sf and -40 C with the input common mode 0.25 V below VCC (hyst_cm25_mv), under the 10 mV that the bus line of 20 mV gives through the planned gain of 5. The block's row is taken 0.35 V below VCC, where the preamplifier holds its outputs, and reads 10.52 mV there. At the bus the channel's hysteresis is at least 19.8 mV with mismatch.
-- XP carries 11.6 fF more wiring than XN (57.6 against 46.0 fF), about 0.5 % of the input capacitance, because XN crosses the middle tap strip on metal 2 while XP stays on metal 1.
+- The preamplifier delay is 6.2 to 6.7 ns against its 10 ns line, with gain 4.31 (sf) to 5.34 (ss) and its outputs 0.37 to 0.64 V below VCC. Before the gain stage it was 10.2 ns at ss.
+- The comparator delay is 7.1 to 9.6 ns against its 10 ns line (worst sf, -40 C). Before the gain stage it was 14 to 19 ns.
+- The comparator's width at its input is 30.1 mV at its narrowest (sf, -40 C, inputs 0.25 V below VCC), inside the block row's 24 to 100 mV.
+- XP carries 11.5 fF more wiring than XN (57.5 against 46.0 fF), about 0.5 % of the input capacitance, because XN crosses the middle tap strip on metal 2 while XP stays on metal 1.
