@@ -195,7 +195,7 @@ def fit_channel(env, pool, tripped=None):
         # the trip points alone, before the law is fitted
         placeholder = Comp(**trips, limit=1.0, tau=1.0, t0_rise=0, q_rise=1, vc_rise=0, t0_fall=0, q_fall=1, vc_fall=0)
         tripped(*Channel(atten, preamp, placeholder, None, None).trip_points(0.0))
-    law, _, law_miss = fit.comp_law(folder, env, preamp.out_cm[1], rise[1], fall[1], preamp.swing, vdd, DT)
+    law, law_miss = fit.comp_law(folder, env, preamp.out_cm[1], rise[1], fall[1], preamp.swing, vdd, DT)
     tau, tau_zero, step_lags = pole.result()
     preamp = replace(preamp, tau=tau, tau_zero=tau_zero)
     agreement = {"preamp_step_lag_ns": {"transistor": step_lags[0] * 1e9, "model": step_lags[1] * 1e9},

@@ -398,7 +398,7 @@ def first_delays(edges, instants, window=LAW_PERIOD / 2):
 
 def comp_law(folder, env, cm, rise, fall, swing, vdd, dt):
     """The steps of law_steps at OP - ON into the gain stage and comparator, and law_fit to their
-    delays on the model's grid dt. Returns (parameters, measured delays, worst miss)."""
+    delays on the model's grid dt. Returns (parameters, worst miss)."""
     levels = law_steps(rise, fall, swing)
     points, instants, stop = step_train(levels, -swing)
     text = " ".join(f"{t:.12g} {v:.9g}" for t, v in points)
@@ -408,8 +408,7 @@ def comp_law(folder, env, cm, rise, fall, swing, vdd, dt):
     measured = first_delays(eye.zero_crossings(data[:, 0], data[:, 2] - vdd / 2), instants)
     if np.any(measured >= LAW_PERIOD / 2):
         raise FitError(f"no CO edge within {LAW_PERIOD / 2 * 1e9:g} ns of a step: {np.round(measured * 1e9, 2)} ns")
-    law, miss = law_fit(points, instants, stop, measured, cm, rise, fall, dt)
-    return law, measured, miss
+    return law_fit(points, instants, stop, measured, cm, rise, fall, dt)
 
 
 LAW_FIELDS = ("limit", "tau", "t0_rise", "q_rise", "vc_rise", "t0_fall", "q_fall", "vc_fall")
