@@ -1,3 +1,5 @@
+import zlib
+
 import klayout.db as db
 
 LAYERS = {
@@ -259,3 +261,13 @@ def write_png(ly, top, path, width=600):
     b = top.dbbox()
     h = max(int(width * b.height() / max(b.width(), 1e-3)), 50)
     view.save_image(path, width, h)
+    name_generator(path, f"layout/{top.name}.py (make layout-png)")
+
+
+def name_generator(path, software):
+    """Adds a Software text chunk after the PNG's header chunk."""
+    data = open(path, "rb").read()
+    end = 8 + 8 + int.from_bytes(data[8:12], "big") + 4
+    body = b"tEXt" + b"Software\0" + software.encode("latin-1")
+    chunk = (len(body) - 4).to_bytes(4, "big") + body + zlib.crc32(body).to_bytes(4, "big")
+    open(path, "wb").write(data[:end] + chunk + data[end:])
