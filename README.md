@@ -180,7 +180,7 @@ Two commands do everything on a fresh machine:
 | KLayout Python module (klayout.db) | the layout scripts; `make` uses $PYTHON_EXE where it is set, and .ci/run installs the klayout package where no Python has it |
 | Python 3 with pytest, numpy, scipy and matplotlib | the link and delay measurements, the model, the datasheet generator and their tests; .ci/run installs them with pip |
 
-The whole of `.ci/run` took 1447 s of wall time on 8 cores in a fresh clone with an empty HOME (commit 45cdb07), nearly all of it in the channel's `signoff run`: 1128 s for its rows, of which the model bench takes about 3 minutes at its five corners, and 253 s for its three planted faults, which rerun the model bench and the two start-up benches. The 45 switching runs at +-200 mV added to it are paid for by shorter records: the switching, link and release patterns start their data 3 us after power-up in place of 5 us (benches/pattern.py), 1.3 us after VCC reaches its final value on the benches' 2 us ramp. Every row on those benches is met with it. `make check` prints signoff/pending before the sign-off run.
+The whole of `.ci/run` took 1597 s of wall time on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit 1cdd259), nearly all of it in the channel's `signoff run`: 1208 s for its rows, of which the model bench takes about 3 minutes at its five corners, and 313 s for its three planted faults, which rerun the model bench and the two start-up benches. Its last line is SIGNOFF PASS, as are those of comp and preamp. The 45 switching runs at +-200 mV added to it are paid for by shorter records: the switching, link and release patterns start their data 3 us after power-up in place of 5 us (benches/pattern.py), 1.3 us after VCC reaches its final value on the benches' 2 us ramp. Every row on those benches is met with it. `make check` prints signoff/pending before the sign-off run.
 
 ## Repository
 

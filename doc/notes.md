@@ -39,6 +39,7 @@ Failures met while building the channel, each with its cause and fix. Figures in
 - Plain ngspice runs of the kit models without `set ngbehavior=hsa` gave other figures than signoff's (a gain of 4.24 against 5.45 at ss, a comparator tail of 38.5 against 51.7 uA). Blocks are sized from `signoff sim` runs only.
 - `.meas ... find v(a,b)` is not accepted; the trip bench measures a behavioural node that holds v(a) - v(b).
 - A deck with a `.control` section that ends without `quit` is run twice in batch mode, and the second pass fails any `.meas ... param` line. Every control section ends with `quit`.
+- release_low read RO at exactly tstop. Once the patterns started their data 3 us after power-up in place of 5 us, the last time point fell a rounding error short of tstop and the measure failed at every point. It reads 1 ns short of the end.
 
 ## Channel
 
@@ -86,6 +87,7 @@ At the specification's minimum of +-200 mV at the pins the thresholds sit near -
 - An unused port (NBIAS in the preamplifier, PBIAS in the comparator) must still be a labelled metal shape, or lvs reports that the port has no label on a drawn shape. Each is an isolated metal 1 stub.
 - The preamplifier's tail mirror at 68 fingers would be one row 169 um long. It is two rows of 17 units each (t t r t a t t t a t t t a t r t t), the second a mirror of the first, so both rows share the centroid.
 - Moving the preamplifier's pairs down to 0.44 um above the mirror ring's hvi broke hvi.2a (0.7 um). YB is 8.2 um, which leaves 0.74 um.
+- With the loads in 2.85 um strips the offset divider moved 8.6 um to the right, past the end of the quarter pair's TN gate bus, and lvs found TN open. The metal down from rd2 now runs along the bus to wherever rd2 lies.
 
 ## Crossings
 
