@@ -4,7 +4,7 @@ bias alone: reference current, start-up leg and settling on a supply ramp
 
 vsup vs 0 pwl(0 0 {ramp} {vdd})
 vcc vs vcc 0
-xdut vcc 0 nbias pbias bias
+xdut vcc 0 nbias pbias 0 bias
 
 * mirror copies as a consumer takes them
 vmn vs dn 0

@@ -6,7 +6,7 @@ needlerx reference start-up from its zero-current state: nbias held at gnd with 
 .include ip/obuf.sp
 
 vcc vcc 0 {vdd}
-xbias vcc 0 nbias pbias bias
+xbias vcc 0 nbias pbias 0 bias
 
 * a kit device holds nbias at gnd until 20 us; only the start-up leg can then start the core,
 * as on a supply ramp too slow for its displacement currents
@@ -15,10 +15,10 @@ xhold nbias hold 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=
 
 * the channel's consumers of nbias and pbias
 vic ic 0 2.6
-xpre ic ic op on nbias pbias vcc 0 preamp
+xpre ic ic op on nbias pbias vcc 0 0 preamp
 xgain op on gp gn nbias vcc 0 gain
-xcmp gp gn co nbias pbias vcc 0 comp
-xbuf co ro vcc 0 obuf
+xcmp gp gn co nbias pbias vcc 0 0 comp
+xbuf co ro vcc 0 vcc obuf
 cload ro 0 15p
 
 * a copy of the nbias reference device

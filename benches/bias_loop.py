@@ -14,7 +14,7 @@ DECK = """bias loop return ratio
 .include open.spice
 
 vcc vcc 0 {vdd}
-xdut vcc 0 nbias pbias loopg bias_open
+xdut vcc 0 nbias pbias 0 loopg bias_open
 
 * dc through the inductor, ac through the capacitor
 lhold nbias loopg 1e9
@@ -51,7 +51,7 @@ def open_loop(netlist):
         raise measure.RecordError("no bias subcircuit in the netlist")
     lines = match.group(0).splitlines()
     header = lines[0].split()
-    if header[2:] != ["VCC", "GND", "NBIAS", "PBIAS"]:
+    if header[2:] != ["VCC", "GND", "NBIAS", "PBIAS", "SB"]:
         raise measure.RecordError(f"bias ports are {' '.join(header[2:])}")
     body = []
     found = False
@@ -67,7 +67,7 @@ def open_loop(netlist):
             body.append(line)
     if not found:
         raise measure.RecordError("no mn2 in the bias subcircuit")
-    return "\n".join([".subckt bias_open VCC GND NBIAS PBIAS LOOPG"] + body) + "\n"
+    return "\n".join([".subckt bias_open VCC GND NBIAS PBIAS SB LOOPG"] + body) + "\n"
 
 
 def main():

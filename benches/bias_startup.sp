@@ -5,12 +5,14 @@ needlerx reference start-up, the reference current watched through a copy of NBI
 .include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
+.include ip/enable.sp
 .include ip/needlerx.sp
 
 vcc vcc 0 pwl(0 0 10u {vdd})
 ca a 0 2p
 cb b 0 2p
-xdut a b ro vcc 0 needlerx
+xdut a b ro ren vcc 0 needlerx
+rren ren 0 1k
 cload ro 0 15p
 
 * a copy of the nbias reference device, gate driven from a probe of the inner net

@@ -5,5 +5,6 @@ vcc vcc 0 pwl(0 0 2u {vdd})
 xdrv data enable y z rs485_driver vcm={vcm} vod={vod}
 xcable y z a b cat5e_4m
 rterm a b 120
-xdut a b ro vcc 0 needlerx
+xdut a b ro ren vcc 0 needlerx
+rren ren 0 1k
 cload ro 0 15p

@@ -10,7 +10,7 @@ vcc vcc 0 {vdd}
 vbias vccb 0 {vdd}
 vbuf vcco 0 {vdd}
 
-xbias vccb 0 nbias pbias bias
+xbias vccb 0 nbias pbias 0 bias
 
 * differential ramp up and down from a known low state, then steps between -375 and +375 mv
 * 0.5 mv/us, because regeneration near a trip point is slow and a faster ramp reads both trips late
@@ -21,8 +21,8 @@ bon onsrc 0 v={vcm}-0.5*v(vd)
 * gain stage output resistance
 rop opsrc op 13.6k
 ron onsrc on 13.6k
-xdut op on co nbias pbias vcc 0 comp
-xbuf co ro vcco 0 obuf
+xdut op on co nbias pbias vcc 0 0 comp
+xbuf co ro vcco 0 vcco obuf
 cload ro 0 15p
 
 .csparam vmid={0.5*vdd}

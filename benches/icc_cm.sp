@@ -5,6 +5,7 @@ needlerx supply current and bus pin current against common mode, 10 Mbps alterna
 .include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
+.include ip/enable.sp
 .include ip/needlerx.sp
 .include benches/cable.sp
 .include benches/driver.sp
@@ -19,7 +20,8 @@ xcable y z a b cat5e_4m
 rterm a b 120
 vpa a pa 0
 vpb b pb 0
-xdut pa pb ro vcc 0 needlerx
+xdut pa pb ro ren vcc 0 needlerx
+rren ren 0 1k
 cload ro 0 15p
 
 * pin current is positive into the pins, as in the iin bench; what leaves the pins

@@ -5,6 +5,7 @@ needlerx bus input current, one pin driven and the other grounded
 .include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
+.include ip/enable.sp
 .include ip/needlerx.sp
 
 vcc vcc 0 pwl(0 0 5u {vdd})
@@ -12,16 +13,17 @@ vcc vcc 0 pwl(0 0 5u {vdd})
 * current into the pin is positive
 va1 a1 0 12
 vb1 b1 0 0
-xdut1 a1 b1 ro1 vcc 0 needlerx
+xdut1 a1 b1 ro1 ren vcc 0 needlerx
+rren ren 0 1k
 vb2 b2 0 12
 va2 a2 0 0
-xdut2 a2 b2 ro2 vcc 0 needlerx
+xdut2 a2 b2 ro2 ren vcc 0 needlerx
 va3 a3 0 -7
 vb3 b3 0 0
-xdut3 a3 b3 ro3 vcc 0 needlerx
+xdut3 a3 b3 ro3 ren vcc 0 needlerx
 vb4 b4 0 -7
 va4 a4 0 0
-xdut4 a4 b4 ro4 vcc 0 needlerx
+xdut4 a4 b4 ro4 ren vcc 0 needlerx
 cl1 ro1 0 15p
 cl2 ro2 0 15p
 cl3 ro3 0 15p

@@ -5,6 +5,7 @@ needlerx link: PRBS7 at 10 Mbps through 4 m of cat5e, two stop bits, then the id
 .include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
+.include ip/enable.sp
 .include ip/needlerx.sp
 .include benches/cable.sp
 .include benches/driver.sp

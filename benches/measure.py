@@ -137,3 +137,21 @@ def bit_errors(time, output, supply, instants, expected):
         level = value_at(time, output, instant) > 0.5 * value_at(time, supply, instant)
         errors += int(level) != bit
     return errors
+
+
+def level_errors(time, output, supply, start, ending_high, load_to_supply, floor=1.0):
+    """Departures of output from one clean move to its final level, read against half the supply
+    from start on, while the supply is above floor. A high-impedance output rests where its load
+    pulls it (load_to_supply); it must then reach the level that ending_high names with one edge,
+    or none where it rests there already. Each extra edge counts, and so does a wrong final level."""
+    kept = [index for index, (instant, level) in enumerate(zip(time, supply)) if instant >= start and level >= floor]
+    if len(kept) < 2:
+        raise RecordError("no samples after the start with the supply up")
+    span = range(kept[0], kept[-1] + 1)
+    above = [output[index] - 0.5 * supply[index] for index in span]
+    edges = crossings([time[index] for index in span], above, 0.0)
+    begins_high = above[0] >= 0
+    ends_high = above[-1] >= 0
+    moves = len(edges) + (begins_high != load_to_supply)
+    expected = int(load_to_supply != ending_high)
+    return abs(moves - expected) + (ends_high != ending_high)

@@ -8,7 +8,7 @@ vcc vcc 0 {vdd}
 vin src 0 pulse(0 {vdd} 20n 2n 2n {bit-2n} {2*bit})
 rsrc src co 4k
 cco co 0 5f
-xdut co ro vcc 0 obuf
+xdut co ro vcc 0 vcc obuf
 cload ro 0 15p
 
 .csparam vhigh={0.9*vdd}

@@ -5,7 +5,7 @@ preamplifier alone, loaded by the gain stage: shift against common mode, gain an
 
 vsup vs 0 {vdd}
 vbias vs vb 0
-xbias vb 0 nbias pbias bias
+xbias vb 0 nbias pbias 0 bias
 
 * three common modes, one differential drive through 1.62 kohm each side
 vd dp 0 dc 0 pwl(0 {-vstep} 100n {-vstep} 101n {vstep} 300n {vstep} 301n {-vstep})
@@ -27,9 +27,9 @@ rn3 n3 xn3 1.62k
 vdd1 vs v1 0
 vdd2 vs v2 0
 vdd3 vs v3 0
-x1 xp1 xn1 op1 on1 nbias pbias v1 0 preamp
-x2 xp2 xn2 op2 on2 nbias pbias v2 0 preamp
-x3 xp3 xn3 op3 on3 nbias pbias v3 0 preamp
+x1 xp1 xn1 op1 on1 nbias pbias v1 0 0 preamp
+x2 xp2 xn2 op2 on2 nbias pbias v2 0 0 preamp
+x3 xp3 xn3 op3 on3 nbias pbias v3 0 0 preamp
 
 * each output pair loaded by its gain stage, comparator and buffer
 .include ip/gain.sp
@@ -38,12 +38,12 @@ x3 xp3 xn3 op3 on3 nbias pbias v3 0 preamp
 xg1 op1 on1 gp1 gn1 nbias vs 0 gain
 xg2 op2 on2 gp2 gn2 nbias vs 0 gain
 xg3 op3 on3 gp3 gn3 nbias vs 0 gain
-xc1 gp1 gn1 co1 nbias pbias vs 0 comp
-xc2 gp2 gn2 co2 nbias pbias vs 0 comp
-xc3 gp3 gn3 co3 nbias pbias vs 0 comp
-xo1 co1 ro1 vs 0 obuf
-xo2 co2 ro2 vs 0 obuf
-xo3 co3 ro3 vs 0 obuf
+xc1 gp1 gn1 co1 nbias pbias vs 0 0 comp
+xc2 gp2 gn2 co2 nbias pbias vs 0 0 comp
+xc3 gp3 gn3 co3 nbias pbias vs 0 0 comp
+xo1 co1 ro1 vs 0 vs obuf
+xo2 co2 ro2 vs 0 vs obuf
+xo3 co3 ro3 vs 0 vs obuf
 cl1 ro1 0 15p
 cl2 ro2 0 15p
 cl3 ro3 0 15p

@@ -5,7 +5,7 @@ preamplifier alone: fail-safe shift at its own input, at one input common mode
 .param vdd=5.0 cm=0.5
 
 vsup vs 0 {vdd}
-xbias vs 0 nbias pbias bias
+xbias vs 0 nbias pbias 0 bias
 
 vd dp 0 0
 vcm c 0 {1.45 + cm*(vdd - 0.6 - 1.45)}
@@ -13,7 +13,7 @@ ep p c dp 0 0.5
 en n c dp 0 -0.5
 rp p xp 1.62k
 rn n xn 1.62k
-x1 xp xn op on nbias pbias vs 0 preamp
+x1 xp xn op on nbias pbias vs 0 0 preamp
 
 .control
 dc vd -0.03 0 0.0001

@@ -5,6 +5,7 @@ needlerx fail-safe settling when the driver releases the bus after a low bit
 .include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
+.include ip/enable.sp
 .include ip/needlerx.sp
 .include benches/cable.sp
 .include benches/driver.sp

@@ -5,12 +5,14 @@ needlerx start-up with the bus open
 .include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
+.include ip/enable.sp
 .include ip/needlerx.sp
 
 vcc vcc 0 pwl(0 0 10u {vdd})
 ca a 0 2p
 cb b 0 2p
-xdut a b ro vcc 0 needlerx
+xdut a b ro ren vcc 0 needlerx
+rren ren 0 1k
 cload ro 0 15p
 
 * ro counts as high above 90 % of vcc

@@ -5,6 +5,7 @@ needlerx propagation delay, skew and supply current through 4 m of cat5e
 .include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
+.include ip/enable.sp
 .include ip/needlerx.sp
 .include benches/cable.sp
 .include benches/driver.sp

@@ -5,6 +5,7 @@ needlerx trip points, the production test
 .include ip/gain.sp
 .include ip/comp.sp
 .include ip/obuf.sp
+.include ip/enable.sp
 .include ip/needlerx.sp
 .param vcm=0
 
@@ -18,7 +19,8 @@ bsa sa 0 v = {vcm} + v(diff)/2
 bsb sb 0 v = {vcm} - v(diff)/2
 rsa sa a 50
 rsb sb b 50
-xdut a b ro vcc 0 needlerx
+xdut a b ro ren vcc 0 needlerx
+rren ren 0 1k
 cload ro 0 15p
 bpins pins 0 v = v(a) - v(b)
 

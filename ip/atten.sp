@@ -1,4 +1,4 @@
-.subckt atten A B XP XN VCC GND
+.subckt atten A B XP XN VCC GND SB
 
 * dividers from one 5.4 kohm strip, r1 six pairs in series, r2 two sextets in series,
 * so k = 1/10 by count and each of r1 and r2 holds 6540 um2 of poly
@@ -60,7 +60,8 @@ xc2a B b3 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
 xc2b b3 XN sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
 
 * class ab bias, copies at a quarter of the follower
-xrt0 VCC t1 GND sky130_fd_pr__res_high_po w=0.69 l=136 ; 64 kohm strip, 4 over 7 puts vm near 0.6 vcc
+xmsl LT SB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ladder cut in standby
+xrt0 LT t1 GND sky130_fd_pr__res_high_po w=0.69 l=136 ; 64 kohm strip, 4 over 7 puts vm near 0.6 vcc
 xrt1 t1 t2 GND sky130_fd_pr__res_high_po w=0.69 l=136
 xrt2 t2 t3 GND sky130_fd_pr__res_high_po w=0.69 l=136
 xrt3 t3 gn GND sky130_fd_pr__res_high_po w=0.69 l=136
@@ -77,6 +78,10 @@ xrb6 u6 GND GND sky130_fd_pr__res_high_po w=0.69 l=136
 * push-pull follower
 xmn1 VCC gn vm vm sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 ad=200 as=200 pd=801 ps=801 ; 1.4 mA out of vm within 0.3 v
 xmp1 GND gp vm vm sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 ad=400 as=400 pd=1601 ps=1601 ; 1.4 mA into vm within 0.3 v
+
+* standby: follower off and vm on gnd, so no well forward-biases at any bus voltage
+xmsg gn SB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmsv vm SB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=12 as=12 pd=44 ps=44 ; tens of ohms, 1.6 mA with both pins at 12 v
 
 * wells on vm and vr: p-well to deep n-well and n-well to substrate
 cjvm vm GND 0.3p
@@ -101,6 +106,7 @@ cwb2 b2 GND 3f
 cwb3 b3 GND 20f
 cwb4 b4 GND 3f
 cwb5 b5 GND 3f
+cwlt LT GND 2f
 cwt1 t1 GND 2f
 cwt2 t2 GND 2f
 cwt3 t3 GND 2f

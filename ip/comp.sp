@@ -1,4 +1,4 @@
-.subckt comp OP ON CO NBIAS PBIAS VCC GND
+.subckt comp OP ON CO NBIAS PBIAS VCC GND SB
 * input pair, weak inversion; body at gnd keeps it saturated near vcc
 xm1 d1 OP tail GND sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 ad=30 as=30 pd=121 ps=121
 xm2 d2 ON tail GND sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 ad=30 as=30 pd=121 ps=121
@@ -17,6 +17,9 @@ xm7 ng d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=15 ps=15
 xm8 n2 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=15 ps=15
 xm9 ng ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 xm10 n2 ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
+
+* n2 held low in standby, so co sits high with no floating gate
+xm13 n2 SB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.172 as=0.172 pd=1.66 ps=1.66
 
 * output inverter
 xm11 CO n2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5

@@ -1,4 +1,4 @@
-.subckt preamp XP XN OP ON NBIAS PBIAS VCC GND
+.subckt preamp XP XN OP ON NBIAS PBIAS VCC GND SB
 * nbias is not used
 
 * m repeats a drawn finger; mult sizes its one mismatch draw to the whole width
@@ -28,7 +28,9 @@ xmta SA NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=12 mult=12 ad=0.1025
 xma1 ON TP SA SA sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=4 m=4 mult=4 ad=2.5625 as=2.5625 pd=12.91 ps=12.91 ; quarter of m1, own p-well
 xma2 OP TN SA SA sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=4 m=4 mult=4 ad=2.5625 as=2.5625 pd=12.91 ps=12.91
 * rd1 and rd3 in eight strips each, 261.6 kohm, folded alike
-xrd1a VCC d1 GND sky130_fd_pr__res_high_po_0p35 l=31.9
+* cut in standby at the top, so its 2 kohm sits in series with 528 kohm and moves the shift by 0.4 %
+xms DT SB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.41 as=0.41 pd=2.82 ps=2.82 ; off in standby
+xrd1a DT d1 GND sky130_fd_pr__res_high_po_0p35 l=31.9
 xrd1b d1 d2 GND sky130_fd_pr__res_high_po_0p35 l=31.9
 xrd1c d2 d3 GND sky130_fd_pr__res_high_po_0p35 l=31.9
 xrd1d d3 d4 GND sky130_fd_pr__res_high_po_0p35 l=31.9

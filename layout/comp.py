@@ -202,8 +202,19 @@ def draw(name="comp"):
     # output inverter nmos
     xi = g(x_inv - 0.25 - SD)
     n4 = c.row(xi, 32.5, 2.0, 0.5, ["GND", ("n2", "t"), "CO"], False)
+    # standby switch beside the mirror: n2 to gnd, gate out to the left edge
+    n5 = c.row(g(xg + wg + 0.7), 31.5, 0.42, 0.5, ["n2", ("SB", "b"), "GND"], False)
+    for _, x, y0, y1 in n5["strips"]:
+        c.box("li1", x - 0.085, y0 - 0.02, x + 0.085, y1 + 0.12)    # li1 min area
+    (_, xd, sy0, sy1), (_, xs, _, _) = n5["strips"]
+    c.m1(strips(n3, "n2")[0] - 0.115, sy0, xd + 0.115, sy1)
+    c.m1(xs - 0.115, sy0, xs + 0.115, 33.6)
+    sb = pads(n5, "SB")[0]
+    c.rail(g((sb[1] + sb[3]) / 2), [g((sb[0] + sb[2]) / 2)], xa=1.1)
+    c.m1(0.8, 30.5, 1.4, 31.5)
+    c.label("SB", 1.1, 31.0)
     ngb = bus(c, pads(n3, "ng"))
-    c.rail(33.5, strips(n3, "GND") + strips(n4, "GND"), xb=x_gnd)
+    c.rail(33.5, strips(n3, "GND") + strips(n4, "GND") + strips(n5, "GND"), xb=x_gnd)
 
     # gain stage pmos, gates from d1 and d2
     p3 = c.row(xg, 37.5, 7.0, 1.0, ["ng", ("d1", "t"), "VCC", ("d2", "t"), "n2"], True)

@@ -134,6 +134,23 @@ def mid(h):
     return ((h[0] + h[2]) / 2, (h[1] + h[3]) / 2)
 
 
+def switch(c, x, y):
+    """standby switch xms, one 1 x 0.5 um pfet in an n-well; (x, y) is its n-tap ring's lower left.
+
+    source and ring on li1, ring met1 on the west side; returns the device and its gate's li1.
+    """
+    px, py = x + 1.01, y + 1.01
+    m = d.mos(c, px, py, 1.0, 0.5, 1, kind="p", top=0.3, bottom=0.2)
+    li = d.poly_contact(c, m["gates"][0][0], py + 1.3, m["gates"][0][1], py + 1.71)
+    d.box(c, "li1", li[0], li[1] - 0.05, li[2], li[3] + 0.05)
+    r = (x, y, m["x1"] + 1.01, py + 1.71 + 0.34 + 0.41)
+    d.tap_ring(c, *r, kind="n")
+    d.ring_metal(c, *r, sides="w")
+    d.nwell_box(c, r[0] - 0.33, r[1] - 0.33, r[2] + 0.33, r[3] + 0.33)
+    d.box(c, "li1", r[0] + 0.3, py + 0.2, m["sd"][0], py + 0.8)
+    return m, li
+
+
 def draw(ly, c):
     # main pair xm1 (A, gate XP, drain ON) / xm2 (B, gate XN, drain OP), abba in 2-finger units,
     # two rows of 25 um fingers, end dummies tied to S, own p-well over deep n-well with body ring S;
@@ -222,7 +239,6 @@ def draw(ly, c):
         bridge(c, rd[i][(i + 1) % 2], rd[i + 1][(i + 1) % 2])
     short(c, rd[0])
     short(c, rd[18])
-    bridge(c, rd[0][1], rd[1][1])
     bridge(c, rd[17][0], rd[18][0])
     bridge(c, rd[9][0], rd[10][0])
     # rd1 top to the shorter rd2 top
@@ -262,12 +278,12 @@ def draw(ly, c):
     d.box(c, "li1", pm["sd"][2], py + 0.2, pr[2] - 0.3, py + 4.8)
     bus(c, y_nt, drains["R"] + [pm["sd"][1]])
 
-    # vcc: top rail, the divider and load tops, the well rings
+    # vcc: top rail, the load tops, the divider's dummy, the well rings
     y_top = max(rd[1][1][3], rl[5][1][3]) + 1.2
-    for hd in (rl[0][1], rl[5][1], rd[1][1]):
+    for hd in (rl[0][1], rl[5][1], rd[0][1]):
         xc = mid(hd)[0]
         d.box(c, "met1", xc - 0.16, hd[1], xc + 0.16, y_top)
-    bus(c, y_top, [mid(rl[0][1])[0], mid(rl[5][1])[0], mid(rd[1][1])[0], x_v])
+    bus(c, y_top, [mid(rl[0][1])[0], mid(rl[5][1])[0], mid(rd[0][1])[0], x_v])
     d.box(c, "met1", x_v - 0.16, py + 3.0, x_v + 0.16, y_top)
     d.box(c, "met1", x_v - 0.16, py + 3.0, pr[0] + 0.41, py + 3.41)
     qo, mo = qp["outer"], mp["outer"]
@@ -280,6 +296,15 @@ def draw(ly, c):
     tie(c, qo[0] + 0.75, yv)
     d.box(c, "met2", mo[2] - 0.75, yv - 0.16, qo[0] + 0.75, yv + 0.16)
 
+    # standby switch xms over the divider, ring on the dummy's vcc riser; drain dt to rd1's top,
+    # gate sb up past the rail to the top edge
+    sm, sg = switch(c, mid(rd[0][1])[0] - 0.16, rd[0][1][3] + 2.6)
+    xdt = sm["sd"][1]
+    d.box(c, "met1", xdt - 0.115, rd[1][1][1] + 1.0, xdt + 0.115, sm["y0"] + 0.5)
+    d.box(c, "met1", rd[1][1][0], rd[1][1][1] + 1.0, xdt + 0.115, rd[1][1][1] + 1.4)
+    x_sb = (sg[0] + sg[2]) / 2
+    d.box(c, "met1", x_sb - 0.16, sg[1], x_sb + 0.16, y_top + 0.5)
+
     # ports
     g = mp["gbus"]
     d.label(c, "met1.label", "XP", (g["A"][0] + g["A"][2]) / 2, (g["A"][1] + g["A"][3]) / 2)
@@ -291,6 +316,7 @@ def draw(ly, c):
     d.label(c, "met1.label", "GND", mring[0] + 2.0, mring[1] + 0.2)
     d.box(c, "met1", 0.0, y_top - 0.5, 1.0, y_top + 0.5)
     d.label(c, "met1.label", "NBIAS", 0.5, y_top)
+    d.label(c, "met1.label", "SB", x_sb, y_top + 0.4)
 
 
 def main():

@@ -36,7 +36,7 @@ VOD = {"1v5": 2.185, "200mv": 0.29}   # the driver's open-circuit level for each
 DT = 0.5e-9
 AFTER = 0.5e-6
 SEED = 1
-CELLS = ("atten", "bias", "preamp", "gain", "comp", "obuf")
+CELLS = ("atten", "bias", "preamp", "gain", "comp", "obuf", "enable")
 
 # A - B steps with 5 ns edges from -1.5 V to VIT+ plus an overdrive, and from +1.5 V to VIT-
 # less one, each end held 0.5 us
@@ -50,7 +50,8 @@ bsa sa 0 v = {vcm} + v(diff)/2
 bsb sb 0 v = {vcm} - v(diff)/2
 rsa sa a 50
 rsb sb b 50
-xdut a b ro vcc 0 needlerx
+xdut a b ro ren vcc 0 needlerx
+rren ren 0 1k
 cload ro 0 15p
 .control
 save v(a) v(b) v(ro)

@@ -30,7 +30,7 @@ vcc vcc 0 {vdd}
 """
 
 ATTEN = """
-xbias vcc 0 nbias pbias bias
+xbias vcc 0 nbias pbias 0 bias
 vd d 0 0
 {pins}
 .control
@@ -48,14 +48,14 @@ ea{j} sa{j} c{j} d 0 0.5
 eb{j} sb{j} c{j} d 0 -0.5
 vpa{j} sa{j} a{j} 0 ac 0.5
 vpb{j} sb{j} b{j} 0 ac -0.5
-x{j} a{j} b{j} xp{j} xn{j} vcc 0 atten
-xp{j} xp{j} xn{j} op{j} on{j} nbias pbias vcc 0 preamp
+x{j} a{j} b{j} xp{j} xn{j} vcc 0 0 atten
+xp{j} xp{j} xn{j} op{j} on{j} nbias pbias vcc 0 0 preamp
 xg{j} op{j} on{j} gp{j} gn{j} nbias vcc 0 gain
-xc{j} gp{j} gn{j} co{j} nbias pbias vcc 0 comp
+xc{j} gp{j} gn{j} co{j} nbias pbias vcc 0 0 comp
 """
 
 PREAMP = """
-xbias vcc 0 nbias pbias bias
+xbias vcc 0 nbias pbias 0 bias
 vd d 0 0
 {stages}
 .control
@@ -71,21 +71,21 @@ quit
 PREAMP_STAGE = """vc{j} c{j} 0 {vic}
 ep{j} p{j} c{j} d 0 0.5
 en{j} n{j} c{j} d 0 -0.5
-x{j} p{j} n{j} op{j} on{j} nbias pbias vcc 0 preamp
+x{j} p{j} n{j} op{j} on{j} nbias pbias vcc 0 0 preamp
 """
 
 # the small signal at the shift, loaded by the gain stage and comparator; then the channel's largest
 # input, the bus at +-1.5 V, as steps about the shift with 1 ns edges
 PREAMP_STEP = """
-xbias vcc 0 nbias pbias bias
+xbias vcc 0 nbias pbias 0 bias
 vc c 0 {vic}
 vd d 0 dc {shift} ac 1 pwl(0 {low} 100n {low} 101n {high} 300n {high} 301n {low} 500n {low})
 ep p c d 0 0.5
 en n c d 0 -0.5
-x1 p n op on nbias pbias vcc 0 preamp
+x1 p n op on nbias pbias vcc 0 0 preamp
 xg op on gp gn nbias vcc 0 gain
-xc gp gn co nbias pbias vcc 0 comp
-xo co ro vcc 0 obuf
+xc gp gn co nbias pbias vcc 0 0 comp
+xo co ro vcc 0 vcc obuf
 cl ro 0 15p
 .control
 ac dec 20 1e5 1e10
@@ -101,7 +101,7 @@ quit
 # a ramp up then down at the rate that the production test's 2 mV/us at the bus gives at the
 # comparator input, so the trip points carry the same lag as that test reads
 COMP = """
-xbias vcc 0 nbias pbias bias
+xbias vcc 0 nbias pbias 0 bias
 vd d 0 pwl(0 {low} 1u {low} {top} {high} {turn} {high} {end} {low})
 {stages}
 .control
@@ -117,7 +117,7 @@ quit
 # holds its state, and ramped through it at a tenth of the test's rate (a DC sweep here jumps
 # between states inside the hysteresis, so it can't read static trip points)
 COMP_SLOW = """
-xbias vcc 0 nbias pbias bias
+xbias vcc 0 nbias pbias 0 bias
 vd d 0 pwl({points})
 {stages}
 .control
@@ -133,22 +133,22 @@ COMP_STAGE = """vc{j} c{j} 0 {cm}
 ep{j} p{j} c{j} d 0 0.5
 en{j} n{j} c{j} d 0 -0.5
 xg{j} p{j} n{j} gp{j} gn{j} nbias vcc 0 gain
-xc{j} gp{j} gn{j} co{j} nbias pbias vcc 0 comp
-xo{j} co{j} ro{j} vcc 0 obuf
+xc{j} gp{j} gn{j} co{j} nbias pbias vcc 0 0 comp
+xo{j} co{j} ro{j} vcc 0 vcc obuf
 cl{j} ro{j} 0 15p
 """
 
 # steps at OP - ON into the gain stage and comparator, 1 ns edges from stiff sources, so their own
 # lag shows apart from the preamp's
 COMP_STEP = """
-xbias vcc 0 nbias pbias bias
+xbias vcc 0 nbias pbias 0 bias
 vc c 0 {cm}
 vd d 0 pwl({points})
 ep p c d 0 0.5
 en n c d 0 -0.5
 xg p n gp gn nbias vcc 0 gain
-xc gp gn co nbias pbias vcc 0 comp
-xo co ro vcc 0 obuf
+xc gp gn co nbias pbias vcc 0 0 comp
+xo co ro vcc 0 vcc obuf
 cl ro 0 15p
 .control
 save v(d) v(co)
@@ -161,7 +161,7 @@ quit
 
 OBUF = """
 vco co 0 pwl(0 0 20n 0 21n {vdd} 120n {vdd} 121n 0 220n 0)
-xo co ro vcc 0 obuf
+xo co ro vcc 0 vcc obuf
 cl ro 0 15p
 .control
 tran 0.02n 220n
@@ -173,16 +173,16 @@ quit
 
 # the front end from the pins at the trip point, for the noise at OP - ON
 NOISE = """
-xbias vcc 0 nbias pbias bias
+xbias vcc 0 nbias pbias 0 bias
 vc c 0 {vcm}
 vd d 0 dc {vd} ac 1
 ea sa c d 0 0.5
 eb sb c d 0 -0.5
-xa sa sb xp xn vcc 0 atten
-x1 xp xn op on nbias pbias vcc 0 preamp
+xa sa sb xp xn vcc 0 0 atten
+x1 xp xn op on nbias pbias vcc 0 0 preamp
 xg op on gp gn nbias vcc 0 gain
-xc gp gn co nbias pbias vcc 0 comp
-xo co ro vcc 0 obuf
+xc gp gn co nbias pbias vcc 0 0 comp
+xo co ro vcc 0 vcc obuf
 cl ro 0 15p
 .control
 noise v(op, on) vd dec 20 1e3 1e10

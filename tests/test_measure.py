@@ -158,7 +158,7 @@ def test_peak_of_nothing_fails():
 
 
 BIAS = """* cells
-.subckt bias VCC GND NBIAS PBIAS
+.subckt bias VCC GND NBIAS PBIAS SB
 xmn1 NBIAS NBIAS GND GND nfet w=4 l=2
 xmn2 PBIAS NBIAS RS RS nfet w=16 l=2
 .ends bias
@@ -167,7 +167,7 @@ xmn2 PBIAS NBIAS RS RS nfet w=16 l=2
 
 def test_open_loop_breaks_only_the_gate_of_mn2():
     opened = bias_loop.open_loop(BIAS).splitlines()
-    assert opened[0] == ".subckt bias_open VCC GND NBIAS PBIAS LOOPG"
+    assert opened[0] == ".subckt bias_open VCC GND NBIAS PBIAS SB LOOPG"
     assert "xmn1 NBIAS NBIAS GND GND nfet w=4 l=2" in opened
     assert "xmn2 PBIAS LOOPG RS RS nfet w=16 l=2" in opened
     assert "xmn2load RS NBIAS RS RS nfet w=16 l=2" in opened
@@ -200,3 +200,50 @@ def test_run_step_turns_errors_into_a_failed_exit(error):
     with pytest.raises(SystemExit) as stop:
         measure.run_step(main, "step")
     assert str(stop.value).startswith("step: ")
+
+
+RAMP = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+SUPPLY = [0.0, 2.0, 4.0, 5.0, 5.0, 5.0, 5.0, 5.0]
+
+
+@pytest.mark.parametrize("output, load_to_supply, ending_high, errors", [
+    ([0.0, 2.0, 4.0, 5.0, 5.0, 5.0, 5.0, 5.0], True, True, 0),     # pulled up, stays high
+    ([0.0, 0.0, 0.0, 0.0, 5.0, 5.0, 5.0, 5.0], False, True, 0),    # pulled down, one rise
+    ([0.0, 2.0, 4.0, 0.0, 5.0, 5.0, 5.0, 5.0], True, True, 2),     # a false start bit
+    ([0.0, 0.0, 4.0, 0.0, 5.0, 5.0, 5.0, 5.0], False, True, 2),    # two rises and a fall
+    ([0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0], False, True, 2),    # never enabled
+    ([0.0, 2.0, 4.0, 5.0, 5.0, 0.0, 0.0, 0.0], True, False, 0),    # driven low once
+    ([0.0, 2.0, 4.0, 5.0, 5.0, 0.0, 0.0, 0.0], True, True, 2),     # low where high was due
+])
+def test_level_errors_count_each_departure(output, load_to_supply, ending_high, errors):
+    assert measure.level_errors(RAMP, output, SUPPLY, 0.0, ending_high, load_to_supply) == errors
+
+
+def test_level_errors_read_from_the_start_and_above_the_floor():
+    glitch = [0.0, 0.0, 4.0, 0.0, 5.0, 5.0, 5.0, 5.0]
+    assert measure.level_errors(RAMP, glitch, SUPPLY, 3.0, True, False) == 0
+    assert measure.level_errors(RAMP, [0.0, 0.5] + glitch[2:], SUPPLY, 0.0, True, False) == 2
+    with pytest.raises(measure.RecordError):
+        measure.level_errors(RAMP, glitch, SUPPLY, 7.5, True, False)
+
+
+@pytest.mark.parametrize("case", ["wrdata_garbled.dat", "wrdata_short_line.dat", "absent.dat"])
+def test_ro_edges_fails_on_a_bad_record(case, tmp_path):
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "ro_edges.py"), str(CASES / case), "dn-high"],
+        env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_ro_edges_counts_over_every_receiver(tmp_path):
+    rows = []
+    for instant, supply, up, down in zip(RAMP, SUPPLY, [0.0, 2.0, 4.0, 0.0, 5.0, 5.0, 5.0, 5.0],
+                                         [0.0, 0.0, 0.0, 0.0, 5.0, 5.0, 5.0, 5.0]):
+        rows.append(f"{instant} {supply} {instant} {up} {instant} {down}")
+    (tmp_path / "ro.dat").write_text("\n".join(rows) + "\n")
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "ro_edges.py"), "ro.dat", "up-high", "dn-high"],
+        env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "ro_edge_errors = 2"

@@ -1,0 +1,94 @@
+needlerx standby: supply current, ro leakage in high impedance, and the pins' current in standby and unpowered
+.include ip/atten.sp
+.include ip/bias.sp
+.include ip/preamp.sp
+.include ip/gain.sp
+.include ip/comp.sp
+.include ip/obuf.sp
+.include ip/enable.sp
+.include ip/needlerx.sp
+
+* each receiver has its own supply, so its current is read alone
+.subckt rx A B RO RE_N VCC vdd=5
+vs VCCI VCC pwl(0 0 2u {vdd})
+xdut A B RO RE_N VCCI 0 needlerx
+cro RO 0 15p
+.ends
+
+* re_n from the host through 1 kohm, at vcc or at 3.3 v
+vsup vcc 0 pwl(0 0 2u {vdd})
+v33 h33 0 pwl(0 0 2u 3.3)
+rv5 vcc ren5 1k
+r33 h33 ren33 1k
+
+* bus at 0 v, open, -7 v and +12 v common mode, the last two moved once the supply is up
+vb0 bus0 0 0
+vbm7 busm7 0 pwl(0 0 2.5u 0 3u -7)
+vb12 bus12 0 pwl(0 0 2.5u 0 3u 12)
+ra1 bus0 a1 50
+rb1 bus0 b1 50
+ra3 busm7 a3 50
+rb3 busm7 b3 50
+ra4 bus12 a4 50
+rb4 bus12 b4 50
+ca2 a2 0 2p
+cb2 b2 0 2p
+x1 a1 b1 ro1 ren5 0 rx vdd={vdd}
+x2 a2 b2 ro2 ren5 0 rx vdd={vdd}
+x3 a3 b3 ro3 ren5 0 rx vdd={vdd}
+x4 a4 b4 ro4 ren5 0 rx vdd={vdd}
+x5 a1 b1 ro5 ren33 0 rx vdd={vdd}
+x6 a2 b2 ro6 ren33 0 rx vdd={vdd}
+x7 a3 b3 ro7 ren33 0 rx vdd={vdd}
+x8 a4 b4 ro8 ren33 0 rx vdd={vdd}
+
+* ro held at gnd and at vcc
+vro2 ro2 0 0
+vro6 ro6 vcc 0
+
+* one pin at +12 v or -7 v, the other at 0 v; in standby, then unpowered
+.subckt pins PIN_A PIN_B RE_N VCC
+xdut A B RO RE_N VCC 0 needlerx
+vpa PIN_A A 0
+vpb PIN_B B 0
+cro RO 0 15p
+.ends
+x11 bus12 bus0 ren5 vcc pins
+x12 bus0 bus12 ren5 vcc pins
+x13 busm7 bus0 ren5 vcc pins
+x14 bus0 busm7 ren5 vcc pins
+vz vz 0 0
+x15 bus12 bus0 0 vz pins
+x16 bus0 bus12 0 vz pins
+x17 busm7 bus0 0 vz pins
+x18 bus0 busm7 0 vz pins
+
+* unpowered, vm is clamped by the followers' own drain junctions, which the models hold; the kit's
+* well diodes placed beside them stop ngspice (doc/notes.md)
+
+.tran 100n 5u
+.meas tran i1 avg i(v.x1.vs) from=4.5u to=5u
+.meas tran i2 avg i(v.x2.vs) from=4.5u to=5u
+.meas tran i3 avg i(v.x3.vs) from=4.5u to=5u
+.meas tran i4 avg i(v.x4.vs) from=4.5u to=5u
+.meas tran i5 avg i(v.x5.vs) from=4.5u to=5u
+.meas tran i6 avg i(v.x6.vs) from=4.5u to=5u
+.meas tran i7 avg i(v.x7.vs) from=4.5u to=5u
+.meas tran i8 avg i(v.x8.vs) from=4.5u to=5u
+.meas tran icc_standby_ua param='-1e6*min(min(min(i1, i2), min(i3, i4)), min(min(i5, i6), min(i7, i8)))'
+.meas tran il0 find i(vro2) at=5u
+.meas tran il1 find i(vro6) at=5u
+.meas tran ro_leak_ua param='1e6*max(abs(il0), abs(il1))'
+.meas tran ia12 find i(v.x11.vpa) at=5u
+.meas tran ib12 find i(v.x12.vpb) at=5u
+.meas tran iam7 find i(v.x13.vpa) at=5u
+.meas tran ibm7 find i(v.x14.vpb) at=5u
+.meas tran i_12v_standby_ma param='1000*max(ia12, ib12)'
+.meas tran i_m7v_standby_ma param='1000*min(iam7, ibm7)'
+.meas tran za12 find i(v.x15.vpa) at=5u
+.meas tran zb12 find i(v.x16.vpb) at=5u
+.meas tran zam7 find i(v.x17.vpa) at=5u
+.meas tran zbm7 find i(v.x18.vpb) at=5u
+.meas tran i_12v_unpowered_ma param='1000*max(za12, zb12)'
+.meas tran i_m7v_unpowered_ma param='1000*min(zam7, zbm7)'
+.end

@@ -1,0 +1,53 @@
+needlerx enable from standby, with the bus open and driven low
+.include ip/atten.sp
+.include ip/bias.sp
+.include ip/preamp.sp
+.include ip/gain.sp
+.include ip/comp.sp
+.include ip/obuf.sp
+.include ip/enable.sp
+.include ip/needlerx.sp
+.include benches/cable.sp
+.include benches/driver.sp
+.param vcm=0 vod=2.185
+
+vcc vcc 0 pwl(0 0 2u {vdd})
+
+* re_n high from power-up, so the channel starts in standby; it falls at 4 us
+vre re 0 pwl(0 {vdd} 4u {vdd} 4.005u 0)
+rre re ren 50
+
+* bus open: ro into 1 kohm to gnd and to vcc
+ca1 a1 0 2p
+cb1 b1 0 2p
+xopd a1 b1 roopd ren vcc 0 needlerx
+copd roopd 0 15p
+ropd roopd 0 1k
+ca2 a2 0 2p
+cb2 b2 0 2p
+xopu a2 b2 roopu ren vcc 0 needlerx
+copu roopu 0 15p
+ropu roopu vcc 1k
+
+* bus driven low through the cable, ro into 1 kohm to vcc
+vdata data 0 0
+ven enable 0 1
+xdrv data enable y z rs485_driver vcm={vcm} vod={vod}
+xcable y z a3 b3 cat5e_4m
+rterm a3 b3 120
+xlo a3 b3 rolo ren vcc 0 needlerx
+clo rolo 0 15p
+rlo rolo vcc 1k
+
+.tran 2n 7u
+.meas tran re_fall when v(re)={vdd/2} fall=1
+.meas tran up when v(roopd)={vdd/2} rise=1 from=4u
+.meas tran down when v(rolo)={vdd/2} fall=1 from=4u
+.meas tran t_enable_us param='(max(up, down) - re_fall)*1e6'
+
+.control
+run
+wrdata wake.dat v(vcc) v(roopd) v(roopu) v(rolo)
+quit
+.endc
+.end
