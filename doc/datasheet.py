@@ -23,7 +23,7 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
-BLOCKS = ["atten", "bias", "preamp", "gain", "comp", "obuf"]
+BLOCKS = ["atten", "bias", "preamp", "gain", "comp", "obuf", "enable"]
 TEMPS = [-40, 27, 125]
 NOT_RUN = "not run"
 CONFIG = "signoff/needlerx.toml"
@@ -430,6 +430,20 @@ def electrical_lines(run, limits, sweeps, models, sources):
         "bias_kick", {"temp": 27})
     row("Fail-safe settling after a low bit", "release at the pins to RO high, 0 V", "failsafe_settle_ns", {"temp": 27},
         unit="ns", run_name="release_low", spec_name="none")
+    for name, label in (("tpzh", "tPZH"), ("tpzl", "tPZL"), ("tphz", "tPHZ"), ("tplz", "tPLZ")):
+        row(label, "RE_N edges of 5 ns, 1 kohm and 15 pF, channel running", name, {"temp": 27})
+    row("Standby filter", "RE_N high to standby", "standby_filter", {"temp": 27})
+    row("Standby after a 60 ns pulse", "1 if entered", "standby_filter_short", {"temp": 27})
+    row("Enable from standby", "RE_N low to RO valid, bus open and driven low, -7 and +12 V", "enable_from_standby",
+        {"temp": 27, "vcm": -7})
+    row("Standby supply current", "bus at 0 V, open, -7 and +12 V, RE_N at VCC and 3.3 V", "icc_standby", {"temp": 27})
+    row("RO leakage in high impedance", "RO at GND and at VCC", "ro_leakage", {"temp": 27})
+    row("Input current in standby, +12 V", "pin at +12 V, other pin at 0 V", "iin_12v_standby", {"temp": 27})
+    row("Input current in standby, -7 V", "pin at -7 V, other pin at 0 V", "iin_m7v_standby", {"temp": 27})
+    row("Input current unpowered, +12 V", "VCC at 0 V, pin at +12 V, other pin at 0 V", "iin_12v_unpowered", {"temp": 27})
+    row("Input current unpowered, -7 V", "VCC at 0 V, pin at -7 V, other pin at 0 V", "iin_m7v_unpowered", {"temp": 27})
+    row("RE_N VIH", "slow ramp up, channel running", "ren_vih", {"temp": 27})
+    row("RE_N VIL", "slow ramp down, from standby", "ren_vil", {"temp": 27})
 
     def model_row(label, conditions, dotted, unit, spec_name=None):
         values = {corner: float(pick(models[corner], dotted)) for corner in CORNERS if corner in models}
@@ -722,10 +736,28 @@ def description(links):
         table(["Pin", "Type", "Function"], [
             ["A", "bus input", "non-inverting bus line"],
             ["B", "bus input", "inverting bus line"],
-            ["RO", "output", "CMOS receiver output, high when A - B is above VIT+ and when the bus is open, shorted or idle"],
+            ["RO", "output", "CMOS receiver output, high when A - B is above VIT+ and when the bus is open, shorted or idle; "
+                   "high impedance while RE_N is high"],
+            ["RE_N", "input", "receiver enable, active low, TTL thresholds at 5 V, pulled up to VCC by a long PMOS diode; "
+                     "held high for 300 ns it puts the channel in standby"],
             ["VCC", "supply", "4.5 to 5.5 V"],
             ["GND", "supply", "ground"],
         ]),
+        "",
+        "## Function",
+        "",
+        table(["RE_N", "A - B", "RO"], [
+            ["L", "at or above VIT+", "H"],
+            ["L", "at or below VIT-", "L"],
+            ["L", "between VIT- and VIT+", "no change"],
+            ["L", "open, shorted or idle", "H"],
+            ["H", "any", "high impedance; standby once RE_N has held for the standby filter time"],
+            ["open", "any", "high impedance and standby, as RE_N high"],
+        ]),
+        "",
+        "A high pulse on RE_N shorter than the standby filter only floats RO. After standby and at power-up RO stays in high "
+        "impedance until the bias runs, VCC has passed about 3.3 V and a wake timer of about 0.5 us has run, so a pull-up or "
+        "pull-down on RO never sees a false edge.",
         "",
     ]
 
@@ -785,6 +817,27 @@ def corner_section(run, sweeps, models):
     text += ["Start-up and reference settling run from the instant VCC crosses 4.5 V, so a negative time means RO or the reference "
              "was already valid before then. Fail-safe settling runs from the driver's release after a low bit, as it reaches the pins, "
              "to RO crossing VCC/2 (release_low, 0 V common mode, no mismatch).", ""]
+
+    text += ["### Enable and standby", "",
+             "Worst of each row at each corner and temperature (full run; enable from standby at -7 and +12 V).", ""]
+    rows = []
+    enable_rows = (("tpzh", max), ("tpzl", max), ("tphz", max), ("tplz", max), ("standby_filter", None),
+                   ("enable_from_standby", max), ("icc_standby", max), ("ren_vih", max), ("ren_vil", min))
+    for corner in CORNERS:
+        for temp in TEMPS:
+            cells = [corner, f"{temp}"]
+            for name, worst in enable_rows:
+                values = [figure.value for figure in run if figure.name == name and figure.point.corner == corner
+                          and figure.point.temp == temp and figure.point.sample is None]
+                if not values:
+                    cells.append(NOT_RUN)
+                elif worst is None:
+                    cells.append(f"{show(min(values))} to {show(max(values))}" if len(values) > 1 else show(values[0]))
+                else:
+                    cells.append(show(worst(values)))
+            rows.append(cells)
+    text += [table(["Corner", "Temp (C)", "tPZH (ns)", "tPZL (ns)", "tPHZ (ns)", "tPLZ (ns)", "Standby filter (ns)",
+                    "Enable from standby (us)", "Standby current (uA)", "RE_N VIH (V)", "RE_N VIL (V)"], rows), ""]
 
     text += ["### Supply current against common mode", "",
              "Both attenuator dividers hang on VM, so the pins draw current from VCC through the follower when the bus sits below VM "

@@ -49,7 +49,7 @@ xbg3 bg3 GND bg2 VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd
 xbg4 BGN GND bg3 VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * supply up: vcc / 3 on a quarter copy of the reference device against a quarter of iref,
-* so d falls once vcc / 3 passes nbias, near 3.3 v; the long pull-up holds d high before the bias runs
+* so d falls once vcc / 3 passes nbias, near 3.3 v
 xvs DV SB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; divider off in standby
 xrv1 DV v1 GND sky130_fd_pr__res_high_po_0p35 l=94
 xrv2 v1 v2 GND sky130_fd_pr__res_high_po_0p35 l=94
@@ -62,11 +62,7 @@ xrv8 v7 v8 GND sky130_fd_pr__res_high_po_0p35 l=94
 xrv9 v8 GND GND sky130_fd_pr__res_high_po_0p35 l=94
 xvd1 D VD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvd2 D PBIAS VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xvp1 vp1 GND VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 100 um long in five
-xvp2 vp2 GND vp1 VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvp3 vp3 GND vp2 VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvp4 vp4 GND vp3 VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvp5 D GND vp4 VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvd3 D SB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; held in standby
 
 * low supply guard: a pmos diode into a resistor, so q stays under the inverter's threshold until
 * vcc passes about 2 |vtp|, below which d and bgn are held by leakage rather than by their pull-ups
@@ -104,14 +100,10 @@ xnrn RN T GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 xprn RN T VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * oe = ready and not dis
-xno1 OE1 DIS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xno2 OE1 RN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpo1 po1 RN VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpo2 OE1 DIS po1 VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnob OEB OE1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpob OEB OE1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xnoe OE OEB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpoe OE OEB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xno1 OE DIS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno2 OE RN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpo1 po1 RN VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpo2 OE DIS po1 VCC sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * wire
 cw1 X GND 3f
@@ -126,6 +118,4 @@ cw12 Q GND 3f
 cw13 QN GND 2f
 cw8 T GND 3f
 cw9 RN GND 3f
-cw10 OE1 GND 3f
-cw11 OEB GND 5f
 .ends

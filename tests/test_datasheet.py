@@ -118,6 +118,10 @@ def test_min_typ_max_land_in_their_cells(tmp_path, reverse):
     assert cells(text, "Fail-safe settling after a low bit")[2:5] == ["90", "96.7", "110.5"]
     assert cells(text, "Model trip points against transistors")[2:9] == ["not run", "0.6", "not run", "at most 5", "mV", "model", "model"]
     assert cells(text, "Eye height, +-1.5 V")[3] == "2900"
+    assert cells(text, "tPZL")[2:6] == ["4.9", "4.9", "6", "at most 50"]
+    assert cells(text, "Enable from standby")[2:5] == ["0.66", "0.67", "0.81"]
+    assert cells(text, "RE_N VIL")[2:6] == ["1.2", "1.33", "1.33", "at least 0.8"]
+    assert cells(text, "H")[1:3] == ["any", "high impedance; standby once RE_N has held for the standby filter time"]
     assert "not run at ss, ff, sf, fs" in text
     assert (tmp_path / "out" / "trip_vs_cm.png").stat().st_size > 1000
     assert (tmp_path / "out" / "icc_vs_cm.png").stat().st_size > 1000

@@ -130,3 +130,18 @@ These figures come from the extracted blocks at the five corners, with the gain 
 - The comparator delay is 7.1 to 9.6 ns against its 10 ns line (worst sf, -40 C). Before the gain stage it was 14 to 19 ns.
 - The comparator's width at its input is 30.1 mV at its narrowest (sf, -40 C, inputs 0.25 V below VCC), inside the block row's 24 to 100 mV.
 - XP carries 11.5 fF more wiring than XN (57.5 against 46.0 fF), about 0.5 % of the input capacitance, because XN crosses the middle tap strip on metal 2 while XP stays on metal 1.
+
+## Enable and standby
+
+Figures here come from `signoff sim` runs with the preamplifier and comparator extracted unless they say schematic.
+
+- The first wake timer latched at VCC = 1.3 V at ff, 125 C. Below about 1.7 V the pull-ups of BGN (bias running) and D (supply up) are weaker than the leakage of their pull-down copies, so both read good, the timer ran and its keeper held READY. RO was then enabled from a channel that was not yet working and fell for 190 ns at VCC = 1.9 V (schematic). A guard of one PMOS diode into 520 kohm now keeps GOOD low until VCC passes about twice |Vtp|, and the bias copy on BGN is two devices in series, which cuts its leakage at low supply. With two diodes in the guard, GOOD never rose at ss (Q settles two Vsg below VCC, under half of 4.5 V), so the guard has one.
+- At sf, 125 C GOOD still pulsed for 0.25 us at VCC = 1.65 V with a 100 um pull-up on BGN, without latching. The pull-up is 60 um long and the copy a whole reference device, and GOOD first rises at 3.25 to 3.8 V over every corner and temperature.
+- A weak pull-up on D, added to hold it high before the bias runs, drew 0.8 uA in standby against D's clamp to GND. With the supply guard in place it is not needed, so D has no pull-up and is held at GND in standby.
+- The standby filter's reset was first gated by X, the input stage's own node. In standby X moves slowly through the weak path, and the reset's Miller charge from F pulled it back, so F sagged to 2.9 V, SB fell part way and VIL came out at 0.73 V (sf, 125 C). The reset is now driven from DIS through an inverter, and VIL is 1.20 to 1.47 V.
+- With the run path's NMOS at L = 1.6 um VIH reached 2.02 V at ff. At L = 1.3 um it is 1.64 to 1.88 V.
+- The standby bench first put the pins at -7 V and +12 V from the start, and the operating point failed with VCC at 0 V on every receiver. The bus sources now move once the supply is up.
+- The kit's p-well to deep n-well diode placed at VM (and its substrate to deep n-well diode for the n-well) made the unpowered runs stop on a timestep too small. 100 ohm of well resistance in series let one receiver at +12 V run (0.633 mA at tt, 27 C, against 0.630 mA without the diodes), but four receivers with a pin at +12 V still ran for more than five minutes without an answer, at every temperature. The unpowered rows run with VM clamped by the followers' own drain junctions, which the models hold and which forward-bias with the wells. This stays on signoff/pending.
+- The enable bench at a 0.2 ns time step took 50 s of CPU a run. A 1 ns step gives the same delays within 0.01 ns in 9 s.
+- Drawing the comparator's standby switch first gave KLayout's nsdm.1 (N+ implant spacing 0.35 um against 0.38 um); the switch moved to 0.7 um from the mirror's diffusion. Its single-contact li1 strip sat exactly on the minimum area and is lengthened by 0.12 um.
+- The preamplifier's offset-divider switch adds about 2 kohm to 528 kohm. The fail-safe shift at its input moved from -10.11 to -10.02 mV at its worst point (ss, -40 C, VCC - 0.6 V), inside -13.5 to -9.5 mV.
