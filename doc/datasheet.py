@@ -739,7 +739,7 @@ def description(links):
             ["RO", "output", "CMOS receiver output, high when A - B is above VIT+ and when the bus is open, shorted or idle; "
                    "high impedance while RE_N is high"],
             ["RE_N", "input", "receiver enable, active low, TTL thresholds at 5 V, pulled up to VCC by a long PMOS diode; "
-                     "held high for 300 ns it puts the channel in standby"],
+                     "held high past the standby filter (at most 300 ns) it puts the channel in standby"],
             ["VCC", "supply", "4.5 to 5.5 V"],
             ["GND", "supply", "ground"],
         ]),

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up (R1 to R7), the first transistor-level cut was reviewed again through its netlist and records (F1 to F6), the drawn channel was run again as a new user would, with the driver at the specification's minimum of +-200 mV (G1 to G3), and the plan for the receiver enable and standby was reviewed before it was built (M1 to M4). Each finding names a failing case and the fix made for it. The last column gives the run that covers the fix and its result. "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``. Results of R1 to R7 are from the all-schematic cut (estimated junction areas and wire loads) unless they say extracted; F1 to F6 are from runs with the preamplifier and comparator extracted from their layouts and the attenuator, bias and buffer as schematics, before the gain stage was added. G1 and G2 are from the full run at commit 91b7c3c, with the preamplifier and comparator extracted and the attenuator, bias, gain stage and buffer as schematics. G3 and M1 to M4 are from the full run at commit 411c4cf in a clean clone, with the preamplifier and comparator extracted (both redrawn with their standby switches) and the attenuator, bias, gain stage, buffer and enable block as schematics.
+The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up (R1 to R7), the first transistor-level cut was reviewed again through its netlist and records (F1 to F6), the drawn channel was run again as a new user would, with the driver at the specification's minimum of +-200 mV (G1 to G3), and the plan for the receiver enable and standby was reviewed before it was built (M1 to M4). Each finding names a failing case and the fix made for it. The last column gives the run that covers the fix and its result. "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``. Results of R1 to R7 are from the all-schematic cut (estimated junction areas and wire loads) unless they say extracted; F1 to F6 are from runs with the preamplifier and comparator extracted from their layouts and the attenuator, bias and buffer as schematics, before the gain stage was added. G1 and G2 are from the full run at commit 91b7c3c, with the preamplifier and comparator extracted and the attenuator, bias, gain stage and buffer as schematics. G3 and M1 to M4 are from the full run at commit 0103ddb in a clean clone, with the preamplifier and comparator extracted (both redrawn with their standby switches) and the attenuator, bias, gain stage, buffer and enable block as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -91,17 +91,17 @@ The plan of the channel was reviewed against the specification and the locked li
      - During a supply ramp with the bus driven high, RO rose near VCC = 3 V and then fell for 4 to 70 ns before rising again, which a host with its own supply up reads as a false start bit.
      - minor
      - RO is in high impedance until the channel is valid: OE waits for the bias to run (a copy of the reference device against a long pull-up), for VCC / 3 to pass NBIAS (near 3.3 V), for a guard that holds both low below about twice |Vtp|, and then for a wake timer of about 0.5 us, and it stays set until standby.
-     - Full run: powerup_no_false_start, 0 edges beyond one clean rise at every corner, -40, 27 and 125 C, -7 and +12 V, bus open and driven high, RO into 1 kohm to VCC and to GND (10 us ramp), met. startup -1.91 to -0.43 us (worst fs, 125 C), met.
+     - Full run: powerup_no_false_start, 0 edges beyond one clean rise at every corner, -40, 27 and 125 C, -7 V, bus open and driven high, RO into 1 kohm to VCC and to GND (10 us ramp), met; at commit 411c4cf also at +12 V, 0. startup -2.06 to -0.64 us (worst fs, 125 C), met.
    * - M1
      - In standby VM was not driven, so a pin at -7 V pulled VM below GND and turned mn1 on from VCC, and both pins at +12 V drove current into VCC through mn1's p-well.
      - serious
      - In standby the follower's NMOS gate is held at GND, its ladder is cut at VCC by a PMOS, and VM is tied to GND by a 40/0.5 um NMOS.
-     - Full run: icc_standby 0.011 to 0.826 uA with the bus at 0 V, open, -7 V and +12 V (worst sf, 125 C), met; iin_12v_standby 0.552 to 0.802 mA and iin_m7v_standby -0.468 to -0.322 mA, met.
+     - Full run: icc_standby 0.012 to 0.822 uA with the bus at 0 V, open, -7 V and +12 V (worst sf, 125 C), met; iin_12v_standby 0.552 to 0.802 mA and iin_m7v_standby -0.468 to -0.322 mA, met.
    * - M2
      - An OE that followed RE_N at once after standby would drive RO from a channel still waking; with a pull-up on RO that reads as a start bit.
      - serious
      - After standby OE waits for the same bias, supply and timer condition as at power-up; while the channel runs, OE follows RE_N at once.
-     - Full run: enable_from_standby 0.47 to 1.00 us (worst ss, 125 C, -7 V), met; wake_no_false_start 0 at every corner, temperature and both common modes, bus open into 1 kohm to VCC and to GND and bus driven low into 1 kohm to VCC, met.
+     - Full run: enable_from_standby 0.47 to 0.98 us (worst ss, 125 C, -7 V), met; wake_no_false_start 0 at every corner, temperature and both common modes, bus open into 1 kohm to VCC and to GND and bus driven low into 1 kohm to VCC, met.
    * - M3
      - Holding NBIAS and PBIAS off left ST pulled up by the start-up chain, so the kick sat on between the clamps and drew 0.6 to 1.5 mA; holding ST low instead left the chain's 1 uA.
      - serious
@@ -111,5 +111,5 @@ The plan of the channel was reviewed against the specification and the locked li
      - A 3.3 V host holding RE_N in standby would see 1 uA through a pull-up under 2.2 megohm, and a plain input inverter would draw about 87 uA.
      - serious
      - The pull-up is a 100 um long PMOS diode; a 20 um one passed 0.67 uA into 3.3 V at ff, -40 C, so about 0.13 uA. The input stage is ratioed for TTL levels and runs on a weak path of a 60 um PMOS alone in standby; a path ten times stronger joins it once awake for the enable times.
-     - Full run: icc_standby met with RE_N at VCC and at 3.3 V (above); ren_vih 1.64 to 1.88 V and ren_vil 1.20 to 1.47 V, met; tpzh, tpzl, tphz and tplz 1.9 to 6.7 ns, met.
+     - Full run: icc_standby met with RE_N at VCC and at 3.3 V (above); ren_vih 1.64 to 1.88 V and ren_vil 1.20 to 1.47 V, met; tpzh, tpzl, tphz and tplz 2.0 to 6.7 ns, met.
 

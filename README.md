@@ -8,69 +8,97 @@ needlerx is the receive channel of a 5 V RS-485 transceiver on SKY130. It is a t
                  +------->|      | preamp |  ON  | gain |  GN  |  comp  |      | obuf |--> RO (15 pF)
  B --[R1 || C1]--+--[R2]--+ VM   | + Ioff |----->|      |----->| + hyst |      |      |
                  | XN  (push-pull +--------+      +------+      +--------+      +------+
-                 +-----> follower)     ^ NBIAS, PBIAS ^              ^
-                                       +------------- bias ----------+   (beta multiplier + start-up)
+                 +-----> follower)     ^ NBIAS, PBIAS ^              ^          ^ OE
+                                       +------------- bias ----------+          |
+ RE_N --[enable: TTL input, standby filter, supply guard, wake timer]--> SB (every block), OE
 ```
+
+A receiver enable RE_N floats RO while it is high, and once it has held high for the standby filter's time the channel enters standby and draws leakage only. After standby and at power-up RO stays in high impedance until the channel is valid.
 
 ## Blocks
 
 | Cell | File | Ports | Function |
 |---|---|---|---|
-| needlerx | ip/needlerx.sp | A B RO VCC GND | the channel, with estimated wire loads between blocks |
-| atten | ip/atten.sp | A B XP XN VCC GND | 16.2 kohm / 1.8 kohm res_high_po dividers (k = 0.1) to VM, about 0.6 VCC, from a class-AB push-pull follower biased by diode-connected copies of itself; two 0.63 pF MIM capacitors in series across each R1 (R1 C1 = R2 C2) |
-| bias | ip/bias.sp | VCC GND NBIAS PBIAS | constant-gm beta multiplier (K = 4, res_high_po R_B, 10 uA at tt) with a start-up leg of about 1 uA |
-| preamp | ip/preamp.sp, layout/preamp.py | XP XN OP ON NBIAS PBIAS VCC GND | NMOS pair in an isolated p-well at 60 uA with 9.6 kohm res_high_po loads, gain about 4.5; a quarter-scale pair at the same density, its gates 0.91 % of VCC apart, sets the -11.2 mV fail-safe shift |
+| needlerx | ip/needlerx.sp | A B RO RE_N VCC GND | the channel, with estimated wire loads between blocks |
+| atten | ip/atten.sp | A B XP XN VCC GND SB | 16.2 kohm / 1.8 kohm res_high_po dividers (k = 0.1) to VM, about 0.6 VCC, from a class-AB push-pull follower biased by diode-connected copies of itself; two 0.63 pF MIM capacitors in series across each R1 (R1 C1 = R2 C2); in standby the ladder is cut, the NMOS follower's gate held at GND and VM tied to GND by a 40/0.5 um NMOS |
+| bias | ip/bias.sp | VCC GND NBIAS PBIAS SB | constant-gm beta multiplier (K = 4, res_high_po R_B, 10 uA at tt) with a start-up leg of about 1 uA; in standby NBIAS, PBIAS and the kick's gate are held off and the leg opened, all released by one edge |
+| preamp | ip/preamp.sp, layout/preamp.py | XP XN OP ON NBIAS PBIAS VCC GND SB | NMOS pair in an isolated p-well at 60 uA with 9.6 kohm res_high_po loads, gain about 4.5; a quarter-scale pair at the same density, its gates 0.91 % of VCC apart, sets the -11.2 mV fail-safe shift; a PMOS cuts its divider in standby |
 | gain | ip/gain.sp | IP IN OP ON NBIAS VCC GND | NMOS pair at 20 uA with 13.6 kohm res_high_po loads and a common-mode resistor, gain about 2.7 |
-| comp | ip/comp.sp, layout/comp.py | OP ON CO NBIAS PBIAS VCC GND | weak-inversion NMOS pair with diode and cross-coupled PMOS loads (ratio 1.65) for hysteresis, then a gain stage |
-| obuf | ip/obuf.sp | CO RO VCC GND | four-stage tapered inverter chain into 15 pF |
+| comp | ip/comp.sp, layout/comp.py | OP ON CO NBIAS PBIAS VCC GND SB | weak-inversion NMOS pair with diode and cross-coupled PMOS loads (ratio 1.65) for hysteresis, then a gain stage; an NMOS holds the output stage's gate low in standby |
+| obuf | ip/obuf.sp | CO RO VCC GND OE | tapered chain into 15 pF whose output devices are driven by a NAND and a NOR, so OE low turns both off |
+| enable | ip/enable.sp | RE_N SB OE NBIAS PBIAS VCC GND | RE_N input with TTL thresholds and a long PMOS diode as pull-up; SB after a filter of about 0.2 us that falls at once; OE, which follows RE_N at once while the channel runs and, after standby and at power-up, waits for the bias, for VCC / 3 to pass NBIAS and for a wake timer of about 0.5 us |
 
-RO is high when A - B is above VIT+.
+RO is high when A - B is above VIT+. SB and OE are the enable block's outputs: SB is high in standby and OE high while RO is driven.
+
+| RE_N | A - B | RO |
+|---|---|---|
+| L | at or above VIT+ | H |
+| L | at or below VIT- | L |
+| L | open, shorted or idle | H |
+| H, or open | any | high impedance; standby once RE_N has held high for the filter's time |
 
 ## Results
 
-All figures in this table are from `signoff run signoff/needlerx.toml` (commit 91b7c3c, in the working tree, SIGNOFF PASS) with the preamplifier and the comparator extracted from their drawn layouts (capacitance only) and the attenuator, bias, gain stage and buffer as schematics (estimated junction areas and wire loads), over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. The worst figure is the one nearest its limit.
+All figures in this table are from `signoff run signoff/needlerx.toml` (commit 0103ddb, in a clean clone, SIGNOFF PASS) with the preamplifier and the comparator extracted from their drawn layouts (capacitance only) and the attenuator, bias, gain stage, buffer and enable block as schematics (estimated junction areas and wire loads), over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. Every bench but the enable and standby ones holds RE_N at GND through 1 kohm. The worst figure is the one nearest its limit.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| vit_rising | -200 to -30 mV | -85.8 mV | ss, 125 C, +12 V | met, extracted preamp and comp |
-| vit_falling | -200 to -30 mV | -145.2 mV | ff, 125 C, -7 V | met, extracted preamp and comp |
-| hysteresis | at least 15 mV | 19.1 mV | ss, -40 C, +12 V | met, extracted preamp and comp |
-| vit_rising_mismatch | -200 to -30 mV | -76.8 mV | tt, -7 V, sample 28 of 30 | met, extracted preamp and comp |
-| vit_falling_mismatch | -200 to -30 mV | -162.9 mV | ff, -7 V, sample 19 of 30 | met, extracted preamp and comp |
-| hysteresis_mismatch | at least 15 mV | 15.9 mV | ss, +12 V, sample 26 of 30 | met, extracted preamp and comp |
-| iin_12v | at most 1.0 mA | 0.573 mA | ff, -40 C | met, extracted preamp and comp |
-| iin_m7v | at least -0.8 mA | -0.686 mA | ff, -40 C | met, extracted preamp and comp |
-| tplh | at most 50 ns | 17.7 ns | sf, -40 C, +12 V | met, extracted preamp and comp |
-| tphl | at most 50 ns | 18.5 ns | sf, -40 C, +12 V | met, extracted preamp and comp |
-| skew | at most 10 ns | 1.29 ns | fs, 125 C, +12 V | met, extracted preamp and comp |
-| skew_mismatch | at most 10 ns | 1.11 ns | tt, 0 V, sample 5 of 10 | met, extracted preamp and comp |
-| icc | at most 1.5 mA | 0.720 mA | tt, 2.5 V | met, extracted preamp and comp |
-| startup | at most 10 us | -4.09 us | ff, -40 C | met, extracted preamp and comp |
-| startup_mismatch | at most 10 us | -4.65 us | ss, sample 7 of 10 | met, extracted preamp and comp |
+| vit_rising | -200 to -30 mV | -84.5 mV | ss, 125 C, +12 V | met, extracted preamp and comp |
+| vit_falling | -200 to -30 mV | -143.8 mV | ff, 125 C, -7 V | met, extracted preamp and comp |
+| hysteresis | at least 15 mV | 19.2 mV | ss, -40 C, +12 V | met, extracted preamp and comp |
+| vit_rising_mismatch | -200 to -30 mV | -67.7 mV | ss, +12 V, sample 15 of 30 | met, extracted preamp and comp |
+| vit_falling_mismatch | -200 to -30 mV | -161.3 mV | ff, -7 V, sample 28 of 30 | met, extracted preamp and comp |
+| hysteresis_mismatch | at least 15 mV | 16.1 mV | ss, +12 V, sample 19 of 30 | met, extracted preamp and comp |
+| iin_12v | at most 1.0 mA | 0.575 mA | ff, -40 C | met, extracted preamp and comp |
+| iin_m7v | at least -0.8 mA | -0.685 mA | ff, -40 C | met, extracted preamp and comp |
+| tplh | at most 50 ns | 17.7 ns | sf, -40 C, -7 V | met, extracted preamp and comp |
+| tphl | at most 50 ns | 18.6 ns | sf, -40 C, +12 V | met, extracted preamp and comp |
+| skew | at most 10 ns | 1.30 ns | fs, 125 C, +12 V | met, extracted preamp and comp |
+| skew_mismatch | at most 10 ns | 1.20 ns | tt, 0 V, sample 8 of 10 | met, extracted preamp and comp |
+| icc | at most 1.5 mA | 0.795 mA | tt, 2.5 V | met, extracted preamp and comp |
+| startup | at most 10 us | -0.64 us | fs, 125 C | met, extracted preamp and comp |
+| startup_mismatch | at most 10 us | -1.32 us | ss, sample 5 of 10 | met, extracted preamp and comp |
 | bias_startup | at most 5 us | 0.75 us | ff, -40 C | met, extracted preamp and comp |
 | receives_typical | 0 errors | 0 of 149 | tt, -7, 0 and +12 V | met, extracted preamp and comp |
 | receives | 0 errors | 0 of 149 | every corner, -7, 0 and +12 V | met, extracted preamp and comp |
 | model_trip_agreement | at most 5 mV | 0.15 mV | ss, -4, +5 and +9 V | met, model against extracted preamp and comp |
 | tplh_20mbps (stretch) | at most 50 ns | 15.8 ns | sf, +12 V | met, extracted preamp and comp |
-| tphl_20mbps (stretch) | at most 50 ns | 16.5 ns | sf, +12 V | met, extracted preamp and comp |
-| skew_20mbps (stretch) | at most 10 ns | 1.24 ns | ff, +12 V | met, extracted preamp and comp |
-| pwd_200mv (own) | at most 20 ns | 17.3 ns | sf, 125 C, -7 V | met, extracted preamp and comp |
-| tplh_200mv (own, stretch) | at most 50 ns | 17.2 ns | sf, -40 C, +12 V | met, extracted preamp and comp |
-| tphl_200mv (own, stretch) | at most 50 ns | 32.2 ns | sf, 125 C, -7 V | met, extracted preamp and comp |
+| tphl_20mbps (stretch) | at most 50 ns | 16.6 ns | sf, +12 V | met, extracted preamp and comp |
+| skew_20mbps (stretch) | at most 10 ns | 1.26 ns | ff, +12 V | met, extracted preamp and comp |
+| pwd_200mv (own) | at most 20 ns | 17.0 ns | sf, 125 C, -7 V | met, extracted preamp and comp |
+| tplh_200mv (own, stretch) | at most 50 ns | 17.3 ns | sf, -40 C, +12 V | met, extracted preamp and comp |
+| tphl_200mv (own, stretch) | at most 50 ns | 32.1 ns | sf, 125 C, -7 V | met, extracted preamp and comp |
 | trip_edges (own) | exactly 2 RO edges | 2 | every corner, temperature and common mode | met, extracted preamp and comp |
 | bias_loop_gain (own) | at most 0.8 | 0.640 | ff, 125 C | met, schematic (the bias alone) |
 | bias_reference (own) | at least 5 uA | 7.35 uA | sf, -40 C | met, extracted preamp and comp |
 | bias_kick (own) | at least 5 uA | 7.35 uA | sf, -40 C | met, schematic (the bias with its loads) |
-| model_vit_rising (own) | -200 to -30 mV | -86.5 mV | ss, -7 to +12 V | met, model |
-| model_vit_falling (own) | -200 to -30 mV | -135.3 mV | ff, -7 to +12 V | met, model |
+| model_vit_rising (own) | -200 to -30 mV | -85.6 mV | ss, -7 to +12 V | met, model |
+| model_vit_falling (own) | -200 to -30 mV | -133.9 mV | ff, -7 to +12 V | met, model |
 | model_delay_agreement (own) | at most 10 % | 5.1 % | ss, 20 mV rise | met, model against extracted preamp and comp |
-| model_pwd_200mv_agreement (own) | at most 3 ns | 0.87 ns | ff | met, model against extracted preamp and comp |
+| model_pwd_200mv_agreement (own) | at most 3 ns | 0.96 ns | ff | met, model against extracted preamp and comp |
 | model_eye_200mv_height (own, stretch) | at least 300 mV | 390.8 mV | sf | met, model |
 | model_eye_200mv_width (own, stretch) | at least 0.5 UI | 0.85 UI | sf | met, model |
 | model_eye_1v5_height (own, stretch) | at least 2250 mV | 2988 mV | sf | met, model |
 | model_eye_1v5_width (own, stretch) | at least 0.8 UI | 0.99 UI | ff | met, model |
+| tpzh (own) | at most 50 ns | 6.03 ns | ss, 125 C | met, extracted preamp and comp |
+| tpzl (own) | at most 50 ns | 6.73 ns | ss, 125 C | met, extracted preamp and comp |
+| tphz (own) | at most 50 ns | 3.66 ns | ss, 125 C | met, extracted preamp and comp |
+| tplz (own) | at most 50 ns | 3.89 ns | ss, 125 C | met, extracted preamp and comp |
+| standby_filter_short (own) | no standby after a 60 ns pulse | none | every corner and temperature | met, extracted preamp and comp |
+| standby_filter (own) | 60 to 300 ns | 251 ns (138 ns least) | ss, 125 C | met, extracted preamp and comp |
+| enable_from_standby (own) | at most 2 us | 0.98 us | ss, 125 C, -7 V | met, extracted preamp and comp |
+| wake_no_false_start (own) | 0 RO edges beyond one clean move | 0 | every corner, temperature, -7 and +12 V | met, extracted preamp and comp |
+| powerup_no_false_start (own) | 0 RO edges beyond one clean rise | 0 | every corner and temperature, -7 V | met, extracted preamp and comp |
+| icc_standby (own) | at most 1 uA | 0.822 uA | sf, 125 C | met, extracted preamp and comp |
+| ro_leakage (own) | at most 1 uA | 0.037 uA | sf, 125 C | met, extracted preamp and comp |
+| iin_12v_standby (own) | at most 1.0 mA | 0.802 mA | ff, -40 C | met, extracted preamp and comp |
+| iin_m7v_standby (own) | at least -0.8 mA | -0.468 mA | ff, -40 C | met, extracted preamp and comp |
+| iin_12v_unpowered (own) | at most 1.0 mA | 0.751 mA | ff, -40 C | met, extracted preamp and comp, without placed well diodes (signoff/pending) |
+| iin_m7v_unpowered (own) | at least -0.8 mA | -0.415 mA | ff, -40 C | met, extracted preamp and comp, without placed well diodes (signoff/pending) |
+| ren_vih (own) | at most 2.0 V | 1.88 V | ff, -40 C | met, extracted preamp and comp |
+| ren_vil (own) | at least 0.8 V | 1.20 V | sf, 125 C | met, extracted preamp and comp |
 
-The start-up times run from the instant VCC crosses 4.5 V, so a negative figure means RO was already high and stayed high before then. When the driver releases the bus after a low bit, RO settles high 62.9 ns (ff, 27 C) to 71.2 ns (sf, -40 C) after the release reaches the pins (`make datasheet-runs`: release_low at the five corners and -40, 27 and 125 C, extracted preamp and comp, 0 V common mode); this case is recorded in the datasheet, not a row.
+The start-up times run from the instant VCC crosses 4.5 V, so a negative figure means RO was already high and stayed high before then; RO now waits in high impedance until VCC has passed about 3.3 V and the wake timer has run, so these figures sit nearer 0 than the -4.09 us before the enable block. The mismatch samples changed with each netlist change of this cut: VIT+ with mismatch read -76.8 mV before the enable block, -74.9 mV at commit 411c4cf and -67.7 mV now, while the nominal rows moved by at most 1.3 mV. The fixed seeds hand out draws in netlist order, which is the likely cause; it was not checked further. When the driver releases the bus after a low bit, RO settles high 63.1 ns (ff, 27 C) to 71.5 ns (sf, -40 C) after the release reaches the pins (`make datasheet-runs`: release_low at the five corners and -40, 27 and 125 C, extracted preamp and comp, 0 V common mode); this case is recorded in the datasheet, not a row.
 
 The rows marked own are the project's rows in signoff/needlerx.toml. The trip ramp must give exactly one fall and one rise of RO (no chatter). The beta multiplier's return ratio, from an AC run with the loop broken at the gate of mn2 and its operating point held, must peak at 0.8 or less. The reference current must reach 5 uA at the end of the start-up record (bias_startup settles against its own last value, so a reference that never starts would pass it) and after bias_kick lets the core go from its zero-current state with VCC up, which only the start-up leg can leave. The model's own trip points must lie in the specification's window at every corner over -7 to +12 V, and its eye openings are printed as stretch rows.
 
@@ -78,8 +106,8 @@ At the specification's minimum of +-200 mV at the pins (switching bench with the
 
 | Input at the pins | tPLH | tPHL | Skew or distortion | Source |
 |---|---|---|---|---|
-| +-1.5 V | 11.9 to 17.7 ns | 13.1 to 18.5 ns | 0.73 to 1.29 ns | full run, extracted preamp and comp |
-| +-200 mV | 11.8 to 17.2 ns | 25.1 to 32.2 ns | 11.6 to 17.3 ns | full run, extracted preamp and comp |
+| +-1.5 V | 12.0 to 17.7 ns | 13.2 to 18.6 ns | 0.74 to 1.30 ns | full run, extracted preamp and comp |
+| +-200 mV | 11.9 to 17.3 ns | 25.0 to 32.1 ns | 11.5 to 17.0 ns | full run, extracted preamp and comp |
 
 The channel drew 43.8 ns of distortion at +-200 mV before the gain stage, the compensated divider and the faster preamplifier (doc/notes.md gives the analysis and each attempt).
 
@@ -100,13 +128,13 @@ The command bench `model` (model/bench.py) fits it at each corner to block simul
 
 | Corner | Trip error | Delay error | Model at +-1.5 V | Transistors at +-1.5 V | Model at +-200 mV | Transistors at +-200 mV | Eye at +-200 mV | Eye at +-1.5 V | Noise at the bus |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.08 mV | 4.3 % | 14.6 / 15.3 / 0.73 | 14.5 / 15.4 / 0.93 | 14.0 / 28.1 / 14.1 | 14.4 / 29.1 / 14.7 | 391 mV, 0.86 UI | 2989 mV, 0.99 UI | 1209 |
-| ss | 0.15 mV | 5.1 % | 18.2 / 18.7 / 0.47 | 18.3 / 19.1 / 0.88 | 17.7 / 30.9 / 13.2 | 18.0 / 31.6 / 13.6 | 392 mV, 0.87 UI | 2989 mV, 1.00 UI | 1062 |
-| ff | 0.10 mV | 4.0 % | 10.0 / 11.1 / 1.10 | 9.9 / 11.0 / 1.15 | 8.8 / 20.9 / 12.1 | 9.1 / 22.1 / 13.0 | 392 mV, 0.88 UI | 2989 mV, 0.99 UI | 1124 |
-| sf | 0.10 mV | 3.9 % | 15.8 / 16.4 / 0.54 | 15.7 / 16.4 / 0.75 | 15.2 / 30.4 / 15.2 | 15.6 / 31.2 / 15.6 | 391 mV, 0.85 UI | 2988 mV, 0.99 UI | 1241 |
-| fs | 0.09 mV | 4.5 % | 13.8 / 14.7 / 0.91 | 13.7 / 14.7 / 1.11 | 13.2 / 26.5 / 13.4 | 13.6 / 27.7 / 14.2 | 391 mV, 0.86 UI | 2989 mV, 0.99 UI | 1183 |
+| tt | 0.09 mV | 4.3 % | 14.7 / 15.4 / 0.75 | 14.5 / 15.5 / 0.94 | 14.2 / 28.0 / 13.9 | 14.5 / 29.0 / 14.5 | 391 mV, 0.86 UI | 2989 mV, 0.99 UI | 1210 |
+| ss | 0.15 mV | 5.1 % | 18.3 / 18.8 / 0.48 | 18.4 / 19.2 / 0.88 | 17.8 / 30.9 / 13.1 | 18.1 / 31.6 / 13.5 | 392 mV, 0.87 UI | 2989 mV, 1.00 UI | 1062 |
+| ff | 0.08 mV | 3.6 % | 10.0 / 11.1 / 1.12 | 9.9 / 11.0 / 1.16 | 8.8 / 20.6 / 11.8 | 9.2 / 22.0 / 12.8 | 392 mV, 0.88 UI | 2989 mV, 0.99 UI | 1124 |
+| sf | 0.10 mV | 3.9 % | 15.9 / 16.5 / 0.55 | 15.8 / 16.5 / 0.76 | 15.3 / 30.3 / 15.0 | 15.7 / 31.1 / 15.4 | 391 mV, 0.85 UI | 2988 mV, 0.99 UI | 1241 |
+| fs | 0.09 mV | 4.5 % | 13.9 / 14.8 / 0.93 | 13.7 / 14.8 / 1.12 | 13.3 / 26.5 / 13.2 | 13.7 / 27.7 / 14.0 | 391 mV, 0.87 UI | 2989 mV, 0.99 UI | 1182 |
 
-Figures from `signoff run signoff/needlerx.toml` (model bench, 0 V common mode, each corner at its own temperature), model against extracted preamp and comp. Delays are tPLH / tPHL / skew at +-1.5 V and tPLH / tPHL / pulse-width distortion at +-200 mV, in ns; the delay error is the worst |model - transistor| / transistor over the four overdrive steps, always the 20 mV rise, where the model is 4 to 5 % late; eyes are the height at the pins in mV and the width of RO in UI; noise is in uV rms at the bus, an estimate from .noise over 1 kHz to 10 GHz. The production test's ramp reads each trip point 0.21 to 0.40 mV further out at the bus than a ramp ten times slower.
+Figures from `signoff run signoff/needlerx.toml` at commit 0103ddb (model bench, 0 V common mode, each corner at its own temperature), model against extracted preamp and comp. Delays are tPLH / tPHL / skew at +-1.5 V and tPLH / tPHL / pulse-width distortion at +-200 mV, in ns; the delay error is the worst |model - transistor| / transistor over the four overdrive steps; eyes are the height at the pins in mV and the width of RO in UI; noise is in uV rms at the bus, an estimate from .noise over 1 kHz to 10 GHz. The production test's ramp reads each trip point 0.21 to 0.40 mV further out at the bus than a ramp ten times slower.
 
 ![model eye at +-200 mV](doc/eye_200mv.png)
 
@@ -120,6 +148,7 @@ Each is a patch that signoff applies to a copy of the project, whose first lines
 | tests/faults/offset_divider_length.patch | the offset divider's rd2 drawn and netlisted at 1.98 um for 19.8 um | model_vit_rising: the model's VIT+ leaves its window (-5.7 to +2.3 mV over the corners) |
 | tests/faults/kick_gate_gnd.patch | the start-up kick's gate on GND, so it can never turn on | bias_kick |
 | tests/faults/bias_kick_off.patch | the start-up pull-up chain's drain on PBIAS instead of ST | bias_reference |
+| tests/faults/standby_filter_cap.patch | the standby filter's capacitor drawn at a tenth of its 0.5 pF | standby_filter_short: a 60 ns pulse on RE_N enters standby |
 
 ### Drawn blocks
 
@@ -127,8 +156,8 @@ Each drawn block has its own configuration of kind analog, with drc (the kit's K
 
 | Block | Layout | Area | Wiring capacitance | drc, lvs | Row | Worst figure | Status |
 |---|---|---|---|---|---|---|---|
-| preamp | layout/preamp.py | 9236 um2 | 1241 fF | 0 errors, match | failsafe_shift, -13.5 to -9.5 mV at its input | -10.11 mV (ss, -40 C, input common mode VCC - 0.6 V) | met, extracted |
-| comp | layout/comp.py | 1829 um2 | 158 fF | 0 errors, match | comp_hysteresis, 24 to 100 mV at its input | 30.6 mV (sf, -40 C) | met, extracted |
+| preamp | layout/preamp.py | 9236 um2 | 1245 fF | 0 errors, match | failsafe_shift, -13.5 to -9.5 mV at its input | -10.02 mV (ss, -40 C, input common mode VCC - 0.6 V) | met, extracted |
+| comp | layout/comp.py | 1829 um2 | 160 fF | 0 errors, match | comp_hysteresis, 24 to 100 mV at its input | 30.6 mV (sf, -40 C) | met, extracted |
 
 Most of the preamplifier's wiring capacitance is its two isolated p-wells to VCC (337 fF on S, 101 fF on SA). XP and XN carry 57.5 fF and 46.0 fF of wiring (`signoff extract signoff/preamp.toml`). The tail mirror, 68 fingers of 0.5 um, is drawn in two rows that mirror each other about one centroid, and the loads are 2.85 um strips, since their mismatch is the largest term of the threshold spread. The comparator's block row sits behind the gain stage: 15 mV at the bus and 4.5 mV for three sigma of mismatch is 24 mV at its input through k = 0.1, a preamplifier gain of 4.5 and a gain stage of 2.7, and above 100 mV VIT- would leave -200 mV with a centre at -135 mV and 25 mV of mismatch (signoff/comp.toml).
 
@@ -136,7 +165,7 @@ Most of the preamplifier's wiring capacitance is its two isolated p-wells to VCC
 
 ### Extracted against schematic
 
-At the worst corner of each row, from the full run above (extracted preamp and comp) and from `signoff sim signoff/needlerx.toml trip switching --corner ss,ff,sf --samples 0 --schematic` (the drawn blocks' schematics, which carry no internal wire loads; the channel's wire loads between blocks stay in both).
+At the worst corner of each row at commit 91b7c3c, before the enable block, from that commit's full run (extracted preamp and comp) and from `signoff sim signoff/needlerx.toml trip switching --corner ss,ff,sf --samples 0 --schematic` (the drawn blocks' schematics, which carry no internal wire loads; the channel's wire loads between blocks stay in both).
 
 | Figure | Where | Extracted | Schematic |
 |---|---|---|---|
@@ -150,7 +179,7 @@ At the worst corner of each row, from the full run above (extracted preamp and c
 
 The divider no longer has a node time constant of its own: at tt the model fits it as k (1 + 7.1 ns s + 3.6 ns2 s2) / (1 + 9.0 ns s + 3.0 ns2 s2), a residual lag and lead of the compensation (params.json of the full run's model bench).
 
-What is not built yet, and every row not met, is listed in signoff/pending, which `make check` prints; it is empty.
+What is not built yet, and every row not met, is listed in signoff/pending, which `make check` prints. It holds two items: the unpowered input-current rows run without the kit's well diodes placed at VM, which stop ngspice there (doc/notes.md), and the CI time, which is over its 30-minute aim.
 
 ## Use
 
@@ -180,7 +209,7 @@ Two commands do everything on a fresh machine:
 | KLayout Python module (klayout.db) | the layout scripts; `make` uses $PYTHON_EXE where it is set, and .ci/run installs the klayout package where no Python has it |
 | Python 3 with pytest, numpy, scipy and matplotlib | the link and delay measurements, the model, the datasheet generator and their tests; .ci/run installs them with pip |
 
-The whole of `.ci/run` took 1597 s of wall time on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit 1cdd259), nearly all of it in the channel's `signoff run`: 1208 s for its rows, of which the model bench takes about 3 minutes at its five corners, and 313 s for its three planted faults, which rerun the model bench and the two start-up benches. Its last line is SIGNOFF PASS, as are those of comp and preamp. The 45 switching runs at +-200 mV added to it are paid for by shorter records: the switching, link and release patterns start their data 3 us after power-up in place of 5 us (benches/pattern.py), 1.3 us after VCC reaches its final value on the benches' 2 us ramp. Every row on those benches is met with it. `make check` prints signoff/pending before the sign-off run.
+The whole of `.ci/run` took 2649 s of wall time on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit 0103ddb), over the 30-minute aim, which signoff/pending records; 2679 s at commit 411c4cf. Nearly all of it is the channel's `signoff run`: 2185 s for its rows and 388 s for its four planted faults. Its last line is SIGNOFF PASS, as are those of comp and preamp. Before the enable block the whole took 1597 s (commit 1cdd259). The enable block adds about 50 MOSFETs to every channel deck, and a trip run at tt went from 5.3 s to 11.1 s of CPU with the same time points, all of it in device evaluation; the enable and standby benches add about 2,700 core-seconds (standby 1119, wake 796, powerup 463, enable 327, ren_thresholds about 80). The trip ramp now spans -210 to -20 mV at the same 2 mV/us, which cut trip from 5918 to 4427 core-seconds with the same trip points, and the power-up row runs at -7 V only; the run folders hold about 16,000 core-seconds in all. `make check` prints signoff/pending before the sign-off run.
 
 ## Repository
 

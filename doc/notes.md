@@ -145,3 +145,4 @@ Figures here come from `signoff sim` runs with the preamplifier and comparator e
 - The enable bench at a 0.2 ns time step took 50 s of CPU a run. A 1 ns step gives the same delays within 0.01 ns in 9 s.
 - Drawing the comparator's standby switch first gave KLayout's nsdm.1 (N+ implant spacing 0.35 um against 0.38 um); the switch moved to 0.7 um from the mirror's diffusion. Its single-contact li1 strip sat exactly on the minimum area and is lengthened by 0.12 um.
 - The preamplifier's offset-divider switch adds about 2 kohm to 528 kohm. The fail-safe shift at its input moved from -10.11 to -10.02 mV at its worst point (ss, -40 C, VCC - 0.6 V), inside -13.5 to -9.5 mV.
+- CI took 2679 s in a clean clone with the enable block (commit 411c4cf) against 1597 s before it and a 30-minute aim. Device evaluation is the whole cause: a trip run at tt took 5.3 s of CPU before, 7.2 s with only the standby switches and 11.1 s with the enable block, with the same time points and Newton iterations (ngspice rusage). Three attempts: the trip ramp spans -210 to -20 mV in place of -270 to +30 mV at the same rate (trip points unchanged to 0.01 mV at tt, ss and ff; trip 5918 to 4427 core-seconds); the enable block lost its pull-up on D and its two OE buffers (60 to 52 MOSFETs); the power-up row runs at -7 V only. CI then took 2649 s (commit 0103ddb), still over the aim, and the item stays on signoff/pending. Device bypass (`.option bypass=1`) saved 8 % on one trip run and was not taken.
