@@ -9,8 +9,8 @@ needlerx standby: supply current, ro leakage in high impedance, and the pins' cu
 .include ip/needlerx.sp
 
 * each receiver has its own supply, so its current is read alone
-.subckt rx A B RO RE_N VCC vdd=5
-vs VCCI VCC pwl(0 0 2u {vdd})
+.subckt rx A B RO RE_N vdd=5
+vs VCCI 0 pwl(0 0 2u {vdd})
 xdut A B RO RE_N VCCI 0 needlerx
 cro RO 0 15p
 .ends
@@ -33,14 +33,14 @@ ra4 bus12 a4 50
 rb4 bus12 b4 50
 ca2 a2 0 2p
 cb2 b2 0 2p
-x1 a1 b1 ro1 ren5 0 rx vdd={vdd}
-x2 a2 b2 ro2 ren5 0 rx vdd={vdd}
-x3 a3 b3 ro3 ren5 0 rx vdd={vdd}
-x4 a4 b4 ro4 ren5 0 rx vdd={vdd}
-x5 a1 b1 ro5 ren33 0 rx vdd={vdd}
-x6 a2 b2 ro6 ren33 0 rx vdd={vdd}
-x7 a3 b3 ro7 ren33 0 rx vdd={vdd}
-x8 a4 b4 ro8 ren33 0 rx vdd={vdd}
+x1 a1 b1 ro1 ren5 rx vdd={vdd}
+x2 a2 b2 ro2 ren5 rx vdd={vdd}
+x3 a3 b3 ro3 ren5 rx vdd={vdd}
+x4 a4 b4 ro4 ren5 rx vdd={vdd}
+x5 a1 b1 ro5 ren33 rx vdd={vdd}
+x6 a2 b2 ro6 ren33 rx vdd={vdd}
+x7 a3 b3 ro7 ren33 rx vdd={vdd}
+x8 a4 b4 ro8 ren33 rx vdd={vdd}
 
 * ro held at gnd and at vcc
 vro2 ro2 0 0

@@ -791,6 +791,12 @@ def conditions_section(corners):
     ]
 
 
+def nominal_at(run, name, corner, temp):
+    """Every figure of a row at one corner and temperature, mismatch samples left out."""
+    return [figure.value for figure in run if figure.name == name and figure.point.corner == corner
+            and figure.point.temp == temp and figure.point.sample is None]
+
+
 def corner_section(run, sweeps, models):
     text = ["## Against corner and temperature", "",
             "Worst of -7, 0 and +12 V common mode at each corner and temperature (full run).", ""]
@@ -801,8 +807,7 @@ def corner_section(run, sweeps, models):
             for name, worst in (("vit_rising", max), ("vit_falling", min), ("hysteresis", min),
                                 ("tplh", max), ("tphl", max), ("skew", max), ("tplh_200mv", max), ("tphl_200mv", max),
                                 ("pwd_200mv", max)):
-                values = [figure.value for figure in run if figure.name == name and figure.point.corner == corner
-                          and figure.point.temp == temp and figure.point.sample is None]
+                values = nominal_at(run, name, corner, temp)
                 cells.append(show(worst(values)) if values else NOT_RUN)
             for name in ("startup", "bias_startup"):
                 values = [figure.value for figure in run if figure.name == name and figure.point.corner == corner and figure.point.temp == temp]
@@ -827,8 +832,7 @@ def corner_section(run, sweeps, models):
         for temp in TEMPS:
             cells = [corner, f"{temp}"]
             for name, worst in enable_rows:
-                values = [figure.value for figure in run if figure.name == name and figure.point.corner == corner
-                          and figure.point.temp == temp and figure.point.sample is None]
+                values = nominal_at(run, name, corner, temp)
                 if not values:
                     cells.append(NOT_RUN)
                 elif worst is None:
