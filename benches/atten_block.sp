@@ -77,6 +77,10 @@ meas tran xd_12v_v find vd at=3.9u
 meas tran xd_m7v_v find vd at=5.9u
 meas tran ab_lo_v find vab at=11.9u
 meas tran ab_hi_v find vab at=13.9u
+* just after the step: 2 ns on, the pin edge and the untapped strip nodes have settled (0.5 ns)
+* and the r-c recovery of a wrong grading (about 10 ns) has hardly begun
+meas tran xd_hf_v find vd at=12.002u
+meas tran ab_hf_v find vab at=12.002u
 let lev10 = 0.9 * xd_lo_v + 0.1 * xd_hi_v
 let lev90 = 0.1 * xd_lo_v + 0.9 * xd_hi_v
 meas tran t10_s when vd=$&lev10 rise=1 from=11.9u
@@ -92,6 +96,7 @@ let isrc = 1e3 * ivm_busm7_a
 let isnk = -1e3 * ivm_bus12_a
 let k = (xd_hi_v - xd_lo_v) / (ab_hi_v - ab_lo_v)
 let tau = (t90_s - t10_s) / 2.2 * 1e9
+let hf = (xd_hf_v - xd_lo_v) / (ab_hf_v - ab_lo_v) / k
 let xd12 = 1e3 * xd_12v_v
 let xdm7 = 1e3 * xd_m7v_v
 let i12 = -1e3 * ia_12v_a
@@ -106,6 +111,7 @@ echo "vm_droop_src_1m4_v = $&src14"
 echo "vm_droop_sink_1m4_v = $&snk14"
 echo "k_ratio = $&k"
 echo "tau_ns = $&tau"
+echo "hf_to_dc_gain = $&hf"
 echo "xd_12v_mv = $&xd12"
 echo "xd_m7v_mv = $&xdm7"
 echo "r_in_kohm = $&rin"

@@ -155,3 +155,18 @@ def level_errors(time, output, supply, start, ending_high, load_to_supply, floor
     moves = len(edges) + (begins_high != load_to_supply)
     expected = int(load_to_supply != ending_high)
     return abs(moves - expected) + (ends_high != ending_high)
+
+
+def held_level_errors(time, output, supply, high):
+    """Departures of output from a level it must hold throughout, read against half the supply:
+    each edge counts, and so does starting at the other level."""
+    above = [level - 0.5 * rail for level, rail in zip(output, supply)]
+    return len(crossings(time, above, 0.0)) + ((above[0] >= 0) != high)
+
+
+def hold_margin(values, high):
+    """Least distance of values from zero on the side that holds the state that high names,
+    negative once they reach the other side."""
+    if not values:
+        raise RecordError("no samples")
+    return min(values) if high else -max(values)

@@ -387,6 +387,22 @@ def spread(figures, name, typ_at, mean_typ=False, only=None):
     return min(values), typ, max(values)
 
 
+def three_sigma(figures, name):
+    """Worst mean less and plus three sigma over the sample groups (one corner and common mode) of a
+    mismatch row, and the mean of the tt group at 0 V where there is one."""
+    groups = {}
+    for figure in figures:
+        if figure.name == name and figure.point.sample is not None:
+            groups.setdefault((figure.point.corner, figure.point.vcm), []).append(figure.value)
+    groups = {key: values for key, values in groups.items() if len(values) > 1}
+    if not groups:
+        raise DatasheetError(f"no mismatch samples of {name} in the run")
+    bounds = [(statistics.fmean(v) - 3 * statistics.stdev(v), statistics.fmean(v) + 3 * statistics.stdev(v))
+              for v in groups.values()]
+    typical = groups.get(("tt", 0.0))
+    return min(low for low, _ in bounds), statistics.fmean(typical) if typical else "", max(high for _, high in bounds)
+
+
 def electrical_lines(run, limits, sweeps, models, sources):
     specs = {spec["name"]: spec for spec in limits["spec"]}
     at_0 = {"temp": 27, "vcm": 0}
@@ -405,6 +421,18 @@ def electrical_lines(run, limits, sweeps, models, sources):
     row("VIT+ with mismatch", "tt, ss and ff, -7, 0 and +12 V, 30 samples", "vit_rising_mismatch", {"vcm": 0}, True)
     row("VIT- with mismatch", "tt, ss and ff, -7, 0 and +12 V, 30 samples", "vit_falling_mismatch", {"vcm": 0}, True)
     row("Hysteresis with mismatch", "tt, ss and ff, -7, 0 and +12 V, 30 samples", "hysteresis_mismatch", {"vcm": 0}, True)
+
+    def sigma_row(label, conditions, name, spec_name):
+        low, typ, high = three_sigma(run, name)
+        spec = specs.get(spec_name)
+        lines.append(Line(label, conditions, low, typ, high, limit_text(spec), (spec or {}).get("unit", ""),
+                          sources["full"], "full"))
+
+    three = "worst mean less and plus three sigma of each corner's and common mode's 30 samples"
+    sigma_row("VIT+ at three sigma", f"{three}, tt, ss and ff, -7, 0 and +12 V", "vit_rising_mismatch", "vit_rising_3sigma")
+    sigma_row("VIT- at three sigma", f"{three}, tt, ss and ff, -7, 0 and +12 V", "vit_falling_mismatch", "vit_falling_3sigma")
+    sigma_row("Hysteresis at three sigma", f"{three}, tt, ss and ff, -7, 0 and +12 V", "hysteresis_mismatch",
+              "hysteresis_3sigma")
     row("Input current, +12 V", "pin at +12 V, other pin at 0 V", "iin_12v", {"temp": 27})
     row("Input current, -7 V", "pin at -7 V, other pin at 0 V", "iin_m7v", {"temp": 27})
     row("tPLH", "+-1.5 V, 10 Mbps, -7, 0 and +12 V", "tplh")
@@ -414,6 +442,8 @@ def electrical_lines(run, limits, sweeps, models, sources):
     row("tPLH, +-200 mV", "10 Mbps, -7, 0 and +12 V", "tplh_200mv")
     row("tPHL, +-200 mV", "10 Mbps, -7, 0 and +12 V", "tphl_200mv")
     row("Pulse-width distortion, +-200 mV", "tPHL less tPLH of each pulse, either sign, 10 Mbps, -7, 0 and +12 V", "pwd_200mv")
+    sigma_row("Pulse-width distortion, +-200 mV, at three sigma", "short pattern, ff and sf, 125 C, -7 V, 30 samples",
+              "pwd_200mv_mismatch", "pwd_200mv_mismatch")
     row("tPLH, 20 Mbps (stretch)", "+-1.5 V, -7, 0 and +12 V, corner temperature", "tplh_20mbps", {"vcm": 0})
     row("tPHL, 20 Mbps (stretch)", "+-1.5 V, -7, 0 and +12 V, corner temperature", "tphl_20mbps", {"vcm": 0})
     row("Pulse skew, 20 Mbps (stretch)", "+-1.5 V, -7, 0 and +12 V, corner temperature", "skew_20mbps", {"vcm": 0})
@@ -422,6 +452,13 @@ def electrical_lines(run, limits, sweeps, models, sources):
         unit="mA", run_name="icc_corners", spec_name="none", only={"vcm": 2.5})
     row("Supply current against common mode", "tt, 27 C, -7 to +12 V, 10 Mbps into 15 pF", "icc_ma", {"vcm": 2.5},
         unit="mA", run_name="icc_cm", spec_name="none")
+    row("RO edges through common-mode steps", "-7 to +12 V and back in 19 ns, +-200 mV held through the cable",
+        "cm_step", {"temp": 27}, True)
+    row("Comparator input through the steps", "-200 mV, ss and ff, 10 samples; GP - GN from zero, holding RO low",
+        "cm_step_margin", {})
+    row("Divider gain after a fast step", "to its DC gain k", "atten_hf_gain", {"temp": 27})
+    row("Largest MIM voltage", "powered, VCC at 0 V and in standby, pins at -7 and +12 V, 5 ns common-mode step",
+        "mim_stress", {"temp": 27})
     row("Start-up, RO valid", "bus open, 10 us VCC ramp, from VCC = 4.5 V", "startup", {"temp": 27})
     row("Start-up with mismatch", "ss, 10 samples", "startup_mismatch", {})
     row("Reference settling", "within 5 %, from VCC = 4.5 V", "bias_startup", {"temp": 27})

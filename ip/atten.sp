@@ -52,12 +52,22 @@ xr2b13 bm vm GND sky130_fd_pr__res_high_po w=5.73 l=94
 xr2b14 bm vm GND sky130_fd_pr__res_high_po w=5.73 l=94
 xr2b15 bm vm GND sky130_fd_pr__res_high_po w=5.73 l=94
 
-* compensation: r1 c1 = r2 c2, so the divider node carries no pole of its own. each half of r1 has
-* its own mim so no plate sees more than half the pin-to-xp voltage, 4.3 v at the bus limits
-xc1a A a3 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6 ; 0.63 pf, twice c2 r2 / r1 over the 2.8 pf on xp
-xc1b a3 XP sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc2a B b3 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc2b b3 XN sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+* compensation: three mims in series across each r1, each across two of its six sections, so none
+* holds more than a third of the pin-to-xp voltage, 3.6 v at the bus limits in standby. graded by the
+* charge each tap passes on: just after a fast step a2, a4 and xp sit at k's fractions 0.7, 0.4 and
+* 0.1 of the pin and each mim at 0.3, so c3 = q(xp) / 0.3, c2 = c3 + q(a4) / 0.3 and
+* c1 = c2 + q(a2) / 0.3, each untapped node's charge taken half and half from its neighbours
+xc1a c1 A sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9 ; 1.93 pf, q(a2) 0.21 pc a volt at the pin
+xc1b c2 c1 sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7 ; 1.24 pf, q(a4) 0.12 pc a volt
+xc1c c2 XP sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 ; 0.85 pf, q(xp) 0.25 pc a volt, 1.95 pf of preamp 2 to 5 ns on
+xc2a d1 B sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9
+xc2b d2 d1 sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
+xc2c d2 XN sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
+* top plate first; the plates reach their taps by metal straps, named so a bench reads each mim
+rsc1 c1 a2 1
+rsc2 c2 a4 1
+rsd1 d1 b2 1
+rsd2 d2 b4 1
 
 * class ab bias, copies at a quarter of the follower
 xmsl LT SB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ladder cut in standby
@@ -98,12 +108,12 @@ cwam am GND 10f
 cwbm bm GND 10f
 cwa1 a1 GND 3f
 cwa2 a2 GND 3f
-cwa3 a3 GND 20f ; two mim bottom plates
+cwa3 a3 GND 3f
 cwa4 a4 GND 3f
 cwa5 a5 GND 3f
 cwb1 b1 GND 3f
 cwb2 b2 GND 3f
-cwb3 b3 GND 20f
+cwb3 b3 GND 3f
 cwb4 b4 GND 3f
 cwb5 b5 GND 3f
 cwlt LT GND 2f
@@ -116,4 +126,34 @@ cwu3 u3 GND 2f
 cwu4 u4 GND 2f
 cwu5 u5 GND 2f
 cwu6 u6 GND 2f
+
+* mim plates
+cwc1 c1 GND 16f ; bottom plate of xc1b and strap
+cwc2 c2 GND 5f ; two top plates and strap
+cwd1 d1 GND 16f
+cwd2 d2 GND 5f
+cwxpb XP GND 10f ; bottom plate of xc1c
+cwxnb XN GND 10f
+cwpa A GND 18f ; bottom plate of xc1a
+cwpb B GND 18f
+
+* strip edges: the kit's res_high_po model carries 58 ff of a 5.73 x 94 um strip's 70 ff to the
+* body, half at each end; the rest, its perimeter and heads, is 5.85 ff an end
+cea A GND 12f
+ceb B GND 12f
+cea1 a1 GND 23f
+cea2 a2 GND 23f
+cea3 a3 GND 23f
+cea4 a4 GND 23f
+cea5 a5 GND 23f
+ceb1 b1 GND 23f
+ceb2 b2 GND 23f
+ceb3 b3 GND 23f
+ceb4 b4 GND 23f
+ceb5 b5 GND 23f
+cexp XP GND 47f
+cexn XN GND 47f
+ceam am GND 70f
+cebm bm GND 70f
+cevm vm GND 70f
 .ends

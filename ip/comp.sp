@@ -5,12 +5,12 @@ xm2 d2 ON tail GND sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 ad=30 as=30 pd=121 ps=1
 * tail, 6 x reference; pbias is not used
 xm0 tail NBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=49
 
-* diode loads, low gm/id; small, since the gain stage ahead divides their mismatch
-xm3 d1 d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=17
-xm4 d2 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=17
-* cross-coupled loads, 1.65 x diode sets the hysteresis, about 3 x the old width at the input
-xm5 d1 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=13.2 l=1 ad=6.6 as=6.6 pd=27.4 ps=27.4
-xm6 d2 d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=13.2 l=1 ad=6.6 as=6.6 pd=27.4 ps=27.4
+* diode loads, low gm/id; l = 1.5 for their share of the hysteresis sigma
+xm3 d1 d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1.5 ad=6 as=6 pd=25 ps=25
+xm4 d2 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1.5 ad=6 as=6 pd=25 ps=25
+* cross-coupled loads, 1.75 x diode sets the hysteresis: mean less three sigma of 15 mv at the bus at ss
+xm5 d1 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=21 l=1.5 ad=10.5 as=10.5 pd=43 ps=43
+xm6 d2 d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=21 l=1.5 ad=10.5 as=10.5 pd=43 ps=43
 
 * gain stage
 xm7 ng d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=15 ps=15

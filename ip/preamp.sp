@@ -8,9 +8,9 @@ xmr1 NT PBIAS VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 m=2 mult=2 ad=1.54 as
 xmr2 NT NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=8 mult=8 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 4 um as the bias reference, in fingers
 xmt S NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=48 mult=48 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 6 x iref, 60 ua
 
-* input pair, in its own p-well over deep n-well, body on S
-xm1 ON XP S S sky130_fd_pr__nfet_g5v0d10v5 w=25 l=4 m=8 mult=8 ad=5.125 as=5.125 pd=25.41 ps=25.41 ; 200 um, 800 um2 for offset, wide for gm/id near 16
-xm2 OP XN S S sky130_fd_pr__nfet_g5v0d10v5 w=25 l=4 m=8 mult=8 ad=5.125 as=5.125 pd=25.41 ps=25.41
+* input pair, in its own p-well over deep n-well, body on the well follower's SR
+xm1 ON XP S SR sky130_fd_pr__nfet_g5v0d10v5 w=25 l=4 m=8 mult=8 ad=5.125 as=5.125 pd=25.41 ps=25.41 ; 200 um, 800 um2 for offset, wide for gm/id near 16
+xm2 OP XN S SR sky130_fd_pr__nfet_g5v0d10v5 w=25 l=4 m=8 mult=8 ad=5.125 as=5.125 pd=25.41 ps=25.41
 * loads 9.6 kohm in two strips each: half the load at twice the current halves the output pole,
 * vcc - 0.41 v and gain 4.5 at the drawn 6 : 1 tail. 2.85 um strips, because a load mismatch
 * offsets the input by dr/r x 0.41 v / 4.5, the largest term of the threshold spread
@@ -19,11 +19,18 @@ xrl1b la OP GND sky130_fd_pr__res_high_po_2p85 l=40.6
 xrl2a VCC lb GND sky130_fd_pr__res_high_po_2p85 l=40.6
 xrl2b lb ON GND sky130_fd_pr__res_high_po_2p85 l=40.6
 
+* well follower: a small pair on the same inputs holds the shared p-well 0.1 to 0.2 v under S, so
+* a common-mode fall slews the well's 378 ff to vcc from this tail, not from the main pair's; the
+* schematic can't carry that junction (lvs refuses it), so only the extracted cell shows the hazard
+xmw1 VCC XP SR SR sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 7 x the pair's density, sr under s
+xmw2 VCC XN SR SR sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtw SR NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=32 mult=32 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 4 x iref, 40 ua slews 378 ff at 0.106 v/ns
+
 * fail-safe offset
 * a quarter-scale pair at the same density with its gates 0.91 % of vcc apart shifts the input by
 * about m dv = 0.25 x 45 mv, whatever gm does. expected drift +-10 % (+-1.15 mv) from vcc over 4.5 to
-* 5.5 v. extracted -10.1 to -10.4 mv at ss, -40 c and -12.1 to -12.5 mv at ff, 125 c, and within
-* 0.4 mv over the input common mode.
+* 5.5 v. extracted -9.87 to -10.16 mv at ss, -40 c and -11.69 to -11.88 mv at ff, 125 c, and within
+* 0.3 mv over the input common mode.
 xmta SA NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=12 mult=12 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 1.5 x iref, m = 0.25
 xma1 ON TP SA SA sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=4 m=4 mult=4 ad=2.5625 as=2.5625 pd=12.91 ps=12.91 ; quarter of m1, own p-well
 xma2 OP TN SA SA sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=4 m=4 mult=4 ad=2.5625 as=2.5625 pd=12.91 ps=12.91

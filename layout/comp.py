@@ -242,26 +242,30 @@ def draw(name="comp"):
     #   cross       m6 m5 m5 m6
     # every device centred on the quad; the d1 mirror (m3, m6) and the d2 mirror
     # (m4, m5) share that centroid, so gradients move both trip points alike
-    wq = 5 * SD + 4 * 1.0
+    lq = 1.5
+    wd, wc = 6.0, 10.5         # two fingers a device: 12 and 21 um
+    wq = 5 * SD + 4 * lq
     xq = at(wq)
+    yd = 47.5
     dio = ["d1", ("d1", "t"), "VCC", ("d2", "b"), "d2", ("d2", "b"), "VCC", ("d1", "t"), "d1"]
-    p2 = c.row(xq, 47.5, 4.0, 1.0, dio, True)
+    p2 = c.row(xq, yd, wd, lq, dio, True)
     bus(c, pads(p2, "d1"), xa=x_d1)
     bus(c, pads(p2, "d2"), xb=x_d2)
-    c.rail(48.3, strips(p2, "VCC"), xa=x_vcc)
-    c.rail(49.5, strips(p2, "d2"), xb=x_d2)
-    c.rail(50.7, strips(p2, "d1"), xa=x_d1)
+    c.rail(yd + 0.8, strips(p2, "VCC"), xa=x_vcc)
+    c.rail(yd + wd / 2, strips(p2, "d2"), xb=x_d2)
+    c.rail(yd + wd - 0.8, strips(p2, "d1"), xa=x_d1)
 
+    yc = yd + wd + 2.5
     crs = ["d2", ("d1", "t"), "VCC", ("d2", "b"), "d1", ("d2", "b"), "VCC", ("d1", "t"), "d2"]
-    p1 = c.row(xq, 54.0, 6.6, 1.0, crs, True)
+    p1 = c.row(xq, yc, wc, lq, crs, True)
     t1 = bus(c, pads(p1, "d1"), xa=x_d1)
     bus(c, pads(p1, "d2"), xb=x_d2)
-    c.rail(55.0, strips(p1, "VCC"), xa=x_vcc)
-    c.rail(57.3, strips(p1, "d1"), xa=x_d1)
-    c.rail(59.6, strips(p1, "d2"), xb=x_d2)
+    c.rail(yc + 1.0, strips(p1, "VCC"), xa=x_vcc)
+    c.rail(yc + wc / 2, strips(p1, "d1"), xa=x_d1)
+    c.rail(yc + wc - 1.0, strips(p1, "d2"), xb=x_d2)
 
     # n-well tap, vcc; side strips keep every p-diffusion within 15 um of a tap
-    yt = 62.85
+    yt = g(yc + wc + 2.25)
     c.tapstrip(2.0, g(xr + 5.0), yt, False)
     for x in (g(xq - 0.93), g(xq + wq + 0.93)):
         c.tapv(x, 37.0, yt - 0.5, False)
@@ -272,7 +276,7 @@ def draw(name="comp"):
     # trunks: d1 left, d2 right
     c.m1(x_vcc - 0.3, 40.7, x_vcc + 0.3, yt + 0.2)
     c.m1(x_d1 - 0.25, 23.2, x_d1 + 0.25, t1[3])
-    c.m1(x_d2 - 0.25, 19.2, x_d2 + 0.25, 59.9)
+    c.m1(x_d2 - 0.25, 19.2, x_d2 + 0.25, yc + wc - 0.7)
     c.m1(x_gnd - 0.3, 0.7, x_gnd + 0.3, 33.8)
     c.label("VCC", x_vcc, 60.0)
     c.label("GND", x_gnd, 20.0)

@@ -2,13 +2,15 @@ import argparse
 import os
 import sys
 
+import klayout.db as db
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw as d  # noqa: E402
 
 LP = 4.0
 PAIR_GATES = "dAABBBBAAd"
 PAIR_STRIPS = "SSaSbSbSaSS"
-MIRROR_UNITS = "TTRTATTTATTTATRTT"
+MIRROR_UNITS = "TWTRWTATWTWTATWTWTATWRTWT"
 RL = 40.6
 RLW = 2.85
 RD = 31.9
@@ -31,78 +33,132 @@ def bus(c, y, xs):
     d.box(c, "met2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
 
 
-def pair(c, x, y, w, rows, top, dummy_side):
-    """common-centroid pair: dummy, A A B B B B A A, dummy in each row; A drains a, B drains b, sources S.
+def riser(c, x, ya, yb):
+    """met1 column 0.32 wide from ya to yb."""
+    d.box(c, "met1", x - 0.16, min(ya, yb) - 0.16, x + 0.16, max(ya, yb) + 0.16)
 
-    two rows put the body tap within reach of every finger; their strips join on met1 across the
-    middle tap, where the B gates meet on a met2 bus.
-    """
+
+def strip_metal(c, sx, y, w):
+    """mcons and met1 over one source or drain strip of a device drawn without metal."""
+    h = d.CUT / 2
+    ys = d.cut_positions(y + 0.08, y + w - 0.08)
+    for yc in ys:
+        d.box(c, "mcon", sx - h, yc - h, sx + h, yc + h)
+    d.box(c, "met1", sx - 0.115, ys[0] - h - 0.06, sx + 0.115, ys[-1] + h + 0.06)
+
+
+def pair(c, x, y, w, top, dummy_side):
+    """one row: dummy, A A B B B B A A, dummy; A drains a, B drains b, sources and body S."""
     dx, dy = x + 3.46, y + 3.46
-    ys = [dy] if rows == 1 else [dy, dy + w + 2.51]
     pads = {"A": [], "B": []}
-    for r, yr in enumerate(ys):
-        m = d.mos(c, dx, yr, w, LP, len(PAIR_GATES), top=0.3, bottom=0.3)
-        for g, (gx0, gx1) in zip(PAIR_GATES, m["gates"]):
-            if rows == 1:
-                side = dummy_side if g == "d" else ("top" if g == top else "bottom")
+    m = d.mos(c, dx, dy, w, LP, len(PAIR_GATES), top=0.3, bottom=0.3)
+    for g, (gx0, gx1) in zip(PAIR_GATES, m["gates"]):
+        side = dummy_side if g == "d" else ("top" if g == top else "bottom")
+        ya = dy + w + 0.3 if side == "top" else dy - 0.71
+        li = d.poly_contact(c, gx0, ya, gx1, ya + 0.41, metal=(g != "d"))
+        if g == "d":
+            if side == "top":
+                d.box(c, "li1", gx0 + 0.5, li[1], gx1 - 0.5, dy + w + 1.1)
             else:
-                side = ("bottom", "top")[r] if g in "dA" else ("top", "bottom")[r]
-            ya = yr + w + 0.3 if side == "top" else yr - 0.71
-            li = d.poly_contact(c, gx0, ya, gx1, ya + 0.41, metal=(g != "d"))
-            if g == "d":
-                if side == "top":
-                    d.box(c, "li1", gx0 + 0.5, li[1], gx1 - 0.5, yr + w + 1.1)
-                else:
-                    d.box(c, "li1", gx0 + 0.5, yr - 1.1, gx1 - 0.5, li[3])
-            else:
-                pads[g].append((r, side, li))
-        d.box(c, "li1", dx - 1.1, yr + 0.2, m["sd"][0], yr + w - 0.2)
-        d.box(c, "li1", m["sd"][-1], yr + 0.2, m["x1"] + 1.1, yr + w - 0.2)
-    ytop = ys[-1] + w
+                d.box(c, "li1", gx0 + 0.5, dy - 1.1, gx1 - 0.5, li[3])
+        else:
+            pads[g].append((side, li))
+    d.box(c, "li1", dx - 1.1, dy + 0.2, m["sd"][0], dy + w - 0.2)
+    d.box(c, "li1", m["sd"][-1], dy + 0.2, m["x1"] + 1.1, dy + w - 0.2)
     gbus = {}
     for g in "AB":
-        for side in ("top", "bottom"):
-            lis = [p[2] for p in pads[g] if p[1] == side]
-            if not lis or (rows == 2 and g == "B"):
-                continue
-            xa, xb = lis[0][0], lis[-1][2]
-            if side == "top":
-                b = d.box(c, "met1", xa, lis[0][1] - 0.03, xb, lis[0][3] + 0.2)
-            else:
-                b = d.box(c, "met1", xa, lis[0][1] - 0.2, xb, lis[0][3] + 0.03)
-            gbus.setdefault(g, []).append(b)
-    ring = d.tap_ring(c, dx - 1.46, dy - 1.46, m["x1"] + 1.46, ytop + 1.46)
-    if rows == 2:
-        yt = dy + w + 1.05
-        for s in (d.box(c, "tap", dx - 1.46, yt, m["x1"] + 1.46, yt + 0.41),):
-            d.box(c, "li1", *s)
-            d.box(c, "psdm", s[0], s[1] - 0.125, s[2], s[3] + 0.125)
-            d.cuts(c, "licon", s[0] + 0.6, s[1] + 0.12, s[2] - 0.6, s[3] - 0.12)
-        for sx in m["sd"]:
-            d.box(c, "met1", sx - 0.115, dy + 0.1, sx + 0.115, ytop - 0.1)
-        # b gates of both rows on one met2 bus over the middle tap
-        yb = dy + w + 1.255
-        xs = []
-        for r, side, li in pads["B"]:
-            xc = (li[0] + li[2]) / 2
-            yc = (li[1] + li[3]) / 2
-            d.via1(c, xc, yc)
-            d.box(c, "met2", xc - 0.16, yc, xc + 0.16, yb)
-            xs.append(xc)
-        d.box(c, "met2", min(xs) - 0.16, yb - 0.16, max(xs) + 0.16, yb + 0.16)
-        gbus["B"] = [d.box(c, "met2", min(xs) - 0.16, yb - 0.16, max(xs) + 0.16, yb + 0.16)]
-        # a gates: outer buses joined on met2 at the left
-        ab = gbus["A"]
-        xl = dx - 0.7
-        for b in ab:
-            d.box(c, "met1", xl - 0.16, b[1], b[2], b[3])
-            d.via1(c, xl, (b[1] + b[3]) / 2)
-        d.box(c, "met2", xl - 0.16, (ab[0][1] + ab[0][3]) / 2, xl + 0.16, (ab[1][1] + ab[1][3]) / 2)
-    outer = (x, y, m["x1"] + 3.46, ytop + 3.46)
+        side = pads[g][0][0]
+        xa, xb = pads[g][0][1][0], pads[g][-1][1][2]
+        li = pads[g][0][1]
+        if side == "top":
+            gbus[g] = d.box(c, "met1", xa, li[1] - 0.03, xb, li[3] + 0.2)
+        else:
+            gbus[g] = d.box(c, "met1", xa, li[1] - 0.2, xb, li[3] + 0.03)
+    ring = d.tap_ring(c, dx - 1.46, dy - 1.46, m["x1"] + 1.46, dy + w + 1.46)
+    outer = (x, y, m["x1"] + 3.46, dy + w + 3.46)
     d.iso_ring(c, *outer)
     nets = {k: [m["sd"][i] for i, s in enumerate(PAIR_STRIPS) if s == k] for k in "Sab"}
-    gb = {g: v[0] for g, v in gbus.items()}
-    return {"m": m, "gbus": gb, "nets": nets, "outer": outer, "ring": ring, "dy": dy}
+    return {"m": m, "gbus": gbus, "nets": nets, "outer": outer, "ring": ring, "dy": dy}
+
+
+def main_pair(c, x, y):
+    """main pair and well follower in one isolated p-well SR; (x, y) is the well ring's outer corner.
+
+    xm1 (A, gate XP, drain ON) / xm2 (B, gate XN, drain OP) in two rows of 25 um fingers. The lower
+    row with its xp wiring, buses and follower xmw1 is drawn once and again turned half a turn about
+    the centre, so the upper row reads b b a a a a b b and XP and XN, ON and OP get the same shapes.
+    End dummies shorted to S; body ring and middle tap SR.
+    """
+    w, nf = 25.0, len(PAIR_GATES)
+    mx, my = 5.81, 3.62
+    dx, dy = x + mx, y + my
+    ytop = dy + 2 * w + 2.51
+    x1, y1 = d.snap(dx + nf * (LP + d.SD) + d.SD + mx), d.snap(ytop + my)
+    cx2, cy2 = d.snap(x + x1), d.snap(y + y1)  # twice the centre
+
+    def turned(b):
+        return (cx2 - b[2], cy2 - b[3], cx2 - b[0], cy2 - b[1])
+
+    h = c.layout().create_cell("preamp_half")
+    m = d.mos(h, dx, dy, w, LP, nf, top=0.3, bottom=0.3)
+    pads = {"A": [], "B": []}
+    for i, (g, (gx0, gx1)) in enumerate(zip(PAIR_GATES, m["gates"])):
+        ya = dy + w + 0.3 if g == "B" else dy - 0.71
+        li = d.poly_contact(h, gx0, ya, gx1, ya + 0.41, metal=(g != "d"))
+        if g == "d":
+            sx = m["sd"][0 if i == 0 else -1]
+            d.box(h, "li1", sx - 0.085, li[1], sx + 0.085, dy + 0.3)
+            d.box(h, "li1", min(sx - 0.085, li[0]), li[1], max(sx + 0.085, li[2]), li[3])
+        else:
+            pads[g].append(li)
+    # xp: outer pads of the lower row, up the left to the inner pads of the upper row
+    xj = dx - 0.6
+    a, b = pads["A"], pads["B"]
+    xp = d.box(h, "met1", xj - 0.16, a[0][1] - 0.2, a[-1][2], a[0][3] + 0.03)
+    xn_inner = d.box(h, "met1", b[0][0], b[0][1] - 0.03, b[-1][2], b[0][3] + 0.2)
+    xp_inner = turned(xn_inner)
+    d.box(h, "met1", xj - 0.16, xp[1], xj + 0.16, xp_inner[3])
+    d.box(h, "met1", xj - 0.16, xp_inner[1], xp_inner[0] + 0.5, xp_inner[3])
+
+    # follower xmw1 beside the lower row's top: source to the ring, drain to the vcc ring on met2
+    fx, fy = x + 2.96, dy + w - 5.0
+    f = d.mos(h, fx, fy, 5.0, 1.0, 1, top=0.3, bottom=0.2, metal=False)
+    fg = d.poly_contact(h, f["gates"][0][0], fy + 5.3, f["gates"][0][1], fy + 5.71)
+    d.box(h, "met1", fg[0], fg[1] - 0.03, xj + 0.16, fg[3] + 0.03)
+    d.box(h, "li1", x + 2.2, fy + 0.2, f["sd"][0], fy + 4.8)
+    strip_metal(h, f["sd"][1], fy, 5.0)
+    yf = fy + 2.5
+    d.via1(h, f["sd"][1], yf)
+    d.via1(h, x + 0.75, yf)
+    d.box(h, "met2", x + 0.75, yf - 0.16, f["sd"][1], yf + 0.16)
+
+    # lower row buses, reaching past xp's column so the turned copy crosses xn's alike
+    xs0 = xj - 0.5
+    ys = {"a": dy + 1.0, "S": dy + 2.0, "b": dy + 3.0}
+    for k, yb in ys.items():
+        for i, s in enumerate(PAIR_STRIPS):
+            if s == k:
+                d.via1(h, m["sd"][i], yb)
+        d.box(h, "met2", xs0, yb - 0.16, cx2 - xs0, yb + 0.16)
+
+    c.insert(db.DCellInstArray(h.cell_index(), db.DTrans()))
+    c.insert(db.DCellInstArray(h.cell_index(), db.DTrans(2, False, db.DVector(cx2, cy2))))
+    c.flatten(-1, True)
+
+    # symmetric about the centre already: well ring (vcc met1 on its sides), body ring, middle tap
+    t = (1.5 - 0.41) / 2
+    d.iso_ring(c, x, y, x1, y1)
+    d.ring_metal(c, x + t, y + t, x1 - t, y1 - t, sides="we")
+    ring = d.tap_ring(c, x + 2.0, y + 2.0, x1 - 2.0, y1 - 2.0, metal=True)
+    yt = dy + w + 1.05
+    s = d.box(c, "tap", x + 2.0, yt, x1 - 2.0, yt + 0.41)
+    d.box(c, "li1", *s)
+    d.box(c, "psdm", s[0], s[1] - 0.125, s[2], s[3] + 0.125)
+    d.cuts(c, "licon", s[0] + 0.6, s[1] + 0.12, s[2] - 0.6, s[3] - 0.12)
+    lower = {"ON": ys["a"], "OP": ys["b"], "S": ys["S"]}
+    upper = {"OP": cy2 - ys["a"], "ON": cy2 - ys["b"], "S": cy2 - ys["S"]}
+    return {"outer": (x, y, x1, y1), "ring": ring, "dy": dy, "lower": lower, "upper": upper,
+            "bus_end": cx2 - xs0, "xp": xp, "xn": turned(xp), "vcc": (x + 0.75, x1 - 0.75)}
 
 
 def res_array(c, x, y, items):
@@ -152,18 +208,9 @@ def switch(c, x, y):
 
 
 def draw(ly, c):
-    # main pair xm1 (A, gate XP, drain ON) / xm2 (B, gate XN, drain OP), abba in 2-finger units,
-    # two rows of 25 um fingers, end dummies tied to S, own p-well over deep n-well with body ring S;
-    # xp on met1 over and under the rows, joined on met2 at the left, xn on met2 over the middle tap
-    mp = pair(c, 0.0, YB, 25.0, 2, top="A", dummy_side="bottom")
-    # quarter pair xma1 (A, gate TP) / xma2 (B, gate TN): same pattern, 12.5 um fingers, body SA
-    qx = mp["outer"][2] + 6.0
-    qp = pair(c, qx, YB, 12.5, 1, top="B", dummy_side="top")
-    dy = mp["dy"]
-
-    # tail mirror: xmr2 : xmt : xmta = 8 : 48 : 12 in two rows of 0.5 um fingers, each unit two fingers
-    # round a drain, interleaved about the centre (t t r t a t t t a ...); the second row mirrors the
-    # first across the drain buses, one device a column; end dummies shorted to gnd
+    # tail mirror: xmr2 : xmt : xmtw : xmta = 8 : 48 : 32 : 12 in two rows of 0.5 um fingers, each unit
+    # two fingers round a drain, interleaved about the centre (t w t r w t a ...); the second row mirrors
+    # the first across the drain buses, one device a column; end dummies shorted to gnd
     xm, wm, lm = 2.0, 0.5, 2.0
     ym1, ym2 = 1.2, 5.56
     ng = 2 * len(MIRROR_UNITS) + 2
@@ -185,7 +232,7 @@ def draw(ly, c):
     d.tap_ring(c, *mring)
     d.ring_metal(c, *mring, sides="s")
     d.box(c, "hvi", mring[0] - 0.2, mring[1] - 0.2, mring[2] + 0.2, mring[3] + 0.2)
-    drains = {"R": [], "T": [], "A": []}
+    drains = {"R": [], "T": [], "A": [], "W": []}
     for i, sx in enumerate(mm["sd"]):
         if i % 2 == 1 or i in (0, ng):
             d.box(c, "li1", sx - 0.085, 0.2, sx + 0.085, ym1 + 0.3)
@@ -193,34 +240,50 @@ def draw(ly, c):
         else:
             drains[MIRROR_UNITS[i // 2 - 1]].append(sx)
             d.box(c, "met1", sx - 0.115, ym1 + 0.1, sx + 0.115, ym2 + wm - 0.1)
-    y_nt, y_sa, y_s = 2.95, 3.65, 4.35
+    y_nt, y_sa, y_s, y_sr = 2.75, 3.35, 3.95, 4.55
     h = d.CUT / 2
     for sx in drains["R"]:
         for bar in bars:
             yc = (bar[1] + bar[3]) / 2
             d.box(c, "mcon", sx - h, yc - h, sx + h, yc + h)
-
-    # gap between the pairs: s, sa down to the mirror; on, op up to the loads
+    # risers come down between drain strips, over a gate's centre
     gc = [xm + d.SD + i * (lm + d.SD) + lm / 2 for i in range(ng)]
-    x_s = min(gc, key=lambda g: abs(g - (mp["outer"][2] + 0.3)))
-    x_sa = min(gc, key=lambda g: abs(g - (x_s + 2.4)))
-    x_on, x_op = x_sa + 1.2, x_sa + 2.4
-    y_on, y_op, y_src = dy + 1.0, dy + 2.0, dy + 3.0
-    bus(c, y_on, mp["nets"]["a"] + qp["nets"]["a"] + [x_on])
-    bus(c, y_op, mp["nets"]["b"] + qp["nets"]["b"] + [x_op])
-    bus(c, y_src, mp["nets"]["S"] + [x_s])
-    bus(c, y_src, qp["nets"]["S"] + [x_sa])
-    d.box(c, "met1", x_s - 0.16, y_s, x_s + 0.16, y_src)
-    d.box(c, "met1", x_sa - 0.16, y_sa, x_sa + 0.16, y_src)
+
+    # main pair and well follower; s and sr down to the mirror, on and op up to the loads
+    mp = main_pair(c, 0.0, YB)
+    mo = mp["outer"]
+    x_sr = min(gc, key=lambda g: abs(g - (mo[0] + mo[2]) / 2))
+    x_s = min(g for g in gc if g >= mo[2] + 1.5)
+    x_on, x_op = x_s - 1.2, x_s + 1.2
+    x_sa = min(g for g in gc if g >= x_op + 1.2)
+    riser(c, x_sr, y_sr, mp["ring"][1] + 0.2)
+    bus(c, y_sr, drains["W"] + [x_sr])
+    lo, hi, xe = mp["lower"], mp["upper"], mp["bus_end"] - 0.3
+    for net, xr in (("S", x_s), ("ON", x_on), ("OP", x_op)):
+        d.box(c, "met2", xe, hi[net] - 0.16, xr, hi[net] + 0.16)
+        d.via1(c, xr, hi[net])
+        d.box(c, "met2", xe, lo[net] - 0.16, xr, lo[net] + 0.16)
+        d.via1(c, xr, lo[net])
+        if net != "S":
+            riser(c, xr, lo[net], hi[net])
+    riser(c, x_s, y_s, hi["S"])
     bus(c, y_s, drains["T"] + [x_s])
+
+    # quarter pair xma1 (A, gate TP) / xma2 (B, gate TN): one row, 12.5 um fingers, body SA
+    qx = max(mo[2] + 6.0, x_sa + 1.0)
+    qp = pair(c, qx, YB, 12.5, top="B", dummy_side="top")
+    y_src = lo["S"]
+    bus(c, lo["ON"], qp["nets"]["a"] + [x_on])
+    bus(c, lo["OP"], qp["nets"]["b"] + [x_op])
+    d.box(c, "met2", x_op, lo["OP"] - 0.16, max(qp["nets"]["a"]) + 0.16, lo["OP"] + 0.16)  # as long as on's
+    bus(c, y_src, qp["nets"]["S"] + [x_sa])
+    riser(c, x_sa, y_sa, y_src)
     bus(c, y_sa, drains["A"] + [x_sa])
 
     # loads rl1 (a) and rl2 (b) folded in two strips each, a b b a between dummies
     rx = qx + 1.6
     rl, rlx = res_array(c, rx, Y0, [(RLW, RL)] * 6)
     y_ron, y_rop = Y0 - 0.6, Y0 - 1.5
-    d.box(c, "met1", x_on - 0.16, y_on, x_on + 0.16, y_ron + 0.16)
-    d.box(c, "met1", x_op - 0.16, y_op, x_op + 0.16, y_rop + 0.16)
     bus(c, y_ron, [x_on, mid(rl[2][0])[0]])
     bus(c, y_rop, [x_op, mid(rl[1][0])[0]])
     bus(c, mid(rl[1][1])[1], [mid(rl[1][1])[0], mid(rl[4][1])[0]])
@@ -258,16 +321,18 @@ def draw(ly, c):
     d.box(c, "met1", x_tp - 0.16, tp[1], x_tp + 0.16, mid(rd[9][1])[1] + 0.16)
     d.box(c, "met1", tp[0], tp[1], x_tp + 0.16, tp[3])
 
-    # gnd from rd3 down the right side to the mirror ring
+    # gnd from rd3 down the right side to the mirror ring's top
     x_g = x_tp + 1.4
     y_g = mid(rd[17][0])[1]
     bus(c, y_g, [mid(rd[17][0])[0], x_g])
-    d.box(c, "met1", x_g - 0.16, mring[1], x_g + 0.16, y_g + 0.16)
-    d.box(c, "met1", mring[2] - 0.41, mring[1], x_g + 0.16, mring[1] + 0.41)
+    yc = mring[3] - 0.205
+    d.box(c, "mcon", x_g - h, yc - h, x_g + h, yc + h)
+    riser(c, x_g, yc, y_g)
 
-    # reference copy xmr1 in its own n-well
+    # reference copy xmr1 in its own n-well over the mirror's end; its drain down on met2 past the
+    # mirror's buses to the nt bus
     x_v = x_g + 1.4
-    px, py = x_v + 2.5, 1.5
+    px, py = x_v + 3.0, YB + 1.34
     pm = d.mos(c, px, py, 5.0, 2.0, 2, kind="p", top=0.3, bottom=0.2)
     pb = d.poly_contact(c, pm["gates"][0][0], py + 5.3, pm["gates"][1][1], py + 5.71)
     pr = (px - 1.01, py - 1.01, pm["x1"] + 1.01, py + 5.71 + 0.34 + 0.41)
@@ -276,25 +341,31 @@ def draw(ly, c):
     d.nwell_box(c, pr[0] - 0.33, pr[1] - 0.33, pr[2] + 0.33, pr[3] + 0.33)
     d.box(c, "li1", pr[0] + 0.3, py + 0.2, pm["sd"][0], py + 4.8)
     d.box(c, "li1", pm["sd"][2], py + 0.2, pr[2] - 0.3, py + 4.8)
-    bus(c, y_nt, drains["R"] + [pm["sd"][1]])
+    x_nt = pm["sd"][1]
+    bus(c, y_nt, drains["R"])
+    d.via1(c, x_nt, py + 0.6)
+    d.box(c, "met2", max(drains["R"]), y_nt - 0.16, x_nt + 0.16, y_nt + 0.16)
+    d.box(c, "met2", x_nt - 0.16, y_nt - 0.16, x_nt + 0.16, py + 0.6)
 
     # vcc: top rail, the load tops, the divider's dummy, the well rings
     y_top = max(rd[1][1][3], rl[5][1][3]) + 1.2
     for hd in (rl[0][1], rl[5][1], rd[0][1]):
         xc = mid(hd)[0]
         d.box(c, "met1", xc - 0.16, hd[1], xc + 0.16, y_top)
-    bus(c, y_top, [mid(rl[0][1])[0], mid(rl[5][1])[0], mid(rd[0][1])[0], x_v])
+    for xc in mp["vcc"]:
+        riser(c, xc, mo[3] - 1.0, y_top)
+    bus(c, y_top, list(mp["vcc"]) + [mid(rl[0][1])[0], mid(rl[5][1])[0], mid(rd[0][1])[0], x_v])
     d.box(c, "met1", x_v - 0.16, py + 3.0, x_v + 0.16, y_top)
     d.box(c, "met1", x_v - 0.16, py + 3.0, pr[0] + 0.41, py + 3.41)
-    qo, mo = qp["outer"], mp["outer"]
+    qo = qp["outer"]
     xd = (rl[3][0][2] + rl[4][0][0]) / 2
     yq = qo[3] - 0.75
     d.box(c, "met1", xd - 0.16, yq, xd + 0.16, rl[3][0][1] + 0.3)
     tie(c, xd, yq)
-    yv = dy + 9.0
-    tie(c, mo[2] - 0.75, yv)
+    yv = mp["dy"] + 9.0
+    d.via1(c, mp["vcc"][1], yv)
     tie(c, qo[0] + 0.75, yv)
-    d.box(c, "met2", mo[2] - 0.75, yv - 0.16, qo[0] + 0.75, yv + 0.16)
+    d.box(c, "met2", mp["vcc"][1], yv - 0.16, qo[0] + 0.75, yv + 0.16)
 
     # standby switch xms over the divider, ring on the dummy's vcc riser; drain dt to rd1's top,
     # gate sb up past the rail to the top edge
@@ -306,16 +377,15 @@ def draw(ly, c):
     d.box(c, "met1", x_sb - 0.16, sg[1], x_sb + 0.16, y_top + 0.5)
 
     # ports
-    g = mp["gbus"]
-    d.label(c, "met1.label", "XP", (g["A"][0] + g["A"][2]) / 2, (g["A"][1] + g["A"][3]) / 2)
-    d.label(c, "met2.label", "XN", (g["B"][0] + g["B"][2]) / 2, (g["B"][1] + g["B"][3]) / 2)
+    d.label(c, "met1.label", "XP", *mid(mp["xp"]))
+    d.label(c, "met1.label", "XN", *mid(mp["xn"]))
     d.label(c, "met1.label", "ON", x_on, y_ron - 2.0)
     d.label(c, "met1.label", "OP", x_op, y_rop - 2.0)
     d.label(c, "met1.label", "PBIAS", (pb[0] + pb[2]) / 2, (pb[1] + pb[3]) / 2)
     d.label(c, "met2.label", "VCC", x_v, y_top)
     d.label(c, "met1.label", "GND", mring[0] + 2.0, mring[1] + 0.2)
-    d.box(c, "met1", 0.0, y_top - 0.5, 1.0, y_top + 0.5)
-    d.label(c, "met1.label", "NBIAS", 0.5, y_top)
+    d.box(c, "met1", 2.0, y_top - 0.5, 3.0, y_top + 0.5)
+    d.label(c, "met1.label", "NBIAS", 2.5, y_top)
     d.label(c, "met1.label", "SB", x_sb, y_top + 0.4)
 
 

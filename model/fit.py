@@ -22,6 +22,7 @@ FIT_VCM = (-7.0, 0.0, 12.0)
 # OP - ON, clear of the trip points (about +-6 to +-13 mV) at both ends
 COMP_SPAN = 0.025
 BAND = 1e9                 # highest frequency of the small-signal fits, Hz
+ATTEN_BAND = 1e8           # the attenuator's: the driver's 5 ns edges, where its mid-band dip lies
 
 HEAD = """{title}
 .include {header}
@@ -264,7 +265,7 @@ def fit_atten(folder, env):
     # negative there)
     response = [ac_data[:, 1 + 2 * j] + 1j * ac_data[:, 2 + 2 * j] for j in range(3)]
     response = np.concatenate([h / h[0].real for h in response])
-    num, den = rational_fit(frequency, response, 2, 2, "attenuator")
+    num, den = rational_fit(frequency, response, 2, 2, "attenuator", band=ATTEN_BAND)
     return Atten.fit(FIT_VCM, k, vic, vm, ibus, num, den)
 
 

@@ -110,6 +110,12 @@ def test_min_typ_max_land_in_their_cells(tmp_path, reverse):
     assert cells(text, "VIT-")[2:5] == ["-143.2", "-128.6", "-111.5"]
     assert cells(text, "Hysteresis")[2:6] == ["21.7", "32.5", "42.5", "at least 15"]
     assert cells(text, "VIT+ with mismatch")[2:5] == ["-97", "-96", "-78.2"]
+    assert cells(text, "VIT+ at three sigma")[2:6] == ["-106.2", "-96", "-64.2", "-200 to -30"]
+    assert cells(text, "VIT- at three sigma")[2:5] == ["-135", "-129", "-123"]
+    assert cells(text, "Hysteresis at three sigma")[2:6] == ["28.76", "33", "37.24", "at least 15"]
+    assert cells(text, "Pulse-width distortion, +-200 mV, at three sigma")[2:6] == ["9.515", "", "26.49", "at most 20"]
+    assert cells(text, "Comparator input through the steps")[2:5] == ["60.5", "", "80.5"]
+    assert cells(text, "Largest MIM voltage")[2:6] == ["3.7", "3.7", "3.9", "at most 5"]
     assert cells(text, "Input current, -7 V")[2:6] == ["-0.686", "-0.6", "-0.44", "at least -0.8"]
     assert cells(text, "tPHL")[2:6] == ["22.68", "26", "31.65", "at most 50"]
     assert cells(text, "Start-up with mismatch")[2:5] == ["-4.99", "", "-4.74"]
@@ -229,3 +235,11 @@ def test_missing_layout_picture_fails(tmp_path):
     (root / "layout" / "comp.png").unlink()
     status, _ = generate(tmp_path, run, sweeps, root, [CASES / "model_tt.json"])
     assert status == 1
+
+
+def test_three_sigma_needs_two_samples_in_a_group():
+    point = datasheet.Point("tt", 27, 0.0, None, 1)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.three_sigma([datasheet.Figure("hysteresis_mismatch", point, 30.0)], "hysteresis_mismatch")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.three_sigma([], "hysteresis_mismatch")

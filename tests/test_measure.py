@@ -143,8 +143,8 @@ def test_link_samples_fall_mid_bit_at_the_pins():
 
 
 def test_committed_patterns_match_generator():
-    for path, (bits, release) in pattern.FILES.items():
-        assert (ROOT / path).read_text() == pattern.include_text(bits, release)
+    for path, (bits, release, options) in pattern.FILES.items():
+        assert (ROOT / path).read_text() == pattern.include_text(bits, release, **options)
 
 
 @pytest.mark.parametrize("values", [[0.2, 0.7, 0.5], [0.5, 0.7, 0.2]])
@@ -247,3 +247,56 @@ def test_ro_edges_counts_over_every_receiver(tmp_path):
         env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "ro_edge_errors = 2"
+
+
+@pytest.mark.parametrize("output, high, errors", [
+    ([5.0] * 8, True, 0),
+    ([0.0] * 8, False, 0),
+    ([0.0] * 8, True, 1),
+    ([5.0, 5.0, 0.0, 0.0, 5.0, 5.0, 5.0, 5.0], True, 2),
+    ([0.0, 0.0, 5.0, 0.0, 0.0, 0.0, 0.0, 5.0], False, 3),
+])
+def test_held_level_errors_count_edges_and_a_wrong_start(output, high, errors):
+    assert measure.held_level_errors(RAMP, output, [5.0] * 8, high) == errors
+
+
+def test_hold_margin_reads_the_side_that_holds():
+    values = [-0.1, -0.02, -0.07, 0.03]
+    assert measure.hold_margin(values, True) == pytest.approx(-0.1)
+    assert measure.hold_margin(values, False) == pytest.approx(-0.03)
+    assert measure.hold_margin([-0.1, -0.02], False) == pytest.approx(0.02)
+    assert measure.hold_margin([0.04, 0.09], True) == pytest.approx(0.04)
+    with pytest.raises(measure.RecordError):
+        measure.hold_margin([], True)
+
+
+def cm_record(tmp_path, steady, output, comparator):
+    rows = [f"{t} 5.0 {t} {steady} {t} {o} {t} {c}" for t, o, c in zip(RAMP, output, comparator)]
+    (tmp_path / "cm_step.dat").write_text("\n".join(rows) + "\n")
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "cm_edges.py")],
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+
+
+def test_cm_edges_reads_level_and_margin_in_both_senses(tmp_path):
+    low = cm_record(tmp_path, -0.2, [0.0] * 6 + [5.0, 0.0], [-0.1, -0.1, -0.06, -0.1, -0.1, -0.1, 0.01, -0.1])
+    assert low.returncode == 0, low.stderr
+    assert low.stdout.split("\n")[:2] == ["ro_edge_errors = 2", "margin_mv = -10"]
+    high = cm_record(tmp_path, 0.2, [5.0] * 8, [0.1, 0.1, 0.04, 0.1, 0.1, 0.1, 0.08, 0.1])
+    assert high.stdout.split("\n")[:2] == ["ro_edge_errors = 0", "margin_mv = 40"]
+
+
+@pytest.mark.parametrize("case", ["wrdata_garbled.dat", "wrdata_short_line.dat"])
+def test_cm_edges_fails_on_a_bad_record(case, tmp_path):
+    (tmp_path / "cm_step.dat").write_text((CASES / case).read_text())
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "cm_edges.py")],
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_cm_edges_fails_without_a_record_or_a_steady_input(tmp_path):
+    absent = subprocess.run([sys.executable, str(ROOT / "benches" / "cm_edges.py")],
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert absent.returncode != 0
+    zero = cm_record(tmp_path, 0.0, [0.0] * 8, [0.0] * 8)
+    assert zero.returncode != 0

@@ -8,6 +8,12 @@ Failures met while building the channel, each with its cause and fix. Figures in
 - The first ladder gave 98 uA of quiescent current. The diode copies run at Vds = Vgs and the followers at about 2 V, so at L = 0.5 um drain-induced barrier lowering made the followers carry about 8.5 times the ladder current instead of the 4 times set by size. The ladder resistance was raised (4 + 7 strips of 64 kohm) with the real ratio allowed for, which gives 50 uA at tt.
 - With 300/600 um followers, VM moved 0.31 V at ss, 4.5 V, 125 C with 1.4 mA forced through the pins. The followers were widened to 400/800 um with the copies at 100/200 um, which gives 0.298 V there and 0.21 V at tt.
 - The divider strips hold 6540 um2 for each R1 and R2, not the planned 8500 um2, because the next fixed width adds about 0.8 pF on XP. The 30-sample run at tt gives an XP - XN offset sigma of 0.34 to 0.39 mV, inside the 0.40 mV line.
+- Three MIMs in series across each R1, each across two of its six sections, hold a third of the pin-to-XP voltage. Just after a fast step the strips have moved no charge, so each MIM passes on the charge of every node below it at k's fractions (0.7 at a2, 0.4 at a4, 0.1 at XP, 0.3 across each MIM): C3 = Q(XP) / 0.3, C2 = C3 + Q(a4) / 0.3, C1 = C2 + Q(a2) / 0.3, where an untapped node (a1, a3, a5, am) takes half its charge from each neighbour. A 5.73 x 94 um strip carries 70 fF to the substrate, of which the kit's model holds 58 fF (its area, half at each end); the rest, 5.85 fF an end, is in the netlist as strip-edge capacitors. With about 1.95 pF of extracted preamplifier input 2 to 5 ns after a step (2.26 pF on XP in all), Q(XP), Q(a4) and Q(a2) are 0.25, 0.12 and 0.21 pC a volt at the pin, which gives 0.85, 1.24 and 1.93 pF (20.4, 24.7 and 30.9 um squares, 1980 um2 of MIM a leg against 620 um2 before).
+- `signoff sim signoff/needlerx.toml atten_block mim_stress --corner tt,ss,ff,sf,fs --samples 0` (attenuator schematic, preamplifier extracted): the gain 2 ns after the step is 0.997 of k at tt, 1.033 at ss, 0.967 at ff, 0.996 at sf and 0.998 at fs, against 0.830 to 0.848 with the two equal MIMs. The largest MIM voltage is 3.59 V at every corner and temperature (standby, a pin at +12 V); with VCC at 0 V it is 3.37 to 3.49 V, powered 2.85 to 3.06 V, and through the 5 ns common-mode step 2.87 to 3.09 V, no more than at -7 V at rest. The switching bench at +-200 mV (tt, -7 V, preamplifier and comparator extracted) gives a distortion of 10.95, 12.10 and 13.52 ns at -40, 27 and 125 C against 13.17, 14.36 and 15.89 ns with the two MIMs, almost all from tPHL (2.9 ns shorter at 27 C).
+- Sized first for the preamplifier's 1.86 pF at 2 ns, the gain was 0.965 of k there and 0.954 at 3 to 5 ns (tt), because the pair's Miller charge grows as its outputs move (1.71 pF at 0.5 ns, 1.98 pF at 5 ns, 2.04 pF settled). Sized for 1.95 pF it is 0.997 at 2 ns and 0.971 at its lowest, 5 ns on.
+- Just after the step the gain overshoots (1.16 of k at 0.2 ns and 1.07 at 0.5 ns at tt) while the untapped nodes charge through their strips. The preamplifier's pole hides it, and the row reads at 2 ns. Not fixed.
+- A stress bench that reads the taps a2 and a4 reads resistive spans for any other chain: with two MIMs on a3, VCC at 0 V and a pin at +12 V, the spans to a2 and a4 hold 3.4 V while the MIMs hold 5.1 V. The MIM plates have their own nodes (c1, c2, d1, d2), strapped to the taps by 1 ohm, and mim_stress reads the plates.
+- Twenty dividers in mim_stress, one a case, took 22 s a run, 7.7 s of it in subcircuit expansion. One divider a supply mode now steps through the six bus cases in 0.1 us ramps and 0.2 us holds, and a fourth takes the common-mode steps: 3 s. The ramps are in the record: the two equal MIMs read 5.32 V there against 5.10 V at rest with VCC at 0 V (tt, 27 C).
 
 ## Bias
 
@@ -88,6 +94,10 @@ At the specification's minimum of +-200 mV at the pins the thresholds sit near -
 - The preamplifier's tail mirror at 68 fingers would be one row 169 um long. It is two rows of 17 units each (t t r t a t t t a t t t a t r t t), the second a mirror of the first, so both rows share the centroid.
 - Moving the preamplifier's pairs down to 0.44 um above the mirror ring's hvi broke hvi.2a (0.7 um). YB is 8.2 um, which leaves 0.74 um.
 - With the loads in 2.85 um strips the offset divider moved 8.6 um to the right, past the end of the quarter pair's TN gate bus, and lvs found TN open. The metal down from rd2 now runs along the bus to wherever rd2 lies.
+- With the comparator's PMOS loads at L = 1.5 um (two fingers of 6 and 10.5 um each, the same quad), the cell is 1996 um2 with 183.4 fF of wiring against 1829 um2 and 160 fF; d1 and d2 carry 28.71 and 28.62 fF, and the hysteresis at its input is 38.1 (sf, -40 C) to 76.3 mV (ff, 125 C) (`signoff run signoff/comp.toml`, extracted, SIGNOFF PASS). drc and lvs passed at the first run. The delay is 8.5 to 12.2 ns (sf, -40 C), over its 10 ns line; the schematic gives 11.1 ns there.
+- The preamplifier redrawn for the well follower (the main pair's p-well on SR, xmw1 and xmw2 beside the rows, xmtw as eight more units of the tail mirror, 25 a row): the lower row with its XP wiring, buses and xmw1 is drawn once and turned half a turn about the pair's centre, so the upper row reads b b a a a a b b and its copy is XN's wiring and xmw2. In the first drawing each row's buses ran ON, OP, S and the ON and OP risers stood side by side in the gap, which coupled OP to ON by 11.2 fF (5.6 fF before). The buses now run ON, S, OP and the S riser stands between ON and OP: 2.2 fF.
+- ON then carried 1.4 fF more than OP, because its bus runs on across the quarter pair to the outer a strip, 8.8 um past OP's last b strip. OP's bus is drawn as long, with a dead end: 53.7 fF against 54.1 fF.
+- Redrawn preamplifier, `signoff run signoff/preamp.toml` (extracted, SIGNOFF PASS): 9767 um2, 1441 fF of wiring. The p-well's junction, now 378 fF to VCC over the larger well, lands on SR (0.8 fF left from S to VCC). XP and XN carry 58.2 fF each, within 0.02 fF: 18.6 fF to S, 16.4 fF to SR, 16.9 fF to ON and OP, 0.7 fF to GND. failsafe_shift -9.87 mV (ss, -40 C, cm 1) to -11.88 mV (ff, 125 C, cm 0), within 1 uV of the schematic's at every point (a DC sweep), so the move from -10.02 mV comes from the main pair's body on SR, not from the drawing.
 
 ## Crossings
 
