@@ -116,6 +116,11 @@ def parse_where(text, corner_temps):
     return Point(corner, settings.get("temp", corner_temps[corner]), settings.get("vcm"), settings.get("rate"), sample)
 
 
+# a row judged on a statistic of its samples, such as "ss vcm=12, 3sigma of 30 samples": the
+# datasheet takes the samples themselves from their own row
+STATISTIC = re.compile(r", \w+ of \d+ samples$")
+
+
 def read_values(path, corner_temps):
     path = Path(path)
     if not path.is_file():
@@ -130,6 +135,8 @@ def read_values(path, corner_temps):
             if len(line) != 5:
                 raise DatasheetError(f"{path}:{line_number}: {len(line)} fields, not 5")
             row, where, value = line[:3]
+            if STATISTIC.search(where):
+                continue
             figures.append(Figure(row, parse_where(where, corner_temps), number(value, f"{path}:{line_number}")))
     if not figures:
         raise DatasheetError(f"{path}: no figures")

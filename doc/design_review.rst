@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up (R1 to R7), the first transistor-level cut was reviewed again through its netlist and records (F1 to F6), the drawn channel was run again as a new user would, with the driver at the specification's minimum of +-200 mV (G1 to G3), and the plan for the receiver enable and standby was reviewed before it was built (M1 to M4). Each finding names a failing case and the fix made for it. The last column gives the run that covers the fix and its result. "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``. Results of R1 to R7 are from the all-schematic cut (estimated junction areas and wire loads) unless they say extracted; F1 to F6 are from runs with the preamplifier and comparator extracted from their layouts and the attenuator, bias and buffer as schematics, before the gain stage was added. G1 and G2 are from the full run at commit 91b7c3c, with the preamplifier and comparator extracted and the attenuator, bias, gain stage and buffer as schematics. G3 and M1 to M4 are from the full run at commit 0103ddb in a clean clone, with the preamplifier and comparator extracted (both redrawn with their standby switches) and the attenuator, bias, gain stage, buffer and enable block as schematics.
+The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up (R1 to R7), the first transistor-level cut was reviewed again through its netlist and records (F1 to F6), the drawn channel was run again as a new user would, with the driver at the specification's minimum of +-200 mV (G1 to G3), and the plan for the receiver enable and standby was reviewed before it was built (M1 to M4). The even edges were then reviewed on the extracted core with mismatch and fast common-mode steps (H1 to H5), and the plan for yield and capacitor stress by a reviewer who had no part in it (N1, N3 to N5; N2 belongs to the drawn attenuator). Each finding names a failing case and the fix made for it. The last column gives the run that covers the fix and its result. "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``. Results of R1 to R7 are from the all-schematic cut (estimated junction areas and wire loads) unless they say extracted; F1 to F6 are from runs with the preamplifier and comparator extracted from their layouts and the attenuator, bias and buffer as schematics, before the gain stage was added. G1 and G2 are from the full run at commit 91b7c3c, with the preamplifier and comparator extracted and the attenuator, bias, gain stage and buffer as schematics. G3 and M1 to M4 are from the full run at commit 0103ddb in a clean clone, with the preamplifier and comparator extracted (both redrawn with their standby switches) and the attenuator, bias, gain stage, buffer and enable block as schematics. H1 to H5 and N1 to N5 are from the full run at commit d912833, with the preamplifier (redrawn with its well follower) and the comparator (redrawn with its longer loads) extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -112,4 +112,49 @@ The plan of the channel was reviewed against the specification and the locked li
      - serious
      - The pull-up is a 100 um long PMOS diode; a 20 um one passed 0.67 uA into 3.3 V at ff, -40 C, so about 0.13 uA. The input stage is ratioed for TTL levels and runs on a weak path of a 60 um PMOS alone in standby; a path ten times stronger joins it once awake for the enable times.
      - Full run: icc_standby met with RE_N at VCC and at 3.3 V (above); ren_vih 1.64 to 1.88 V and ren_vil 1.20 to 1.47 V, met; tpzh, tpzl, tphz and tplz 2.0 to 6.7 ns, met.
+   * - H1
+     - At ss and -40 C the hysteresis with mismatch had a sample mean of 19.4 to 19.9 mV and a sigma of 2.1 to 2.2 mV, so the mean less three sigma was 12.9 to 13.2 mV while the worst sample passed. The 30-sample sigma of one design also moves by half between draws (2.1 to 3.1 mV at ss, +12 V on the schematic), so the worst sample is partly luck.
+     - serious
+     - The comparator's loads at L = 1.5 um (12 and 21 um) and a cross-coupled ratio of 1.75 in place of 8/1, 13.2/1 and 1.65; the layout redrawn. Three attempts at less sigma (longer loads alone, larger gain-stage and comparator pairs, a larger ratio) are in doc/notes.md. The spread over the corners is not reduced (23.3 to 61.2 mV nominal, 2.6 to 1).
+     - Full run: hysteresis_3sigma 15.19 mV (ss, +12 V), met; hysteresis_mismatch 18.9 mV worst sample, met; hysteresis 23.3 mV, met. The wider window costs the locked rows more than 5 mV of margin in two places: vit_rising -78.8 mV (was -84.5) and vit_falling_mismatch -167.6 mV (was -161.3), both met; this is on signoff/pending.
+   * - H2
+     - With -200 mV held, the bus common mode falling 19 V in 19 ns made RO high for about 25 ns at tt, ss, sf and fs: the preamplifier's tail slewed its p-well's 337 fF, the main pair lost 34 of its 60 uA and the quarter pair's fixed current won.
+     - serious
+     - A well follower: a 5/1 um pair on XP and XN with its own 40 uA tail drives the main pair's p-well (SR) 0.1 to 0.2 V under S, so the well's 378 fF is slewed from that tail. Supply current at tt rises to 0.844 mA.
+     - Full run: cm_step 0 RO edges at every corner, both signs, met. cm_step_margin is missed at ss: the least GP - GN is -25 to -40 mV in the 10 samples (-33.9 mV nominal), read from zero, while RO holds; the falling step takes XP from 1.57 to 0.76 V at ss, -40 C, S reaches GND and the main pair's tail collapses. It is on signoff/pending. ff: 45.0 to 82.1 mV, met.
+   * - H3
+     - At +-200 mV the distortion with mismatch reached 22.8 ns at sf, 125 C, -7 V (mean plus three sigma 24.6 ns).
+     - minor
+     - The graded divider (N1) takes 2.3 ns off the fall; the longer comparator loads add about 2 ns back. A preamplifier at twice the current with half the load was tried and not taken (doc/notes.md).
+     - Full run: pwd_200mv_mismatch 22.89 ns at sf (mean 16.89, sigma 2.00) and 20.58 ns at ff, missed, on signoff/pending; pwd_200mv 16.25 ns nominal (was 17.0), met.
+   * - H4
+     - With VCC at 0 V and a pin at +12 V each of the two MIMs across R1 held 5.05 to 5.19 V, about 5.4 V in standby, over the 5.0 V of the kit's MiM models.
+     - minor
+     - Three MIMs in series across each R1 (N1).
+     - Full run: mim_stress 3.60 V at worst (standby, a pin at +12 V), met. The planted fault that puts back two equal MIMs reads 6.13 to 6.38 V through the 5 ns common-mode step.
+   * - H5
+     - The schematic preamplifier omits its p-wells' junctions, so schematic runs miss H2.
+     - minor
+     - Not possible in ip/preamp.sp: lvs refuses an ideal capacitor and counts the kit's pw2dn diode as a device that the layout lacks. It stays on signoff/pending with a tool: reason; the common-mode rows run on the extracted cell, and the well follower makes the schematic and extracted runs agree on RO.
+     - cm_step at tt, -200 mV: RO holds on the schematic (margin 81.4 mV) and on the extracted cell (15.0 mV); the extracted cell's extra loss is the common-mode undershoot of H2's row at ss.
+   * - N1
+     - Three equal MIMs across R1 would let the divider's fast gain sag 36 to 42 % under k, because each inner tap carries about 0.3 pF of strip capacitance.
+     - serious
+     - MIMs graded by the charge each tap passes on: 1.93, 1.24 and 0.85 pF from the pin (30.9, 24.7 and 20.4 um squares), with the strips' edge capacitance that the kit's model lacks in the netlist.
+     - Full run: atten_hf_gain 0.967 (ff) to 1.033 (ss) of k, met (0.830 to 0.848 with the two equal MIMs).
+   * - N3
+     - The planned distortion row with mismatch sampled the wrong corners and temperatures.
+     - serious
+     - pwd_200mv_mismatch: 30 samples at ff and sf, 125 C, -7 V, mean plus three sigma, on an 11-bit pattern with the switching pattern's runs of one and three bits, the supply up from the operating point (11 s a run).
+     - As H3.
+   * - N4
+     - A common-mode step on nominal devices has the most overdrive, and XP carried 11.5 fF more than XN in the drawn preamplifier.
+     - serious
+     - cm_step_margin with 10 samples at ss and ff; XP and XN drawn as one shape turned half a turn.
+     - Extracted preamplifier: XP and XN 58.18 and 58.19 fF. cm_step_margin as H2.
+   * - N5
+     - The new rows would push CI further past 30 minutes.
+     - serious
+     - The new rows run on short records (switching_short 11 s, cm_step 5 s, mim_stress 3 s a run); the +-1.5 V and 5 ns common-mode cases run from `make cm-steps` outside CI; the offset-divider fault moved to the preamplifier's configuration, where it fails failsafe_shift in place of the model bench.
+     - CI wall time in the README; still over 30 minutes, on signoff/pending.
 

@@ -20,11 +20,11 @@ A receiver enable RE_N floats RO while it is high, and once it has held high for
 | Cell | File | Ports | Function |
 |---|---|---|---|
 | needlerx | ip/needlerx.sp | A B RO RE_N VCC GND | the channel, with estimated wire loads between blocks |
-| atten | ip/atten.sp | A B XP XN VCC GND SB | 16.2 kohm / 1.8 kohm res_high_po dividers (k = 0.1) to VM, about 0.6 VCC, from a class-AB push-pull follower biased by diode-connected copies of itself; two 0.63 pF MIM capacitors in series across each R1 (R1 C1 = R2 C2); in standby the ladder is cut, the NMOS follower's gate held at GND and VM tied to GND by a 40/0.5 um NMOS |
+| atten | ip/atten.sp | A B XP XN VCC GND SB | 16.2 kohm / 1.8 kohm res_high_po dividers (k = 0.1) to VM, about 0.6 VCC, from a class-AB push-pull follower biased by diode-connected copies of itself; three MIM capacitors in series across each R1, each across two of its six sections and graded by the charge that its tap passes on (1.93, 1.24 and 0.85 pF from the pin), so the gain just after a fast step is k within 4 % and no MIM holds more than 3.6 V; in standby the ladder is cut, the NMOS follower's gate held at GND and VM tied to GND by a 40/0.5 um NMOS |
 | bias | ip/bias.sp | VCC GND NBIAS PBIAS SB | constant-gm beta multiplier (K = 4, res_high_po R_B, 10 uA at tt) with a start-up leg of about 1 uA; in standby NBIAS, PBIAS and the kick's gate are held off and the leg opened, all released by one edge |
-| preamp | ip/preamp.sp, layout/preamp.py | XP XN OP ON NBIAS PBIAS VCC GND SB | NMOS pair in an isolated p-well at 60 uA with 9.6 kohm res_high_po loads, gain about 4.5; a quarter-scale pair at the same density, its gates 0.91 % of VCC apart, sets the -11.2 mV fail-safe shift; a PMOS cuts its divider in standby |
+| preamp | ip/preamp.sp, layout/preamp.py | XP XN OP ON NBIAS PBIAS VCC GND SB | NMOS pair at 60 uA with 9.6 kohm res_high_po loads, gain about 4.5, in an isolated p-well that a 5/1 um pair on the same inputs with its own 40 uA drives 0.1 to 0.2 V under the tail node, so a fast common-mode fall slews the well from that tail; a quarter-scale pair at the same density, its gates 0.91 % of VCC apart, sets the -11.2 mV fail-safe shift; a PMOS cuts its divider in standby |
 | gain | ip/gain.sp | IP IN OP ON NBIAS VCC GND | NMOS pair at 20 uA with 13.6 kohm res_high_po loads and a common-mode resistor, gain about 2.7 |
-| comp | ip/comp.sp, layout/comp.py | OP ON CO NBIAS PBIAS VCC GND SB | weak-inversion NMOS pair with diode and cross-coupled PMOS loads (ratio 1.65) for hysteresis, then a gain stage; an NMOS holds the output stage's gate low in standby |
+| comp | ip/comp.sp, layout/comp.py | OP ON CO NBIAS PBIAS VCC GND SB | weak-inversion NMOS pair with diode and cross-coupled PMOS loads (12/1.5 and 21/1.5 um, ratio 1.75) for hysteresis, then a gain stage; an NMOS holds the output stage's gate low in standby |
 | obuf | ip/obuf.sp | CO RO VCC GND OE | tapered chain into 15 pF whose output devices are driven by a NAND and a NOR, so OE low turns both off |
 | enable | ip/enable.sp | RE_N SB OE NBIAS PBIAS VCC GND | RE_N input with TTL thresholds and a long PMOS diode as pull-up; SB after a filter of about 0.2 us that falls at once; OE, which follows RE_N at once while the channel runs and, after standby and at power-up, waits for the bias, for VCC / 3 to pass NBIAS and for a wake timer of about 0.5 us |
 
@@ -39,46 +39,46 @@ RO is high when A - B is above VIT+. SB and OE are the enable block's outputs: S
 
 ## Results
 
-All figures in this table are from `signoff run signoff/needlerx.toml` (commit 0103ddb, in a clean clone, SIGNOFF PASS) with the preamplifier and the comparator extracted from their drawn layouts (capacitance only) and the attenuator, bias, gain stage, buffer and enable block as schematics (estimated junction areas and wire loads), over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. Every bench but the enable and standby ones holds RE_N at GND through 1 kohm. The worst figure is the one nearest its limit.
+All figures in this table are from `signoff run signoff/needlerx.toml` at commit d912833, whose circuits and benches the later commits keep (SIGNOFF FAIL there on pwd_200mv_mismatch and cm_step_margin, which are now on signoff/pending) with the preamplifier and the comparator extracted from their drawn layouts (capacitance only) and the attenuator, bias, gain stage, buffer and enable block as schematics (estimated junction areas and wire loads), over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. Every bench but the enable and standby ones holds RE_N at GND through 1 kohm. The worst figure is the one nearest its limit.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| vit_rising | -200 to -30 mV | -84.5 mV | ss, 125 C, +12 V | met, extracted preamp and comp |
-| vit_falling | -200 to -30 mV | -143.8 mV | ff, 125 C, -7 V | met, extracted preamp and comp |
-| hysteresis | at least 15 mV | 19.2 mV | ss, -40 C, +12 V | met, extracted preamp and comp |
-| vit_rising_mismatch | -200 to -30 mV | -67.7 mV | ss, +12 V, sample 15 of 30 | met, extracted preamp and comp |
-| vit_falling_mismatch | -200 to -30 mV | -161.3 mV | ff, -7 V, sample 28 of 30 | met, extracted preamp and comp |
-| hysteresis_mismatch | at least 15 mV | 16.1 mV | ss, +12 V, sample 19 of 30 | met, extracted preamp and comp |
+| vit_rising | -200 to -30 mV | -78.8 mV | sf, 125 C, +12 V | met, extracted preamp and comp |
+| vit_falling | -200 to -30 mV | -146.1 mV | ff, 125 C, -7 V | met, extracted preamp and comp |
+| hysteresis | at least 15 mV | 23.3 mV | ss, -40 C, +12 V | met, extracted preamp and comp |
+| vit_rising_mismatch | -200 to -30 mV | -73.5 mV | tt, +12 V, sample 30 of 30 | met, extracted preamp and comp |
+| vit_falling_mismatch | -200 to -30 mV | -167.6 mV | ff, -7 V, sample 3 of 30 | met, extracted preamp and comp |
+| hysteresis_mismatch | at least 15 mV | 18.9 mV | ss, +12 V, sample 28 of 30 | met, extracted preamp and comp |
 | iin_12v | at most 1.0 mA | 0.575 mA | ff, -40 C | met, extracted preamp and comp |
 | iin_m7v | at least -0.8 mA | -0.685 mA | ff, -40 C | met, extracted preamp and comp |
-| tplh | at most 50 ns | 17.7 ns | sf, -40 C, -7 V | met, extracted preamp and comp |
-| tphl | at most 50 ns | 18.6 ns | sf, -40 C, +12 V | met, extracted preamp and comp |
-| skew | at most 10 ns | 1.30 ns | fs, 125 C, +12 V | met, extracted preamp and comp |
-| skew_mismatch | at most 10 ns | 1.20 ns | tt, 0 V, sample 8 of 10 | met, extracted preamp and comp |
-| icc | at most 1.5 mA | 0.795 mA | tt, 2.5 V | met, extracted preamp and comp |
+| tplh | at most 50 ns | 19.6 ns | sf, -40 C, -7 V | met, extracted preamp and comp |
+| tphl | at most 50 ns | 20.4 ns | sf, -40 C, +12 V | met, extracted preamp and comp |
+| skew | at most 10 ns | 1.20 ns | fs, 125 C, +12 V | met, extracted preamp and comp |
+| skew_mismatch | at most 10 ns | 1.12 ns | tt, 0 V, sample 2 of 10 | met, extracted preamp and comp |
+| icc | at most 1.5 mA | 0.844 mA | tt, 2.5 V | met, extracted preamp and comp |
 | startup | at most 10 us | -0.64 us | fs, 125 C | met, extracted preamp and comp |
-| startup_mismatch | at most 10 us | -1.32 us | ss, sample 5 of 10 | met, extracted preamp and comp |
+| startup_mismatch | at most 10 us | -1.20 us | ss, sample 7 of 10 | met, extracted preamp and comp |
 | bias_startup | at most 5 us | 0.75 us | ff, -40 C | met, extracted preamp and comp |
 | receives_typical | 0 errors | 0 of 149 | tt, -7, 0 and +12 V | met, extracted preamp and comp |
 | receives | 0 errors | 0 of 149 | every corner, -7, 0 and +12 V | met, extracted preamp and comp |
-| model_trip_agreement | at most 5 mV | 0.15 mV | ss, -4, +5 and +9 V | met, model against extracted preamp and comp |
-| tplh_20mbps (stretch) | at most 50 ns | 15.8 ns | sf, +12 V | met, extracted preamp and comp |
-| tphl_20mbps (stretch) | at most 50 ns | 16.6 ns | sf, +12 V | met, extracted preamp and comp |
-| skew_20mbps (stretch) | at most 10 ns | 1.26 ns | ff, +12 V | met, extracted preamp and comp |
-| pwd_200mv (own) | at most 20 ns | 17.0 ns | sf, 125 C, -7 V | met, extracted preamp and comp |
-| tplh_200mv (own, stretch) | at most 50 ns | 17.3 ns | sf, -40 C, +12 V | met, extracted preamp and comp |
-| tphl_200mv (own, stretch) | at most 50 ns | 32.1 ns | sf, 125 C, -7 V | met, extracted preamp and comp |
+| model_trip_agreement | at most 5 mV | 0.09 mV | fs, -4, +5 and +9 V | met, model against extracted preamp and comp |
+| tplh_20mbps (stretch) | at most 50 ns | 17.3 ns | sf, +12 V | met, extracted preamp and comp |
+| tphl_20mbps (stretch) | at most 50 ns | 18.0 ns | sf, +12 V | met, extracted preamp and comp |
+| skew_20mbps (stretch) | at most 10 ns | 1.19 ns | ff, +12 V | met, extracted preamp and comp |
+| pwd_200mv (own) | at most 20 ns | 16.3 ns | sf, 125 C, -7 V | met, extracted preamp and comp |
+| tplh_200mv (own, stretch) | at most 50 ns | 18.9 ns | sf, -40 C, -7 V | met, extracted preamp and comp |
+| tphl_200mv (own, stretch) | at most 50 ns | 32.2 ns | sf, 125 C, -7 V | met, extracted preamp and comp |
 | trip_edges (own) | exactly 2 RO edges | 2 | every corner, temperature and common mode | met, extracted preamp and comp |
 | bias_loop_gain (own) | at most 0.8 | 0.640 | ff, 125 C | met, schematic (the bias alone) |
 | bias_reference (own) | at least 5 uA | 7.35 uA | sf, -40 C | met, extracted preamp and comp |
 | bias_kick (own) | at least 5 uA | 7.35 uA | sf, -40 C | met, schematic (the bias with its loads) |
-| model_vit_rising (own) | -200 to -30 mV | -85.6 mV | ss, -7 to +12 V | met, model |
-| model_vit_falling (own) | -200 to -30 mV | -133.9 mV | ff, -7 to +12 V | met, model |
-| model_delay_agreement (own) | at most 10 % | 5.1 % | ss, 20 mV rise | met, model against extracted preamp and comp |
-| model_pwd_200mv_agreement (own) | at most 3 ns | 0.96 ns | ff | met, model against extracted preamp and comp |
-| model_eye_200mv_height (own, stretch) | at least 300 mV | 390.8 mV | sf | met, model |
-| model_eye_200mv_width (own, stretch) | at least 0.5 UI | 0.85 UI | sf | met, model |
-| model_eye_1v5_height (own, stretch) | at least 2250 mV | 2988 mV | sf | met, model |
+| model_vit_rising (own) | -200 to -30 mV | -80.9 mV | ss, -7 to +12 V | met, model |
+| model_vit_falling (own) | -200 to -30 mV | -134.6 mV | ff, -7 to +12 V | met, model |
+| model_delay_agreement (own) | at most 10 % | 3.9 % | ff | met, model against extracted preamp and comp |
+| model_pwd_200mv_agreement (own) | at most 3 ns | 1.00 ns | ff | met, model against extracted preamp and comp |
+| model_eye_200mv_height (own, stretch) | at least 300 mV | 391.1 mV | sf | met, model |
+| model_eye_200mv_width (own, stretch) | at least 0.5 UI | 0.86 UI | sf | met, model |
+| model_eye_1v5_height (own, stretch) | at least 2250 mV | 2989 mV | ff | met, model |
 | model_eye_1v5_width (own, stretch) | at least 0.8 UI | 0.99 UI | ff | met, model |
 | tpzh (own) | at most 50 ns | 6.03 ns | ss, 125 C | met, extracted preamp and comp |
 | tpzl (own) | at most 50 ns | 6.73 ns | ss, 125 C | met, extracted preamp and comp |
@@ -89,7 +89,7 @@ All figures in this table are from `signoff run signoff/needlerx.toml` (commit 0
 | enable_from_standby (own) | at most 2 us | 0.98 us | ss, 125 C, -7 V | met, extracted preamp and comp |
 | wake_no_false_start (own) | 0 RO edges beyond one clean move | 0 | every corner, temperature, -7 and +12 V | met, extracted preamp and comp |
 | powerup_no_false_start (own) | 0 RO edges beyond one clean rise | 0 | every corner and temperature, -7 V | met, extracted preamp and comp |
-| icc_standby (own) | at most 1 uA | 0.822 uA | sf, 125 C | met, extracted preamp and comp |
+| icc_standby (own) | at most 1 uA | 0.826 uA | sf, 125 C | met, extracted preamp and comp |
 | ro_leakage (own) | at most 1 uA | 0.037 uA | sf, 125 C | met, extracted preamp and comp |
 | iin_12v_standby (own) | at most 1.0 mA | 0.802 mA | ff, -40 C | met, extracted preamp and comp |
 | iin_m7v_standby (own) | at least -0.8 mA | -0.468 mA | ff, -40 C | met, extracted preamp and comp |
@@ -97,8 +97,16 @@ All figures in this table are from `signoff run signoff/needlerx.toml` (commit 0
 | iin_m7v_unpowered (own) | at least -0.8 mA | -0.415 mA | ff, -40 C | met, extracted preamp and comp, without placed well diodes (signoff/pending) |
 | ren_vih (own) | at most 2.0 V | 1.88 V | ff, -40 C | met, extracted preamp and comp |
 | ren_vil (own) | at least 0.8 V | 1.20 V | sf, 125 C | met, extracted preamp and comp |
+| hysteresis_3sigma (own) | mean less three sigma at least 15 mV | 15.19 mV | ss, +12 V, 30 samples | met, extracted preamp and comp |
+| vit_rising_3sigma (own) | mean plus and less three sigma within -200 to -30 mV | -63.2 mV | tt, -7 V, 30 samples | met, extracted preamp and comp |
+| vit_falling_3sigma (own) | mean plus and less three sigma within -200 to -30 mV | -169.8 mV | ff, -7 V, 30 samples | met, extracted preamp and comp |
+| pwd_200mv_mismatch (own) | mean plus three sigma at most 20 ns | 22.89 ns | sf, 125 C, -7 V, 30 samples | missed, extracted preamp and comp (signoff/pending) |
+| cm_step (own) | no RO edge | 0 | every corner, +-200 mV | met, extracted preamp and comp |
+| cm_step_margin (own) | above 0 mV | -39.6 mV | ss, sample 1 of 10 | missed, extracted preamp and comp (signoff/pending) |
+| atten_hf_gain (own) | 0.9 to 1.1 of k | 1.033 (0.967 least) | ss (ff) | met, extracted preamp |
+| mim_stress (own) | at most 5.0 V | 3.60 V | ss, 125 C, standby, a pin at +12 V | met, extracted preamp |
 
-The start-up times run from the instant VCC crosses 4.5 V, so a negative figure means RO was already high and stayed high before then; RO now waits in high impedance until VCC has passed about 3.3 V and the wake timer has run, so these figures sit nearer 0 than the -4.09 us before the enable block. The mismatch samples changed with each netlist change of this cut: VIT+ with mismatch read -76.8 mV before the enable block, -74.9 mV at commit 411c4cf and -67.7 mV now, while the nominal rows moved by at most 1.3 mV. The fixed seeds hand out draws in netlist order, which is the likely cause; it was not checked further. When the driver releases the bus after a low bit, RO settles high 63.1 ns (ff, 27 C) to 71.5 ns (sf, -40 C) after the release reaches the pins (`make datasheet-runs`: release_low at the five corners and -40, 27 and 125 C, extracted preamp and comp, 0 V common mode); this case is recorded in the datasheet, not a row.
+The start-up times run from the instant VCC crosses 4.5 V, so a negative figure means RO was already high and stayed high before then; RO now waits in high impedance until VCC has passed about 3.3 V and the wake timer has run, so these figures sit nearer 0 than the -4.09 us before the enable block. The mismatch samples change with each netlist change: with the same design, the hysteresis's sample sigma at ss, +12 V was 2.14 mV at the fixed seeds and 3.12 mV once the divider's new devices had changed the netlist (schematic runs, doc/notes.md), so the three-sigma rows beside the mismatch rows hold the design to its mean and sigma, not to one draw's worst sample. The wider hysteresis that hysteresis_3sigma needs at ss widens the window at every corner, so vit_rising lost 5.8 mV of margin (-84.5 to -78.8 mV) and vit_falling_mismatch 6.3 mV (-161.3 to -167.6 mV), more than the 5 mV kept for each locked row; both are met, and the loss is on signoff/pending. When the driver releases the bus after a low bit, RO settles high 63.1 ns (ff, 27 C) to 71.5 ns (sf, -40 C) after the release reaches the pins (`make datasheet-runs`: release_low at the five corners and -40, 27 and 125 C, extracted preamp and comp, 0 V common mode); this case is recorded in the datasheet, not a row.
 
 The rows marked own are the project's rows in signoff/needlerx.toml. The trip ramp must give exactly one fall and one rise of RO (no chatter). The beta multiplier's return ratio, from an AC run with the loop broken at the gate of mn2 and its operating point held, must peak at 0.8 or less. The reference current must reach 5 uA at the end of the start-up record (bias_startup settles against its own last value, so a reference that never starts would pass it) and after bias_kick lets the core go from its zero-current state with VCC up, which only the start-up leg can leave. The model's own trip points must lie in the specification's window at every corner over -7 to +12 V, and its eye openings are printed as stretch rows.
 
@@ -106,10 +114,10 @@ At the specification's minimum of +-200 mV at the pins (switching bench with the
 
 | Input at the pins | tPLH | tPHL | Skew or distortion | Source |
 |---|---|---|---|---|
-| +-1.5 V | 12.0 to 17.7 ns | 13.2 to 18.6 ns | 0.74 to 1.30 ns | full run, extracted preamp and comp |
-| +-200 mV | 11.9 to 17.3 ns | 25.0 to 32.1 ns | 11.5 to 17.0 ns | full run, extracted preamp and comp |
+| +-1.5 V | 12.8 to 19.6 ns | 13.9 to 20.4 ns | 0.69 to 1.20 ns | full run, extracted preamp and comp |
+| +-200 mV | 12.6 to 18.9 ns | 24.8 to 32.2 ns | 8.7 to 16.3 ns | full run, extracted preamp and comp |
 
-The channel drew 43.8 ns of distortion at +-200 mV before the gain stage, the compensated divider and the faster preamplifier (doc/notes.md gives the analysis and each attempt).
+With mismatch (pwd_200mv_mismatch: 30 samples on an 11-bit pattern at ff and sf, 125 C, -7 V) the distortion's mean plus three sigma is 22.89 ns at sf (mean 16.89 ns, sigma 2.00 ns) and 20.58 ns at ff, over the 20 ns line; it is on signoff/pending. The bus common mode stepping -7 V to +12 V and back in 19 ns with +-200 mV held gives no RO edge at any corner (cm_step); GP - GN, read from zero, keeps 45 to 82 mV at ff but goes 25 to 40 mV the wrong way at ss while the comparator's hysteresis holds RO (cm_step_margin, on signoff/pending). The channel drew 43.8 ns of distortion at +-200 mV before the gain stage, the compensated divider and the faster preamplifier (doc/notes.md gives the analysis and each attempt).
 
 ### Model
 
@@ -128,13 +136,13 @@ The command bench `model` (model/bench.py) fits it at each corner to block simul
 
 | Corner | Trip error | Delay error | Model at +-1.5 V | Transistors at +-1.5 V | Model at +-200 mV | Transistors at +-200 mV | Eye at +-200 mV | Eye at +-1.5 V | Noise at the bus |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.09 mV | 4.3 % | 14.7 / 15.4 / 0.75 | 14.5 / 15.5 / 0.94 | 14.2 / 28.0 / 13.9 | 14.5 / 29.0 / 14.5 | 391 mV, 0.86 UI | 2989 mV, 0.99 UI | 1210 |
-| ss | 0.15 mV | 5.1 % | 18.3 / 18.8 / 0.48 | 18.4 / 19.2 / 0.88 | 17.8 / 30.9 / 13.1 | 18.1 / 31.6 / 13.5 | 392 mV, 0.87 UI | 2989 mV, 1.00 UI | 1062 |
-| ff | 0.08 mV | 3.6 % | 10.0 / 11.1 / 1.12 | 9.9 / 11.0 / 1.16 | 8.8 / 20.6 / 11.8 | 9.2 / 22.0 / 12.8 | 392 mV, 0.88 UI | 2989 mV, 0.99 UI | 1124 |
-| sf | 0.10 mV | 3.9 % | 15.9 / 16.5 / 0.55 | 15.8 / 16.5 / 0.76 | 15.3 / 30.3 / 15.0 | 15.7 / 31.1 / 15.4 | 391 mV, 0.85 UI | 2988 mV, 0.99 UI | 1241 |
-| fs | 0.09 mV | 4.5 % | 13.9 / 14.8 / 0.93 | 13.7 / 14.8 / 1.12 | 13.3 / 26.5 / 13.2 | 13.7 / 27.7 / 14.0 | 391 mV, 0.87 UI | 2989 mV, 0.99 UI | 1182 |
+| tt | 0.08 mV | 1.8 % | 16.0 / 16.7 / 0.71 | 15.8 / 16.7 / 0.91 | 15.2 / 27.8 / 12.6 | 15.6 / 28.5 / 13.0 | 391 mV, 0.87 UI | 2989 mV, 0.99 UI | 1172 |
+| ss | 0.07 mV | 3.5 % | 20.4 / 20.9 / 0.49 | 20.4 / 21.2 / 0.89 | 19.5 / 30.7 / 11.2 | 19.8 / 30.8 / 11.0 | 392 mV, 0.89 UI | 2990 mV, 1.00 UI | 1030 |
+| ff | 0.03 mV | 3.9 % | 10.4 / 11.4 / 1.05 | 10.3 / 11.3 / 1.09 | 9.1 / 19.6 / 10.5 | 9.5 / 21.0 / 11.5 | 392 mV, 0.89 UI | 2989 mV, 0.99 UI | 1084 |
+| sf | 0.06 mV | 2.2 % | 17.4 / 18.0 / 0.53 | 17.2 / 17.9 / 0.72 | 16.5 / 30.6 / 14.1 | 17.0 / 31.3 / 14.4 | 391 mV, 0.86 UI | 2989 mV, 0.99 UI | 1204 |
+| fs | 0.09 mV | 1.8 % | 15.0 / 15.9 / 0.88 | 14.8 / 15.8 / 1.08 | 14.2 / 25.8 / 11.6 | 14.6 / 26.8 / 12.2 | 392 mV, 0.88 UI | 2989 mV, 0.99 UI | 1143 |
 
-Figures from `signoff run signoff/needlerx.toml` at commit 0103ddb (model bench, 0 V common mode, each corner at its own temperature), model against extracted preamp and comp. Delays are tPLH / tPHL / skew at +-1.5 V and tPLH / tPHL / pulse-width distortion at +-200 mV, in ns; the delay error is the worst |model - transistor| / transistor over the four overdrive steps; eyes are the height at the pins in mV and the width of RO in UI; noise is in uV rms at the bus, an estimate from .noise over 1 kHz to 10 GHz. The production test's ramp reads each trip point 0.21 to 0.40 mV further out at the bus than a ramp ten times slower.
+Figures from `signoff run signoff/needlerx.toml` at commit d912833 (model bench, 0 V common mode, each corner at its own temperature), model against extracted preamp and comp. Delays are tPLH / tPHL / skew at +-1.5 V and tPLH / tPHL / pulse-width distortion at +-200 mV, in ns; the delay error is the worst |model - transistor| / transistor over the four overdrive steps; eyes are the height at the pins in mV and the width of RO in UI; noise is in uV rms at the bus, an estimate from .noise over 1 kHz to 10 GHz. The production test's ramp reads each trip point 0.21 to 0.40 mV further out at the bus than a ramp ten times slower.
 
 ![model eye at +-200 mV](doc/eye_200mv.png)
 
@@ -145,7 +153,8 @@ Each is a patch that signoff applies to a copy of the project, whose first lines
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/comp_drain_via.patch | a via takes the comparator pair's d1 rail to the d2 trunk | lvs of signoff/comp.toml |
-| tests/faults/offset_divider_length.patch | the offset divider's rd2 drawn and netlisted at 1.98 um for 19.8 um | model_vit_rising: the model's VIT+ leaves its window (-5.7 to +2.3 mV over the corners) |
+| tests/faults/offset_divider_length.patch | the offset divider's rd2 drawn and netlisted at 1.98 um for 19.8 um | failsafe_shift of signoff/preamp.toml: the shift falls to about -1.7 mV at tt |
+| tests/faults/mim_two_caps.patch | the divider's chain back to two equal 17.6 um MIMs a leg | mim_stress: 6.13 to 6.38 V on the MIM nearest the pin through the 5 ns common-mode step |
 | tests/faults/kick_gate_gnd.patch | the start-up kick's gate on GND, so it can never turn on | bias_kick |
 | tests/faults/bias_kick_off.patch | the start-up pull-up chain's drain on PBIAS instead of ST | bias_reference |
 | tests/faults/standby_filter_cap.patch | the standby filter's capacitor drawn at a tenth of its 0.5 pF | standby_filter_short: a 60 ns pulse on RE_N enters standby |
@@ -156,10 +165,10 @@ Each drawn block has its own configuration of kind analog, with drc (the kit's K
 
 | Block | Layout | Area | Wiring capacitance | drc, lvs | Row | Worst figure | Status |
 |---|---|---|---|---|---|---|---|
-| preamp | layout/preamp.py | 9236 um2 | 1245 fF | 0 errors, match | failsafe_shift, -13.5 to -9.5 mV at its input | -10.02 mV (ss, -40 C, input common mode VCC - 0.6 V) | met, extracted |
-| comp | layout/comp.py | 1829 um2 | 160 fF | 0 errors, match | comp_hysteresis, 24 to 100 mV at its input | 30.6 mV (sf, -40 C) | met, extracted |
+| preamp | layout/preamp.py | 9767 um2 | 1441 fF | 0 errors, match | failsafe_shift, -13.5 to -9.5 mV at its input | -9.87 mV (ss, -40 C, input common mode VCC - 0.6 V) | met, extracted |
+| comp | layout/comp.py | 1996 um2 | 183 fF | 0 errors, match | comp_hysteresis, 24 to 100 mV at its input | 38.1 mV (sf, -40 C) | met, extracted |
 
-Most of the preamplifier's wiring capacitance is its two isolated p-wells to VCC (337 fF on S, 101 fF on SA). XP and XN carry 57.5 fF and 46.0 fF of wiring (`signoff extract signoff/preamp.toml`). The tail mirror, 68 fingers of 0.5 um, is drawn in two rows that mirror each other about one centroid, and the loads are 2.85 um strips, since their mismatch is the largest term of the threshold spread. The comparator's block row sits behind the gain stage: 15 mV at the bus and 4.5 mV for three sigma of mismatch is 24 mV at its input through k = 0.1, a preamplifier gain of 4.5 and a gain stage of 2.7, and above 100 mV VIT- would leave -200 mV with a centre at -135 mV and 25 mV of mismatch (signoff/comp.toml).
+Most of the preamplifier's wiring capacitance is its two isolated p-wells to VCC (378 fF on SR, the well follower's node, and 101 fF on SA). XP and XN are drawn as one shape turned half a turn about the pair's centre and carry 58.18 and 58.19 fF (`signoff run signoff/preamp.toml`). The tail mirror, 100 fingers of 0.5 um, is drawn in two rows that mirror each other about one centroid, and the loads are 2.85 um strips, since their mismatch is the largest term of the threshold spread. The comparator's block row sits behind the gain stage: 15 mV at the bus and 4.5 mV for three sigma of mismatch is 24 mV at its input through k = 0.1, a preamplifier gain of 4.5 and a gain stage of 2.7, and above 100 mV VIT- would leave -200 mV with a centre at -135 mV and 25 mV of mismatch (signoff/comp.toml).
 
 ![preamplifier layout](layout/preamp.png) ![comparator layout](layout/comp.png)
 
@@ -177,9 +186,9 @@ At the worst corner of each row at commit 91b7c3c, before the enable block, from
 | skew | ff, 125 C, +12 V | 1.20 ns | 1.09 ns |
 | distortion at +-200 mV | sf, 125 C, -7 V | 17.3 ns | 15.5 ns |
 
-The divider no longer has a node time constant of its own: at tt the model fits it as k (1 + 7.1 ns s + 3.6 ns2 s2) / (1 + 9.0 ns s + 3.0 ns2 s2), a residual lag and lead of the compensation (params.json of the full run's model bench).
+The divider no longer has a node time constant of its own: at tt the model fits it up to 100 MHz as k (1 + 8.5 ns s + 11.6 ns2 s2) / (1 + 8.9 ns s + 10.0 ns2 s2), the graded chain's dip of about 3 % between 5 and 10 ns after a step (params.json of the full run's model bench at commit d912833).
 
-What is not built yet, and every row not met, is listed in signoff/pending, which `make check` prints. It holds two items: the unpowered input-current rows run without the kit's well diodes placed at VM, which stop ngspice there (doc/notes.md), and the CI time, which is over its 30-minute aim.
+What is not built yet, and every row not met, is listed in signoff/pending, which `make check` prints. It holds: the unpowered input-current rows, which run without the kit's well diodes placed at VM because they stop ngspice there (doc/notes.md); the preamplifier's schematic, which can't carry its p-well junction since lvs refuses it (a tool: item); pwd_200mv_mismatch and cm_step_margin, missed with their best figures and analysis; the margin that vit_rising and vit_falling_mismatch lost to the wider hysteresis; and the CI time, which is over its 30-minute aim.
 
 ## Use
 
@@ -192,6 +201,7 @@ Two commands do everything on a fresh machine:
 | `make layout` | draws the preamplifier and comparator into build/gds/ |
 | `make layout-png` | draws them and rewrites layout/preamp.png and layout/comp.png |
 | `make crossings` | the crossings run, outside CI (doc/notes.md) |
+| `make cm-steps` | the common-mode steps outside CI: +-1.5 V held through the 19 ns steps, and the 5 ns steps at +-200 mV and +-1.5 V, at the five corners (doc/notes.md) |
 | `make model CORNER=tt` | the model bench alone at one corner, into build/model |
 | `make model-plots` | doc/eye_200mv.png and doc/eye_1v5.png from the tt folder of the last whole run (MODEL_RUN= another folder) |
 | `make datasheet-runs` | the datasheet's sweeps outside CI: trip points against common mode at three temperatures, supply current against common mode, release after a low bit |
@@ -203,7 +213,7 @@ Two commands do everything on a fresh machine:
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off command; it supplies the kit's models and corners, runs every bench and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off. The runs on signoff/preamp.toml, signoff/comp.toml and signoff/needlerx.toml end in SIGNOFF PASS. |
+| signoff | the project's sign-off command; it supplies the kit's models and corners, runs every bench and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off. The runs on signoff/preamp.toml and signoff/comp.toml end in SIGNOFF PASS; the run on signoff/needlerx.toml ends in SIGNOFF OPEN, since pwd_200mv_mismatch and cm_step_margin are missed and on signoff/pending. |
 | ngspice | every simulation, started by signoff |
 | SKY130 kit ($PDK_ROOT/sky130A) | g5v0d10v5 transistors, res_high_po resistors and cap_mim_m3_1 capacitors |
 | KLayout Python module (klayout.db) | the layout scripts; `make` uses $PYTHON_EXE where it is set, and .ci/run installs the klayout package where no Python has it |

@@ -80,6 +80,25 @@ At the specification's minimum of +-200 mV at the pins the thresholds sit near -
 - The comparator's block row held the width to 10 to 20 mV at its input, set by a preamplifier gain of 5 ahead of it. Behind the gain stage the width is 31 to 63 mV there, so the row is re-derived in signoff/comp.toml from the bus: 24 to 100 mV.
 - The comparator block bench ramped +-25 mV at its input and found no trip point at ff, 125 C once the width passed 50 mV. It ramps +-50 mV at the same 0.5 mV/us.
 
+## Common-mode steps
+
+- cm_step with -200 mV held and the bus common mode falling from +12 V to -7 V in 19 ns (tt, preamplifier extracted as drawn at commit 7ab3d40): RO went high twice, and GP - GN moved from -101 to +58 mV. On the schematic, which has no well junction, it reached -73 mV and RO held; with 337 fF from S to VCC added to a scratch copy of the schematic it reached +53 mV and RO flipped, so the tail's share of the well's charge is the whole cause.
+- Fix: a well follower. A pair of 5/1 um devices on XP and XN with its own 40 uA tail drives the main pair's isolated p-well (SR) 0.1 to 0.2 V under S, so the well's charge comes from this tail and the main pair keeps its 60 uA. With 337 fF from SR to VCC in the scratch schematic the least margin through both steps was 70.9 mV (ss) to 97.6 mV (ff), and SR stayed within -0.36 to +0.12 V of S. The body under the source lowers the pair's slope factor: the shift's worst point moved from -10.02 to -9.87 mV and the centre of the trip points about 2 mV towards zero. Supply current rises by 40 uA.
+- Not taken: the pair in the substrate (R3: its slope factor moves the shift 9 to 13 mV at the bus over the common mode); a capacitor from SA to S, which raises the quarter pair's current during a fall instead of lowering it; a deep n-well driven above S, which needs a rising current as large as the tail's.
+- The margin was first read against the comparator's own trip point from a DC sweep of the channel in the same run. ngspice's sweep jumped between the comparator's two states 35 times inside the hysteresis, so the bench reads GP - GN from zero, which leaves the comparator's half-width (19 to 38 mV at its input) as unstated margin.
+- `make cm-steps` at commit d912833 (preamplifier and comparator extracted, five corners at their own temperatures): with +-1.5 V held through the 19 ns steps RO holds everywhere, and GP - GN keeps 224 to 436 mV from zero. With 5 ns steps RO holds at +-1.5 V and at +200 mV everywhere; at -200 mV it holds at tt, ff, sf and fs (GP - GN -54 to +5 mV from zero) and goes high for one pulse at ss (-82 mV), where the common-mode undershoot of the 19 ns case (cm_step_margin) is larger.
+- ip/preamp.sp can't carry the well's junction: lvs refuses an ideal capacitor, and it counts the kit's pw2dn diode as a device that the layout lacks. This stays on signoff/pending; the cm_step rows run on the extracted cell.
+
+## Hysteresis and distortion with mismatch
+
+- The 30-sample sigma of one design moves a lot with the draw: the hysteresis at ss, +12 V (schematic) had a sigma of 2.14 mV with the fixed seeds, 2.48 mV with the next seed, and 3.12 mV with the fixed seeds once the graded MIMs had changed the netlist's order (2.32 mV at the next seed). The mismatch rows and their three-sigma rows need margin over that.
+- Attempt 1: the comparator's loads at L = 2 um and twice the width (four times the area): sigma 2.76 and 2.34 mV at the two seeds, mean up 1.5 mV, but the distortion at +-200 mV (sf, 125 C, -7 V) rose by 3 ns.
+- Attempt 2: the gain stage's pair and tail, or the comparator's pair, at four times the area: sigma 3.15 and 3.38 mV at the fixed seeds, no better.
+- Attempt 3: the cross-coupled ratio from 1.65 to 1.8 with L = 1 um loads: mean 24.4 mV, sigma 3.6 mV, mean less three sigma 13.6 mV.
+- Taken: loads at L = 1.5 um (12 and 21 um wide) and a ratio of 1.75: mean 25.2 and 24.4 mV, sigma 3.14 and 2.65 mV, mean less three sigma 15.8 and 16.4 mV at the two seeds (schematic); the distortion at sf, 125 C rises 2 ns, which the graded divider's 2.3 ns pays for. The hysteresis at the bus still spreads 2.4 to 1 over the corners, so the wider window at ss comes with a wider one at ff: VIT- there moves about 2.5 mV nearer -200 mV.
+- The distortion at +-200 mV (sf, 125 C, -7 V, extracted at commit 7ab3d40) splits as follows, fall against rise: XP - XN reaches the centre 3.2 ns later, OP - ON crosses zero 3.0 ns later again, GP - GN 3.0 ns, and the comparator's decision 7.4 ns. Each linear stage costs about 1.5 of its time constant because a fall starts from +142 mV at the preamplifier's output (the rise's end, 300 mV past VIT+) and ends only -38 mV past zero. A preamplifier at twice the current with half the load took 2 ns off at sf but lost 21 % of its gain, which widens the hysteresis at the bus by 27 % at every corner; not taken.
+- The model's delay at 20 mV of overdrive came out 17 % short of the transistors' once the divider was graded: its response dips 3 % between 5 and 10 ns after a step and recovers by 50 ns, which a rational fit up to 1 GHz, weighted by its lead near 1 GHz, missed. The attenuator is now fitted up to 100 MHz, the band of the driver's 5 ns edges: 2.0 % at tt.
+
 ## Layout
 
 - The preamplifier's mirror dummies had their gates on NT and source and drain on GND, and lvs counted them as an extra device, because netgen drops a dummy only when every terminal is on one net. The dummy gates now have their own pads on GND.
