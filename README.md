@@ -39,7 +39,7 @@ RO is high when A - B is above VIT+. SB and OE are the enable block's outputs: S
 
 ## Results
 
-All figures in this table are from `signoff run signoff/needlerx.toml` at commit d912833, whose circuits and benches the later commits keep (SIGNOFF FAIL there on pwd_200mv_mismatch and cm_step_margin, which are now on signoff/pending) with the preamplifier and the comparator extracted from their drawn layouts (capacitance only) and the attenuator, bias, gain stage, buffer and enable block as schematics (estimated junction areas and wire loads), over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. Every bench but the enable and standby ones holds RE_N at GND through 1 kohm. The worst figure is the one nearest its limit.
+All figures in this table are from `signoff run signoff/needlerx.toml` at commit d912833, and the clean-clone CI run at commit 068bca3 gave the same figures (SIGNOFF OPEN: pwd_200mv_mismatch and cm_step_margin are missed and on signoff/pending) with the preamplifier and the comparator extracted from their drawn layouts (capacitance only) and the attenuator, bias, gain stage, buffer and enable block as schematics (estimated junction areas and wire loads), over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. Every bench but the enable and standby ones holds RE_N at GND through 1 kohm. The worst figure is the one nearest its limit.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -219,7 +219,7 @@ Two commands do everything on a fresh machine:
 | KLayout Python module (klayout.db) | the layout scripts; `make` uses $PYTHON_EXE where it is set, and .ci/run installs the klayout package where no Python has it |
 | Python 3 with pytest, numpy, scipy and matplotlib | the link and delay measurements, the model, the datasheet generator and their tests; .ci/run installs them with pip |
 
-The whole of `.ci/run` took 2649 s of wall time on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit 0103ddb), over the 30-minute aim, which signoff/pending records; 2679 s at commit 411c4cf. Nearly all of it is the channel's `signoff run`: 2185 s for its rows and 388 s for its four planted faults. Its last line is SIGNOFF PASS, as are those of comp and preamp. Before the enable block the whole took 1597 s (commit 1cdd259). The enable block adds about 50 MOSFETs to every channel deck, and a trip run at tt went from 5.3 s to 11.1 s of CPU with the same time points, all of it in device evaluation; the enable and standby benches add about 2,700 core-seconds (standby 1119, wake 796, powerup 463, enable 327, ren_thresholds about 80). The trip ramp now spans -210 to -20 mV at the same 2 mV/us, which cut trip from 5918 to 4427 core-seconds with the same trip points, and the power-up row runs at -7 V only; the run folders hold about 16,000 core-seconds in all. `make check` prints signoff/pending before the sign-off run.
+The whole of `.ci/run` took 2733 s of wall time on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit 068bca3), over the 30-minute aim, which signoff/pending records. Its channel run spent 2426 s on its rows and 182 s on its four planted faults, and ended SIGNOFF OPEN (pwd_200mv_mismatch and cm_step_margin, both on signoff/pending); comp and preamp ended SIGNOFF PASS. Its figures equal those of the full run at d912833 in the Results table. At commit 0103ddb, before the yield and common-mode rows, the whole took 2649 s. The enable block adds about 50 MOSFETs to every channel deck, and a trip run at tt went from 5.3 s to 11.1 s of CPU with the same time points, all of it in device evaluation. The new rows run on short records (switching_short 11 s, cm_step 5 s and mim_stress 3 s a run), and the offset-divider fault moved to signoff/preamp.toml, which took the channel's faults from 758 s to 182 s. `make check` prints signoff/pending before the sign-off run.
 
 ## Repository
 

@@ -158,7 +158,8 @@ These figures come from the extracted blocks at the five corners, with the gain 
 - The preamplifier delay is 6.2 to 6.7 ns against its 10 ns line, with gain 4.31 (sf) to 5.34 (ss) and its outputs 0.37 to 0.64 V below VCC. Before the gain stage it was 10.2 ns at ss.
 - The comparator delay is 7.1 to 9.6 ns against its 10 ns line (worst sf, -40 C). Before the gain stage it was 14 to 19 ns.
 - The comparator's width at its input is 30.1 mV at its narrowest (sf, -40 C, inputs 0.25 V below VCC), inside the block row's 24 to 100 mV.
-- XP carries 11.5 fF more wiring than XN (57.5 against 46.0 fF), about 0.5 % of the input capacitance, because XN crosses the middle tap strip on metal 2 while XP stays on metal 1.
+- XP carries 11.5 fF more wiring than XN (57.5 against 46.0 fF), about 0.5 % of the input capacitance, because XN crosses the middle tap strip on metal 2 while XP stays on metal 1. The preamplifier redrawn with its well follower gives them 58.18 and 58.19 fF.
+- With the loads at 12/1.5 and 21/1.5 um (`signoff run signoff/comp.toml` after the change) the comparator's delay is 8.5 to 12.2 ns (sf, -40 C), over its 10 ns line, and 11.1 ns there on the schematic; its width at its input is 38.1 mV at its narrowest (sf, -40 C). The channel's rows take it: tPLH and tPHL at +-1.5 V reach 19.6 and 20.4 ns against 50 ns. Not fixed.
 
 ## Enable and standby
 
