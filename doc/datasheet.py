@@ -116,8 +116,8 @@ def parse_where(text, corner_temps):
     return Point(corner, settings.get("temp", corner_temps[corner]), settings.get("vcm"), settings.get("rate"), sample)
 
 
-# a row judged on a statistic of its samples, such as "ss vcm=12, 3sigma of 30 samples": the
-# datasheet takes the samples themselves from their own row
+# a row judged on a statistic of its samples, such as "ss vcm=12, 3sigma of 30 samples", gives the
+# statistic's bounds at that point
 STATISTIC = re.compile(r", \w+ of \d+ samples$")
 
 
@@ -135,8 +135,7 @@ def read_values(path, corner_temps):
             if len(line) != 5:
                 raise DatasheetError(f"{path}:{line_number}: {len(line)} fields, not 5")
             row, where, value = line[:3]
-            if STATISTIC.search(where):
-                continue
+            where = STATISTIC.sub("", where)
             figures.append(Figure(row, parse_where(where, corner_temps), number(value, f"{path}:{line_number}")))
     if not figures:
         raise DatasheetError(f"{path}: no figures")
@@ -449,8 +448,8 @@ def electrical_lines(run, limits, sweeps, models, sources):
     row("tPLH, +-200 mV", "10 Mbps, -7, 0 and +12 V", "tplh_200mv")
     row("tPHL, +-200 mV", "10 Mbps, -7, 0 and +12 V", "tphl_200mv")
     row("Pulse-width distortion, +-200 mV", "tPHL less tPLH of each pulse, either sign, 10 Mbps, -7, 0 and +12 V", "pwd_200mv")
-    sigma_row("Pulse-width distortion, +-200 mV, at three sigma", "short pattern, ff and sf, 125 C, -7 V, 30 samples",
-              "pwd_200mv_mismatch", "pwd_200mv_mismatch")
+    row("Pulse-width distortion, +-200 mV, at three sigma",
+        "mean less and plus three sigma, short pattern, ff and sf, 125 C, -7 V, 30 samples", "pwd_200mv_mismatch", {})
     row("tPLH, 20 Mbps (stretch)", "+-1.5 V, -7, 0 and +12 V, corner temperature", "tplh_20mbps", {"vcm": 0})
     row("tPHL, 20 Mbps (stretch)", "+-1.5 V, -7, 0 and +12 V, corner temperature", "tphl_20mbps", {"vcm": 0})
     row("Pulse skew, 20 Mbps (stretch)", "+-1.5 V, -7, 0 and +12 V, corner temperature", "skew_20mbps", {"vcm": 0})

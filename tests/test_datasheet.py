@@ -245,13 +245,14 @@ def test_three_sigma_needs_two_samples_in_a_group():
         datasheet.three_sigma([], "hysteresis_mismatch")
 
 
-def test_a_statistic_row_is_left_to_its_samples_and_a_garbled_one_fails(tmp_path):
+def test_a_statistic_row_gives_its_bounds_and_a_garbled_one_fails(tmp_path):
     good = tmp_path / "good.csv"
     good.write_text("row,where,value,unit,netlist\n"
                     "hysteresis_3sigma,\"ss vcm=12, 3sigma of 30 samples\",15.19,mV,extracted\n"
                     "hysteresis,ss temp=-40 vcm=12,23.3,mV,extracted\n")
     figures = datasheet.read_values(good, CORNER_TEMPS)
-    assert [figure.name for figure in figures] == ["hysteresis"]
+    assert [(figure.name, figure.point.corner, figure.point.vcm, figure.point.sample, figure.value) for figure in figures] == [
+        ("hysteresis_3sigma", "ss", 12.0, None, 15.19), ("hysteresis", "ss", 12.0, None, 23.3)]
     bad = tmp_path / "bad.csv"
     bad.write_text("row,where,value,unit,netlist\n"
                    "hysteresis_3sigma,\"ss vcm=12, 3sigma of thirty\",15.19,mV,extracted\n")
