@@ -20,8 +20,7 @@ build/gds/%.gds: layout/%.py layout/draw.py ip/%.sp
 
 # always redrawn: a planted fault's copy may not keep the sources' times
 layout:
-	@mkdir -p build/gds
-	@for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
+	@$(MAKE) --no-print-directory -B $(GDS)
 
 layout-png:
 	@for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds --png layout/$$cell.png || exit 1; done

@@ -396,16 +396,10 @@ def spread(figures, name, typ_at, mean_typ=False, only=None):
 def three_sigma(figures, name):
     """Worst mean less and plus three sigma over the sample groups (one corner and common mode) of a
     mismatch row, and the mean of the tt group at 0 V where there is one."""
-    groups = {}
-    for figure in figures:
-        if figure.name == name and figure.point.sample is not None:
-            groups.setdefault((figure.point.corner, figure.point.vcm), []).append(figure.value)
-    groups = {key: values for key, values in groups.items() if len(values) > 1}
-    if not groups:
-        raise DatasheetError(f"no mismatch samples of {name} in the run")
+    groups = sample_groups(figures, (name,))
     bounds = [(statistics.fmean(v) - 3 * statistics.stdev(v), statistics.fmean(v) + 3 * statistics.stdev(v))
               for v in groups.values()]
-    typical = groups.get(("tt", 0.0))
+    typical = groups.get((name, "tt", 0.0))
     return min(low for low, _ in bounds), statistics.fmean(typical) if typical else "", max(high for _, high in bounds)
 
 
@@ -551,15 +545,23 @@ def ramp_lag(models):
     return max(found) if found else None
 
 
-def mismatch_sigma(run, names):
-    """Largest standard deviation over the samples of one corner and common mode."""
+def sample_groups(run, names):
+    """The mismatch samples of each row in names, one list for each (row, corner, common mode) with
+    two samples or more."""
     groups = {}
     for figure in run:
-        if figure.name in names:
+        if figure.name in names and figure.point.sample is not None:
             groups.setdefault((figure.name, figure.point.corner, figure.point.vcm), []).append(figure.value)
-    sigmas = {key: statistics.stdev(values) for key, values in groups.items() if len(values) > 1}
-    if not sigmas:
+    groups = {key: values for key, values in groups.items() if len(values) > 1}
+    if not groups:
         raise DatasheetError(f"no mismatch samples of {' or '.join(names)} in the run")
+    return groups
+
+
+def mismatch_sigma(run, names):
+    """Largest standard deviation over the samples of one corner and common mode."""
+    groups = sample_groups(run, names)
+    sigmas = {key: statistics.stdev(values) for key, values in groups.items()}
     worst = max(sigmas, key=sigmas.get)
     return sigmas[worst], worst, len(groups[worst])
 
