@@ -225,6 +225,148 @@ def res_markers(cell, x0, y0, x1, y1):
     box(cell, "rpm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
 
 
+HEAD = 0.30    # poly past diff before a gate contact
+EXT = 0.20     # poly endcap
+
+
+class Cell:
+    """One top cell drawn in rows of fingers, met2 rails and tap strips."""
+
+    def __init__(self, name):
+        self.ly, self.top = new_layout(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        box(self.top, layer, x0, y0, x1, y1)
+
+    def label(self, text, x, y):
+        label(self.top, "met1.label", text, x, y)
+
+    def cuts(self, n, lo, span):
+        """n cut positions (lower edges) centred in span starting at lo"""
+        tot = n * CUT + (n - 1) * CUT_SPACE
+        s = snap(lo + (span - tot) / 2)
+        return [snap(s + i * (CUT + CUT_SPACE)) for i in range(n)]
+
+    def via1(self, x, y):
+        self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def mcon(self, x, y):
+        self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+
+    def m1(self, x0, y0, x1, y1):
+        self.box("met1", x0, y0, x1, y1)
+
+    def m2(self, x0, y0, x1, y1):
+        self.box("met2", x0, y0, x1, y1)
+
+    def row(self, x0, y0, w, l, seq, pmos):
+        """one diffusion, fingers in seq = [sd, (gate, side), sd, ...];
+        returns strips [(net, x)] and gate pads [(net, side, box)]"""
+        ng = len(seq) // 2
+        x1 = x0 + (ng + 1) * SD + ng * l
+        self.box("diff", x0, y0, x1, y0 + w)
+        self.box("psdm" if pmos else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w + 0.125)
+        ncut = int((w - 0.24 + CUT_SPACE) / (CUT + CUT_SPACE) + 1e-9)
+        ys = self.cuts(ncut, y0, w)
+        out = {"strips": [], "pads": [], "x1": x1, "y0": y0, "y1": y0 + w}
+        heads = {"t": [], "b": []}
+        for i, item in enumerate(seq):
+            k = i // 2
+            if i % 2 == 0:
+                xc = snap(x0 + k * (SD + l) + SD / 2)
+                for y in ys:
+                    self.box("licon", xc - 0.085, y, xc + 0.085, y + CUT)
+                    self.box("mcon", xc - 0.085, y, xc + 0.085, y + CUT)
+                self.box("li1", xc - 0.085, ys[0] - 0.08, xc + 0.085, ys[-1] + CUT + 0.08)
+                self.box("met1", xc - 0.115, ys[0] - 0.06, xc + 0.115, ys[-1] + CUT + 0.06)
+                out["strips"].append((item, xc, ys[0] - 0.06, ys[-1] + CUT + 0.06))
+            else:
+                net, side = item
+                gx0 = x0 + SD + k * (SD + l)
+                gx1 = gx0 + l
+                if side == "t":
+                    py0, py1 = y0 - EXT, y0 + w + HEAD + 0.41
+                    cy = y0 + w + HEAD + 0.12
+                else:
+                    py0, py1 = y0 - HEAD - 0.41, y0 + w + EXT
+                    cy = y0 - HEAD - 0.12 - CUT
+                self.box("poly", gx0, py0, gx1, py1)
+                nc = max(1, int((l - 0.16 + CUT_SPACE) / (CUT + CUT_SPACE) + 1e-9))
+                xs = self.cuts(nc, gx0, l)
+                for x in xs:
+                    self.box("licon", x, cy, x + CUT, cy + CUT)
+                    self.box("mcon", x, cy, x + CUT, cy + CUT)
+                self.box("li1", xs[0] - 0.08, cy - 0.03, xs[-1] + CUT + 0.08, cy + CUT + 0.03)
+                pad = (snap(xs[0] - 0.06), snap(cy - 0.09), snap(xs[-1] + CUT + 0.06), snap(cy + CUT + 0.09))
+                self.box("met1", *pad)
+                heads[side].append((gx0, gx1, cy))
+                out["pads"].append((net, side, pad))
+        for side, hs in heads.items():
+            if hs:
+                cy = hs[0][2]
+                self.box("npc", min(h[0] for h in hs) - 0.1, cy - 0.1,
+                         max(h[1] for h in hs) + 0.1, cy + CUT + 0.1)
+        return out
+
+    def rail(self, y, xs, xa=None, xb=None):
+        """met2 rail at y through via1 on each listed strip x, out to xa/xb"""
+        pts = list(xs)
+        lo = min(pts + [v for v in (xa, xb) if v is not None])
+        hi = max(pts + [v for v in (xa, xb) if v is not None])
+        self.m2(lo - 0.2, y - 0.2, hi + 0.2, y + 0.2)
+        for x in pts:
+            self.via1(x, y)
+        for x in (xa, xb):
+            if x is not None:
+                self.via1(x, y)
+
+    def tapstrip(self, x0, x1, yc, ptap):
+        """horizontal tap strip centred on yc, li1 only"""
+        self.box("tap", x0, yc - 0.205, x1, yc + 0.205)
+        self.box("psdm" if ptap else "nsdm", x0 - 0.125, yc - 0.33, x1 + 0.125, yc + 0.33)
+        n = int((x1 - x0 - 0.24 + 0.37) / 0.54 + 1e-9)
+        xs = [snap(x0 + 0.12 + i * 0.54) for i in range(n)]
+        for x in xs:
+            self.box("licon", x, yc - 0.085, x + CUT, yc + 0.085)
+        self.box("li1", xs[0] - 0.08, yc - 0.085, xs[-1] + CUT + 0.08, yc + 0.085)
+
+    def tapv(self, xc, y0, y1, ptap):
+        """vertical tap strip centred on xc, li1 only"""
+        self.box("tap", xc - 0.205, y0, xc + 0.205, y1)
+        self.box("psdm" if ptap else "nsdm", xc - 0.33, y0 - 0.125, xc + 0.33, y1 + 0.125)
+        n = int((y1 - y0 - 0.24 + 0.37) / 0.54 + 1e-9)
+        ys = [snap(y0 + 0.12 + i * 0.54) for i in range(n)]
+        for y in ys:
+            self.box("licon", xc - 0.085, y, xc + 0.085, y + CUT)
+        self.box("li1", xc - 0.085, ys[0] - 0.08, xc + 0.085, ys[-1] + CUT + 0.08)
+
+
+def strips(r, net):
+    """x of a row's source-drain strips on one net"""
+    return [s[1] for s in r["strips"] if s[0] == net]
+
+
+def pads(r, net):
+    """a row's gate pads on one net"""
+    return [p[2] for p in r["pads"] if p[0] == net]
+
+
+def bus(c, boxes, xa=None, xb=None):
+    """met1 bus over gate pads of one side, optionally out to a trunk x"""
+    x0 = min(b[0] for b in boxes)
+    x1 = max(b[2] for b in boxes)
+    y0, y1 = boxes[0][1], boxes[0][3]
+    if xa is not None:
+        x0 = min(x0, xa - 0.25)
+    if xb is not None:
+        x1 = max(x1, xb + 0.25)
+    c.m1(x0, y0, x1, y1)
+    return (x0, y0, x1, y1)
+
+
 def label(cell, layer, text, x, y):
     """Port label text on a label layer (met1.label, met2.label, li1.label) at a point inside its metal."""
     ly = cell.layout()
