@@ -5,9 +5,10 @@ import klayout.db as db
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20),
     "nwell": (64, 20), "dnwell": (64, 18), "rpm": (86, 20), "polyres": (66, 13),
-    "li1.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5),
+    "li1.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
 }
 
 CUT = 0.17
@@ -413,3 +414,48 @@ def name_generator(path, software):
     body = b"tEXt" + b"Software\0" + software.encode("latin-1")
     chunk = (len(body) - 4).to_bytes(4, "big") + body + zlib.crc32(body).to_bytes(4, "big")
     open(path, "wb").write(data[:end] + chunk + data[end:])
+
+
+MIM_PITCH = 1.0
+
+
+def via2(cell, x, y):
+    """One via2 with a met2 pad (0.085 along x, 0.04 along y) and met3 0.065 round it."""
+    box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    box(cell, "met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def mim(cell, x, y, w, l):
+    """cap_mim_m3_1 with its top plate (capm, met4) at (x, y)-(x + w, y + l).
+
+    The bottom plate (met3, 0.2 round the capm) comes down to a met2 strip on the east by a via2
+    column 1.2 past the capm; the top plate's met4 runs west over a met3 island 1.55 off the capm
+    (capm.11 asks 1.34 to unrelated met3) and comes down by via3 and via2 to a met2 pad.
+    Returns {"top": met2 pad, "bot": met2 strip}."""
+    x1, y1 = x + w, y + l
+    box(cell, "capm", x, y, x1, y1)
+    box(cell, "met3", x - 0.2, y - 0.2, x1 + 1.6, y1 + 0.2)
+    # top plate: sparse via3 array, 0.3 inside the capm
+    n_x = max(int((w - 0.6 - 0.2) / MIM_PITCH) + 1, 1)
+    n_y = max(int((l - 0.6 - 0.2) / MIM_PITCH) + 1, 1)
+    sx = (w - 0.2 - (n_x - 1) * MIM_PITCH) / 2
+    sy = (l - 0.2 - (n_y - 1) * MIM_PITCH) / 2
+    for i in range(n_x):
+        for j in range(n_y):
+            vx, vy = x + sx + i * MIM_PITCH, y + sy + j * MIM_PITCH
+            box(cell, "via3", vx, vy, vx + 0.2, vy + 0.2)
+    box(cell, "met4", x + 0.15, y + 0.15, x1 - 0.15, y1 - 0.15)
+    yc = snap(y + l / 2)
+    box(cell, "met4", x - 2.6, yc - 0.5, x + 0.15, yc + 0.5)
+    box(cell, "met3", x - 2.6, yc - 0.5, x - 1.55, yc + 0.5)
+    box(cell, "via3", x - 2.4, yc - 0.1, x - 2.2, yc + 0.1)
+    via2(cell, x - 1.8, yc)
+    top = box(cell, "met2", x - 2.0, yc - 0.3, x - 1.6, yc + 0.3)
+    # bottom plate: via2 column
+    xb = snap(x1 + 1.2)
+    ys = [snap(v) for v in cut_positions(y + 0.3, y1 - 0.3, 0.2, 0.4)]
+    for v in ys:
+        via2(cell, xb, v)
+    bot = box(cell, "met2", xb - 0.2, min(ys) - 0.15, xb + 0.2, max(ys) + 0.15)
+    return {"top": top, "bot": bot}
