@@ -19,21 +19,21 @@ cwn nbias 0 100f
 cwp pbias vs 100f
 
 .control
-save i(vmn) i(vmp) i(vcc) v(vs) @m.xdut.xms1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save i(vmn) i(vmp) i(vcc) v(vs) v(xdut.st)
 tran 10n 20u
 meas tran vfinal find v(vs) at=19.9u
 meas tran inend find i(vmn) at=19.9u
 meas tran ipend find i(vmp) at=19.9u
 meas tran iccend find i(vcc) at=19.9u
-meas tran isuend find @m.xdut.xms1.msky130_fd_pr__pfet_g5v0d10v5[id] at=19.9u
+meas tran stend find v(xdut.st) at=19.9u
 let err = abs(i(vmn)/inend - 1)
 meas tran tlast when err=0.05 cross=last
 let iref_ua = inend*1e6
 let iref_pbias_ua = ipend*1e6
-let istartup_ua = abs(isuend)*1e6
 let itotal_ua = iccend*1e6
 let t_settle_us = (tlast - 10u*4.5/vfinal)*1e6
-print iref_ua iref_pbias_ua istartup_ua itotal_ua t_settle_us
+let st_v = stend
+print iref_ua iref_pbias_ua st_v itotal_ua t_settle_us
 
 * fast and slow ramps must land on the same state
 alterparam ramp=100n

@@ -43,6 +43,17 @@ quit
 """
 
 
+def is_mn2(fields):
+    """mn2 or any finger of it, by its nets, since an extraction renames it: drain PBIAS, source and
+    body RS, and only the schematic's name xmn2 with another gate"""
+    if not fields or fields[0][:1].lower() != "x" or len(fields) < 6:
+        return False
+    if fields[0].lower() == "xmn2":
+        return True
+    d, g, s, b = (f.upper() for f in fields[1:5])
+    return g == "NBIAS" and {d, s} == {"PBIAS", "RS"} and b == "RS"
+
+
 def open_loop(netlist):
     """The bias subcircuit as bias_open, with mn2's gate brought out on a port of its own and a copy
     of mn2 left on nbias as the gate load the break takes away."""
@@ -57,12 +68,12 @@ def open_loop(netlist):
     found = False
     for line in lines[1:]:
         fields = line.split()
-        if fields and fields[0].lower() == "xmn2":
-            if fields[2] != "NBIAS":
+        if is_mn2(fields):
+            if fields[2].upper() != "NBIAS":
                 raise measure.RecordError("the gate of mn2 is not on NBIAS")
             found = True
             body.append(" ".join([fields[0], fields[1], "LOOPG"] + fields[3:]))
-            body.append(" ".join(["xmn2load", fields[3], "NBIAS"] + fields[3:]))
+            body.append(" ".join([fields[0] + "load", fields[3], "NBIAS"] + fields[3:]))
         else:
             body.append(line)
     if not found:

@@ -173,9 +173,29 @@ def test_open_loop_breaks_only_the_gate_of_mn2():
     assert "xmn2load RS NBIAS RS RS nfet w=16 l=2" in opened
 
 
+EXTRACTED = """.subckt bias VCC GND NBIAS PBIAS SB
+X6 GND NBIAS NBIAS GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2
+X2 PBIAS NBIAS rs rs sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=3
+X7 rs NBIAS PBIAS rs sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+X9 GND NBIAS st GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+.ends bias
+"""
+
+
+def test_open_loop_finds_mn2_by_its_nets_in_an_extraction():
+    opened = bias_loop.open_loop(EXTRACTED).splitlines()
+    assert "X2 PBIAS LOOPG rs rs sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=3" in opened
+    assert "X2load rs NBIAS rs rs sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=3" in opened
+    assert "X7 rs LOOPG PBIAS rs sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2" in opened
+    assert "X6 GND NBIAS NBIAS GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2" in opened
+    assert "X9 GND NBIAS st GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2" in opened
+    assert sum("LOOPG" in l for l in opened) == 3
+
+
 @pytest.mark.parametrize("netlist", [
     BIAS.replace("xmn2 PBIAS NBIAS", "xmn2 PBIAS PBIAS"),
-    BIAS.replace("xmn2 ", "xmn9 "),
+    BIAS.replace("xmn2 PBIAS NBIAS RS RS", "xmn9 PBIAS NBIAS GND GND"),
+    EXTRACTED.replace("X2 PBIAS NBIAS rs rs", "X2 PBIAS NBIAS GND GND").replace("X7 rs NBIAS PBIAS rs", "X7 GND NBIAS PBIAS GND"),
     BIAS.replace(".subckt bias ", ".subckt biasx "),
 ])
 def test_open_loop_refuses_another_circuit(netlist):
