@@ -29,11 +29,14 @@ let tr = rise_s*1e9
 let tf = fall_s*1e9
 let tplh = plh_s*1e9
 let tphl = phl_s*1e9
+let tpd = max(plh_s, phl_s)*1e9
 let iavg = -isupply*1e3
 echo "tr_ns = $&tr"
 echo "tf_ns = $&tf"
 echo "tplh_ns = $&tplh"
 echo "tphl_ns = $&tphl"
+echo "tpd_ns = $&tpd"
 echo "i_avg_ma = $&iavg"
+quit
 .endc
 .end

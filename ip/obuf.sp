@@ -1,31 +1,26 @@
 .subckt obuf CO RO VCC GND OE
-* first stage, light load on co
-xn1 n1 CO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xp1 n1 CO VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=0.5 ad=1.1 as=1.1 pd=5.4 ps=5.4
+* m repeats a drawn finger; mult sizes its one mismatch draw to the whole width
 
-xn2 n2 n1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
-xp2 n2 n1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=7 as=7 pd=29 ps=29
+* first stage, light load on co
+xn1 n1 CO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.41 as=0.41 pd=2.82 ps=2.82
+xp1 n1 CO VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=0.5 ad=0.902 as=0.902 pd=5.22 ps=5.22
+
+xn2 n2 n1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 m=2 mult=2 ad=0.615 as=1.23 pd=3.41 ps=6.82 ; 6 um
+xp2 n2 n1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 m=2 mult=2 ad=1.435 as=2.87 pd=7.41 ps=14.82 ; 14 um
 
 * tri-state: nand into the pmos gate, nor into the nmos gate; oe low turns both off
-xni OEN OE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-xpi OEN OE VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
-xna1 pg n2 na GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=6 as=6 pd=23 ps=23 ; two in series, 14 um alone before
-xna2 na OE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=6 as=6 pd=23 ps=23
-xpa1 pg n2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=19 ps=19
-xpa2 pg OE VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=6.4 ps=6.4
-xpo1 ng n2 no VCC sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 ad=9.6 as=9.6 pd=36 ps=36 ; the fall leads, against the comparator's slower fall
-xpo2 no OEN VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 ad=9.6 as=9.6 pd=36 ps=36
-xno1 ng n2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=10 ps=10
-xno2 ng OEN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xni OEN OE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.82 as=0.82 pd=4.82 ps=4.82
+xpi OEN OE VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.05 as=2.05 pd=10.82 ps=10.82
+xna1 pg n2 na GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=4 mult=4 ad=1.025 as=1.025 pd=5.41 ps=5.41 ; 20 um, two in series, 14 um alone before
+xna2 na OE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=4 mult=4 ad=1.025 as=1.537 pd=5.41 ps=8.115
+xpa1 pg n2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 m=2 mult=2 ad=1.64 as=3.28 pd=8.41 ps=16.82 ; 16 um
+xpa2 pg OE VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.64 as=1.64 pd=8.82 ps=8.82
+xpo1 ng n2 no VCC sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 m=4 mult=4 ad=1.64 as=1.64 pd=8.41 ps=8.41 ; 32 um, the fall leads, against the comparator's slower fall
+xpo2 no OEN VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 m=4 mult=4 ad=1.64 as=2.46 pd=8.41 ps=12.62
+xno1 ng n2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 m=2 mult=2 ad=0.82 as=1.64 pd=4.41 ps=8.82 ; 8 um
+xno2 ng OEN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.82 as=0.82 pd=4.82 ps=4.82
 
 * output, 15 pf
-xn4 RO ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=12 as=12 pd=44 ps=44
-xp4 RO pg VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.5 ad=27 as=27 pd=99 ps=99
-
-* wire
-cw1 n1 GND 3f
-cw2 n2 GND 8f
-cw3 pg GND 8f
-cw4 ng GND 6f
-cw5 OEN GND 3f
+xn4 RO ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=8 mult=8 ad=1.025 as=1.281 pd=5.41 ps=6.763 ; 40 um
+xp4 RO pg VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 m=12 mult=12 ad=1.537 as=1.794 pd=7.91 ps=9.228 ; 90 um
 .ends
