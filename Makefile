@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-DRAWN := preamp comp gain bias obuf enable
+DRAWN := atten preamp comp gain bias obuf enable
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim check test pending signoff patterns block crossings cm-steps layout layout-png model model-plots datasheet-runs datasheet clean

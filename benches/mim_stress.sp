@@ -61,35 +61,35 @@ cnc onc 0 100f
 
 .control
 run
-* largest |v| over the record across each leg's mims, read at their plates: pin to c1, c1 to c2,
-* c2 to xp, and b's likewise on d1 and d2
-let mp = vecmax(abs(v(ap) - v(xp.c1)))
-let mp = max(mp, vecmax(abs(v(xp.c1) - v(xp.c2))))
-let mp = max(mp, vecmax(abs(v(xp.c2) - v(pp))))
-let mp = max(mp, vecmax(abs(v(bp) - v(xp.d1))))
-let mp = max(mp, vecmax(abs(v(xp.d1) - v(xp.d2))))
-let mp = max(mp, vecmax(abs(v(xp.d2) - v(np))))
+* largest |v| over the record across each leg's mims, read at the taps they sit on: pin to a2, a2 to a4,
+* a4 to xp, and b's likewise on b2 and b4
+let mp = vecmax(abs(v(ap) - v(xp.a2)))
+let mp = max(mp, vecmax(abs(v(xp.a2) - v(xp.a4))))
+let mp = max(mp, vecmax(abs(v(xp.a4) - v(pp))))
+let mp = max(mp, vecmax(abs(v(bp) - v(xp.b2))))
+let mp = max(mp, vecmax(abs(v(xp.b2) - v(xp.b4))))
+let mp = max(mp, vecmax(abs(v(xp.b4) - v(np))))
 echo "mim_powered_v = $&mp"
-let mu = vecmax(abs(v(au) - v(xu.c1)))
-let mu = max(mu, vecmax(abs(v(xu.c1) - v(xu.c2))))
-let mu = max(mu, vecmax(abs(v(xu.c2) - v(pu))))
-let mu = max(mu, vecmax(abs(v(bu) - v(xu.d1))))
-let mu = max(mu, vecmax(abs(v(xu.d1) - v(xu.d2))))
-let mu = max(mu, vecmax(abs(v(xu.d2) - v(nu))))
+let mu = vecmax(abs(v(au) - v(xu.a2)))
+let mu = max(mu, vecmax(abs(v(xu.a2) - v(xu.a4))))
+let mu = max(mu, vecmax(abs(v(xu.a4) - v(pu))))
+let mu = max(mu, vecmax(abs(v(bu) - v(xu.b2))))
+let mu = max(mu, vecmax(abs(v(xu.b2) - v(xu.b4))))
+let mu = max(mu, vecmax(abs(v(xu.b4) - v(nu))))
 echo "mim_unpowered_v = $&mu"
-let ms = vecmax(abs(v(as) - v(xs.c1)))
-let ms = max(ms, vecmax(abs(v(xs.c1) - v(xs.c2))))
-let ms = max(ms, vecmax(abs(v(xs.c2) - v(ps))))
-let ms = max(ms, vecmax(abs(v(bs) - v(xs.d1))))
-let ms = max(ms, vecmax(abs(v(xs.d1) - v(xs.d2))))
-let ms = max(ms, vecmax(abs(v(xs.d2) - v(ns))))
+let ms = vecmax(abs(v(as) - v(xs.a2)))
+let ms = max(ms, vecmax(abs(v(xs.a2) - v(xs.a4))))
+let ms = max(ms, vecmax(abs(v(xs.a4) - v(ps))))
+let ms = max(ms, vecmax(abs(v(bs) - v(xs.b2))))
+let ms = max(ms, vecmax(abs(v(xs.b2) - v(xs.b4))))
+let ms = max(ms, vecmax(abs(v(xs.b4) - v(ns))))
 echo "mim_standby_v = $&ms"
-let mc = vecmax(abs(v(ac) - v(xc.c1)))
-let mc = max(mc, vecmax(abs(v(xc.c1) - v(xc.c2))))
-let mc = max(mc, vecmax(abs(v(xc.c2) - v(pc))))
-let mc = max(mc, vecmax(abs(v(bc) - v(xc.d1))))
-let mc = max(mc, vecmax(abs(v(xc.d1) - v(xc.d2))))
-let mc = max(mc, vecmax(abs(v(xc.d2) - v(nc))))
+let mc = vecmax(abs(v(ac) - v(xc.a2)))
+let mc = max(mc, vecmax(abs(v(xc.a2) - v(xc.a4))))
+let mc = max(mc, vecmax(abs(v(xc.a4) - v(pc))))
+let mc = max(mc, vecmax(abs(v(bc) - v(xc.b2))))
+let mc = max(mc, vecmax(abs(v(xc.b2) - v(xc.b4))))
+let mc = max(mc, vecmax(abs(v(xc.b4) - v(nc))))
 echo "mim_cm_step_v = $&mc"
 let mim = max(max(mp, mu), max(ms, mc))
 echo "mim_max_v = $&mim"

@@ -52,31 +52,29 @@ xr2b13 bm vm GND sky130_fd_pr__res_high_po w=5.73 l=94
 xr2b14 bm vm GND sky130_fd_pr__res_high_po w=5.73 l=94
 xr2b15 bm vm GND sky130_fd_pr__res_high_po w=5.73 l=94
 
+* mims drawn 2 % over the charge rule below: the strips' edge capacitance, which neither the
+* res_high_po model nor the extraction holds, would otherwise pull the fast gain under k
 * compensation: three mims in series across each r1, each across two of its six sections, so none
 * holds more than a third of the pin-to-xp voltage, 3.6 v at the bus limits in standby. graded by the
 * charge each tap passes on: just after a fast step a2, a4 and xp sit at k's fractions 0.7, 0.4 and
 * 0.1 of the pin and each mim at 0.3, so c3 = q(xp) / 0.3, c2 = c3 + q(a4) / 0.3 and
-* c1 = c2 + q(a2) / 0.3, each untapped node's charge taken half and half from its neighbours
-xc1a c1 A sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9 ; 1.93 pf, q(a2) 0.21 pc a volt at the pin
-xc1b c2 c1 sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7 ; 1.24 pf, q(a4) 0.12 pc a volt
-xc1c c2 XP sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 ; 0.85 pf, q(xp) 0.25 pc a volt, 1.95 pf of preamp 2 to 5 ns on
-xc2a d1 B sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9
-xc2b d2 d1 sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
-xc2c d2 XN sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
-* top plate first; the plates reach their taps by metal straps, named so a bench reads each mim
-rsc1 c1 a2 1
-rsc2 c2 a4 1
-rsd1 d1 b2 1
-rsd2 d2 b4 1
+* c1 = c2 + q(a2) / 0.3, each untapped node's charge taken half and half from its neighbours;
+* top plate first, each leg's three drawn alike in one column
+xc1a a2 A sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2.0 pf, q(a2) 0.21 pc a volt at the pin
+xc1b a4 a2 sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2 ; 1.29 pf, q(a4) 0.12 pc a volt
+xc1c a4 XP sky130_fd_pr__cap_mim_m3_1 w=20.8 l=20.8 ; 0.88 pf, q(xp) 0.25 pc a volt, 1.95 pf of preamp 2 to 5 ns on
+xc2a b2 B sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xc2b b4 b2 sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
+xc2c b4 XN sky130_fd_pr__cap_mim_m3_1 w=20.8 l=20.8
 
-* class ab bias, copies at a quarter of the follower
-xmsl LT SB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ladder cut in standby
+* class ab bias, copies at a quarter of the follower; wide devices in 10 um fingers as drawn
+xmsl LT SB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.41 as=0.41 pd=2.82 ps=2.82 ; ladder cut in standby
 xrt0 LT t1 GND sky130_fd_pr__res_high_po w=0.69 l=136 ; 64 kohm strip, 4 over 7 puts vm near 0.6 vcc
 xrt1 t1 t2 GND sky130_fd_pr__res_high_po w=0.69 l=136
 xrt2 t2 t3 GND sky130_fd_pr__res_high_po w=0.69 l=136
 xrt3 t3 gn GND sky130_fd_pr__res_high_po w=0.69 l=136
-xmn2 gn gn vr vr sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=50 as=50 pd=201 ps=201 ; isolated p-well, body at source as in mn1
-xmp2 gp gp vr vr sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=100 as=100 pd=401 ps=401 ; own n-well at source as in mp1
+xmn2 gn gn vr vr sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=10 mult=10 ad=2.05 as=2.05 pd=10.41 ps=10.41 ; 100 um, isolated p-well, body at source as in mn1
+xmp2 gp gp vr vr sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=20 mult=20 ad=2.05 as=2.05 pd=10.41 ps=10.41 ; 200 um, own n-well at source as in mp1
 xrb0 gp u1 GND sky130_fd_pr__res_high_po w=0.69 l=136
 xrb1 u1 u2 GND sky130_fd_pr__res_high_po w=0.69 l=136
 xrb2 u2 u3 GND sky130_fd_pr__res_high_po w=0.69 l=136
@@ -85,75 +83,16 @@ xrb4 u4 u5 GND sky130_fd_pr__res_high_po w=0.69 l=136
 xrb5 u5 u6 GND sky130_fd_pr__res_high_po w=0.69 l=136
 xrb6 u6 GND GND sky130_fd_pr__res_high_po w=0.69 l=136
 
-* push-pull follower
-xmn1 VCC gn vm vm sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 ad=200 as=200 pd=801 ps=801 ; 1.4 mA out of vm within 0.3 v
-xmp1 GND gp vm vm sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 ad=400 as=400 pd=1601 ps=1601 ; 1.4 mA into vm within 0.3 v
+* push-pull follower, each in its own well with a guard ring
+xmn1 VCC gn vm vm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=40 mult=40 ad=2.05 as=2.05 pd=10.41 ps=10.41 ; 400 um, 1.4 mA out of vm within 0.3 v
+xmp1 GND gp vm vm sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=80 mult=80 ad=2.05 as=2.05 pd=10.41 ps=10.41 ; 800 um, 1.4 mA into vm within 0.3 v
+
+* gate caps: the follower's cgs carries a fast vm step onto gn and gp, and these hold them, so the
+* follower pulls vm back hard through a common-mode step on the bus
+xmcn GND gn GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 m=4 mult=4 ad=2.05 as=2.05 pd=10.41 ps=10.41 ; 160 um2, about 0.5 pf
+xmcp GND gp GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 m=4 mult=4 ad=2.05 as=2.05 pd=10.41 ps=10.41
 
 * standby: follower off and vm on gnd, so no well forward-biases at any bus voltage
-xmsg gn SB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xmsv vm SB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=12 as=12 pd=44 ps=44 ; tens of ohms, 1.6 mA with both pins at 12 v
-
-* wells on vm and vr: p-well to deep n-well and n-well to substrate
-cjvm vm GND 0.3p
-cjvr vr GND 0.08p
-
-* wire
-cwvm vm GND 60f
-cwvr vr GND 10f
-cwgn gn GND 15f
-cwgp gp GND 15f
-cwxp XP GND 20f
-cwxn XN GND 20f
-cwam am GND 10f
-cwbm bm GND 10f
-cwa1 a1 GND 3f
-cwa2 a2 GND 3f
-cwa3 a3 GND 3f
-cwa4 a4 GND 3f
-cwa5 a5 GND 3f
-cwb1 b1 GND 3f
-cwb2 b2 GND 3f
-cwb3 b3 GND 3f
-cwb4 b4 GND 3f
-cwb5 b5 GND 3f
-cwlt LT GND 2f
-cwt1 t1 GND 2f
-cwt2 t2 GND 2f
-cwt3 t3 GND 2f
-cwu1 u1 GND 2f
-cwu2 u2 GND 2f
-cwu3 u3 GND 2f
-cwu4 u4 GND 2f
-cwu5 u5 GND 2f
-cwu6 u6 GND 2f
-
-* mim plates
-cwc1 c1 GND 16f ; bottom plate of xc1b and strap
-cwc2 c2 GND 5f ; two top plates and strap
-cwd1 d1 GND 16f
-cwd2 d2 GND 5f
-cwxpb XP GND 10f ; bottom plate of xc1c
-cwxnb XN GND 10f
-cwpa A GND 18f ; bottom plate of xc1a
-cwpb B GND 18f
-
-* strip edges: the kit's res_high_po model carries 58 ff of a 5.73 x 94 um strip's 70 ff to the
-* body, half at each end; the rest, its perimeter and heads, is 5.85 ff an end
-cea A GND 12f
-ceb B GND 12f
-cea1 a1 GND 23f
-cea2 a2 GND 23f
-cea3 a3 GND 23f
-cea4 a4 GND 23f
-cea5 a5 GND 23f
-ceb1 b1 GND 23f
-ceb2 b2 GND 23f
-ceb3 b3 GND 23f
-ceb4 b4 GND 23f
-ceb5 b5 GND 23f
-cexp XP GND 47f
-cexn XN GND 47f
-ceam am GND 70f
-cebm bm GND 70f
-cevm vm GND 70f
+xmsg gn SB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.17 as=0.17 pd=1.66 ps=1.66
+xmsv vm SB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=4 mult=4 ad=2.05 as=2.05 pd=10.41 ps=10.41 ; 40 um, tens of ohms, 1.6 mA with both pins at 12 v
 .ends
