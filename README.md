@@ -1,6 +1,6 @@
 # needlerx
 
-needlerx is the receive channel of a 5 V RS-485 transceiver on SKY130. It is a true fail-safe receiver: it takes the bus pair A and B from 4 m of cat5e, resolves 200 mV differential over -7 V to +12 V common mode at 10 Mbps, and drives a CMOS level RO into a microcontroller's UART pin. Its thresholds are shifted negative inside the preamplifier by an offset current that tracks the input pair's gm, so an open, shorted or idle bus reads high without external bias resistors. It runs from 4.5 V to 5.5 V and -40 C to 125 C, and every device is a g5v0d10v5 transistor, a res_high_po resistor or a MIM capacitor. Capacitors across the dividers' upper resistors hold their ratio at high frequency, and a gain stage between the preamplifier and the comparator keeps the two edges even at the specification's minimum input of +-200 mV, where a fall passes VIT- by only 55 to 90 mV. The preamplifier and the comparator are drawn by klayout.db scripts and simulated from their extracted layouts; the attenuator, bias, gain stage and buffer are schematics. A behavioural model in Python, fitted at each corner to block simulations, runs the long PRBS eye records, and doc/datasheet.md gives the channel's characteristics and its production test. The channel has no logic, so it has no OpenROAD flow and no logic fault.
+needlerx is the receive channel of a 5 V RS-485 transceiver on SKY130. It is a true fail-safe receiver: it takes the bus pair A and B from 4 m of cat5e, resolves 200 mV differential over -7 V to +12 V common mode at 10 Mbps, and drives a CMOS level RO into a microcontroller's UART pin. Its thresholds are shifted negative inside the preamplifier by an offset current that tracks the input pair's gm, so an open, shorted or idle bus reads high without external bias resistors. It runs from 4.5 V to 5.5 V and -40 C to 125 C, and every device is a g5v0d10v5 transistor, a res_high_po resistor or a MIM capacitor. Capacitors across the dividers' upper resistors hold their ratio at high frequency, and a gain stage between the preamplifier and the comparator keeps the two edges even at the specification's minimum input of +-200 mV, where a fall passes VIT- by only 55 to 90 mV. Every block is drawn by a klayout.db script and simulated from its extracted layout; the channel joins them through estimated wire loads in ip/needlerx.sp. A behavioural model in Python, fitted at each corner to block simulations, runs the long PRBS eye records, and doc/datasheet.md gives the channel's characteristics and its production test. The channel has no logic, so it has no OpenROAD flow and no logic fault.
 
 ```
  A --[R1 || C1]--+--[R2]--+      +--------+  OP  +------+  GP  +--------+  CO  +------+
@@ -17,16 +17,16 @@ A receiver enable RE_N floats RO while it is high, and once it has held high for
 
 ## Blocks
 
-| Cell | File | Ports | Function |
-|---|---|---|---|
-| needlerx | ip/needlerx.sp | A B RO RE_N VCC GND | the channel, with estimated wire loads between blocks |
-| atten | ip/atten.sp | A B XP XN VCC GND SB | 16.2 kohm / 1.8 kohm res_high_po dividers (k = 0.1) to VM, about 0.6 VCC, from a class-AB push-pull follower biased by diode-connected copies of itself; three MIM capacitors in series across each R1, each across two of its six sections and graded by the charge that its tap passes on (1.93, 1.24 and 0.85 pF from the pin), so the gain just after a fast step is k within 4 % and no MIM holds more than 3.6 V; in standby the ladder is cut, the NMOS follower's gate held at GND and VM tied to GND by a 40/0.5 um NMOS |
-| bias | ip/bias.sp | VCC GND NBIAS PBIAS SB | constant-gm beta multiplier (K = 4, res_high_po R_B, 10 uA at tt) with a start-up leg of about 1 uA; in standby NBIAS, PBIAS and the kick's gate are held off and the leg opened, all released by one edge |
-| preamp | ip/preamp.sp, layout/preamp.py | XP XN OP ON NBIAS PBIAS VCC GND SB | NMOS pair at 60 uA with 9.6 kohm res_high_po loads, gain about 4.5, in an isolated p-well that a 5/1 um pair on the same inputs with its own 40 uA drives 0.1 to 0.2 V under the tail node, so a fast common-mode fall slews the well from that tail; a quarter-scale pair at the same density, its gates 0.91 % of VCC apart, sets the -11.2 mV fail-safe shift; a PMOS cuts its divider in standby |
-| gain | ip/gain.sp | IP IN OP ON NBIAS VCC GND | NMOS pair at 20 uA with 13.6 kohm res_high_po loads and a common-mode resistor, gain about 2.7 |
-| comp | ip/comp.sp, layout/comp.py | OP ON CO NBIAS PBIAS VCC GND SB | weak-inversion NMOS pair with diode and cross-coupled PMOS loads (12/1.5 and 21/1.5 um, ratio 1.75) for hysteresis, then a gain stage; an NMOS holds the output stage's gate low in standby |
-| obuf | ip/obuf.sp | CO RO VCC GND OE | tapered chain into 15 pF whose output devices are driven by a NAND and a NOR, so OE low turns both off |
-| enable | ip/enable.sp | RE_N SB OE NBIAS PBIAS VCC GND | RE_N input with TTL thresholds and a long PMOS diode as pull-up; SB after a filter of about 0.2 us that falls at once; OE, which follows RE_N at once while the channel runs and, after standby and at power-up, waits for the bias, for VCC / 3 to pass NBIAS and for a wake timer of about 0.5 us |
+| Cell | Files | Drawn | Ports | Function |
+|---|---|---|---|---|
+| needlerx | ip/needlerx.sp | no (the blocks are) | A B RO RE_N VCC GND | the channel, with estimated wire loads between blocks |
+| atten | ip/atten.sp, layout/atten.py | 70032 um2 | A B XP XN VCC GND SB | 16.2 kohm / 1.8 kohm res_high_po dividers (k = 0.1) to VM, about 0.6 VCC, from a class-AB push-pull follower biased by diode-connected copies of itself; three MIM capacitors in series across each R1, each across two of its six sections and graded by the charge that its tap passes on (2.0, 1.29 and 0.88 pF from the pin, 2 % over that rule for the strips' edge capacitance), so the gain just after a fast step is k within 4 % and no MIM holds more than 3.6 V; in standby the ladder is cut, the NMOS follower's gate held at GND and VM tied to GND by a 40/0.5 um NMOS; drawn with both dividers common-centroid between A and B, the R2 legs joined at one VM star by mirrored straps of equal resistance, and the followers' wells in guard rings |
+| bias | ip/bias.sp, layout/bias.py | 3038 um2 | VCC GND NBIAS PBIAS SB | constant-gm beta multiplier (K = 4, mn2's four units in two isolated p-wells either side of mn1 on one axis, res_high_po R_B, 10 uA at tt) with a start-up leg of about 1 uA; in standby NBIAS, PBIAS and the kick's gate are held off and the leg opened, all released by one edge |
+| preamp | ip/preamp.sp, layout/preamp.py | 9767 um2 | XP XN OP ON NBIAS PBIAS VCC GND SB | NMOS pair at 60 uA with 9.6 kohm res_high_po loads, gain about 4.5, in an isolated p-well that a 5/1 um pair on the same inputs with its own 40 uA drives 0.1 to 0.2 V under the tail node, so a fast common-mode fall slews the well from that tail; a quarter-scale pair at the same density, its gates 0.91 % of VCC apart, sets the -11.2 mV fail-safe shift; a PMOS cuts its divider in standby |
+| gain | ip/gain.sp, layout/gain.py | 1618 um2 | IP IN OP ON NBIAS VCC GND | NMOS pair at 20 uA, four fingers each in a b b a with dummies, with 13.8 kohm res_high_po loads interleaved the same way and a common-mode resistor, gain about 2.7 |
+| comp | ip/comp.sp, layout/comp.py | 1996 um2 | OP ON CO NBIAS PBIAS VCC GND SB | weak-inversion NMOS pair with diode and cross-coupled PMOS loads (12/1.5 and 21/1.5 um, ratio 1.75) for hysteresis, then a gain stage; an NMOS holds the output stage's gate low in standby |
+| obuf | ip/obuf.sp, layout/obuf.py | 1648 um2 | CO RO VCC GND OE | tapered chain into 15 pF whose output devices are driven by a NAND and a NOR, so OE low turns both off |
+| enable | ip/enable.sp, layout/enable.py | 8516 um2 | RE_N SB OE NBIAS PBIAS VCC GND | RE_N input with TTL thresholds and a long PMOS diode as pull-up; SB after a filter of about 0.2 us that falls at once; OE, which follows RE_N at once while the channel runs and, after standby and at power-up, waits for the bias, for VCC / 3 to pass NBIAS and for a wake timer of about 0.5 us |
 
 RO is high when A - B is above VIT+. SB and OE are the enable block's outputs: SB is high in standby and OE high while RO is driven.
 

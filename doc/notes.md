@@ -176,3 +176,33 @@ Figures here come from `signoff sim` runs with the preamplifier and comparator e
 - Drawing the comparator's standby switch first gave KLayout's nsdm.1 (N+ implant spacing 0.35 um against 0.38 um); the switch moved to 0.7 um from the mirror's diffusion. Its single-contact li1 strip sat exactly on the minimum area and is lengthened by 0.12 um.
 - The preamplifier's offset-divider switch adds about 2 kohm to 528 kohm. The fail-safe shift at its input moved from -10.11 to -10.02 mV at its worst point (ss, -40 C, VCC - 0.6 V), inside -13.5 to -9.5 mV.
 - CI took 2679 s in a clean clone with the enable block (commit 411c4cf) against 1597 s before it and a 30-minute aim. Device evaluation is the whole cause: a trip run at tt took 5.3 s of CPU before, 7.2 s with only the standby switches and 11.1 s with the enable block, with the same time points and Newton iterations (ngspice rusage). Three attempts: the trip ramp spans -210 to -20 mV in place of -270 to +30 mV at the same rate (trip points unchanged to 0.01 mV at tt, ss and ff; trip 5918 to 4427 core-seconds); the enable block lost its pull-up on D and its two OE buffers (60 to 52 MOSFETs); the power-up row runs at -7 V only. CI then took 2649 s (commit 0103ddb), still over the aim, and the item stays on signoff/pending. Device bypass (`.option bypass=1`) saved 8 % on one trip run and was not taken.
+
+## Drawing the rest
+
+The attenuator, gain stage, bias, buffer and enable block are drawn by layout/atten.py, gain.py, bias.py, obuf.py and enable.py on layout/draw.py's primitives (the comparator's row, rail and tap-strip class moved there, with a via2 and a cap_mim_m3_1 primitive). Each has its configuration with one row (signoff/atten.toml, gain.toml, bias.toml, obuf.toml, enable.toml), and the channel simulates all seven blocks extracted. Figures here are from `signoff run` of each block's configuration and from `signoff sim signoff/needlerx.toml BENCH --corner tt` runs with the block drawn against its schematic, unless they say otherwise.
+
+- Magic writes one line a finger, so the preamplifier's tail alone was a hundred BSIM4 instances in every channel run, and the drawn attenuator's follower adds 164 more. layout/fold.py folds identical parallel fingers (same nets, model, w, l and junctions) into one instance with m = N and mult = N, which the kit's models read in the mismatch term only, and every configuration simulates that netlist through its `extracted` key (lvs still matches it against the schematic). A trip run at tt took 29 s before and 16 s after with the preamplifier and comparator drawn, with the same trip points within 0.11 mV; with all seven drawn it takes 22.5 s for the nine points.
+- `make layout` extracts each drawn block through layout/extract.toml, a configuration that lists the layouts alone: `signoff extract` on a configuration whose `extracted` file is not yet there refuses to run. A layout that lvs refuses leaves no folded netlist, so no run simulates a stale one.
+
+Attenuator:
+- First lvs merged gp and GND: a GND strap on metal 2 under the switches' ring crossed gp's riser beneath xmp2. The ring's GND now runs on xmsv's source rail to xmp2's guard ring.
+- First drc: xmsl's drain via pad sat 0.13 um from its n-tap ring (m1.2), and a via1 at the VM star merged with a rail via 0.025 um away (via.1a_b). The pad moved and the extra via went.
+- lvs merged a4 and b4 when both MIM-tap straps were given one channel level; they are on levels 0 and 1.
+- The MIM-tap channel was first tied to the MIM column's top, so the planted fault's shorter column drew it through the follower. The channel is now tied to the tracks.
+- XP at first had 8 fF more coupling to VM than XN, since XP's track lay next to VM's. VM's track now lies between them: 13.6 against 11.2 fF.
+- The drawn cell gave 2 RO edges at ss on cm_step (margin -55.6 mV), and so did the schematic without its wire estimates: the estimates had held vr, gn and gp to GND, where the extraction couples gn and gp to VM (26 and 51 fF) and holds less on vr. Two NMOS gate capacitors, xmcn and xmcp (4 x 10/4 um, about 0.47 pF each), hold gn and gp to GND; cm_step gives 0 edges at every corner again and the worst ss sample of cm_step_margin moved from -70.4 to -37.1 mV.
+- Neither the kit's res_high_po model nor Magic's extraction holds a strip's body edges (about 4.7 fF an end), and Magic adds 84 aF/um2 of met4-to-met3 overlap over every capm, which the capm plate should shield. The extracted fast gain was 0.975 (ff) to 1.042 (ss) with the MIMs at the charge rule; with both corrected by hand it was 0.896 at ff. MIMs 4 % larger gave 0.952 to 1.033 corrected but 1.115 extracted at ss, over the row; they are drawn 2 % larger (31.5, 25.2 and 20.8 um), 1.004 to 1.078 extracted (atten_block at the five corners). Both extraction gaps are on signoff/pending as tool items.
+- Schematic (now without wire estimates) against extracted at tt: hf_to_dc_gain 1.077 against 1.005 before the MIMs grew; quiescent current 49.53 uA both; mim_stress 3.608 against 3.587 to 3.596 V; trip points within 0.003 mV; switching_short distortion 12.18 against 13.19 ns.
+- The straps from each leg's R2 to the VM star print 4.6511 ohm each (kit sheet and contact resistances from its Magic technology file); tests/test_atten_straps.py holds the two legs within 0.1 ohm.
+
+Gain stage and bias:
+- The bias's resistor drawn as four 1.41 um strips of the old length, with the mirror in 5 and 4.65 um fingers, ran the reference 5 % high at tt (11.65 against 11.09 uA): the generic res_high_po and the strips' extra heads account for about half, the fingered mp1 and mp2 for the rest; the strips are now 17.97 um each (11.08 uA at tt).
+- With mp1 now two 5/2 fingers, the same shape as the preamplifier's tail copy, the channel's hysteresis at the bus widened by 1.6 mV at tt, 27 C and by 2.0 mV at ss, -40 C, +12 V (23.3 to 25.3 mV); VIT+ moved 0.9 mV towards -30 mV at ss, 125 C, +12 V (-79.2 to -78.3 mV).
+- Schematic against extracted: gain stage equal to 4 digits at every corner; bias within 0.001 uA of iref; channel trip at tt within 0.01 mV; the extracted gain stage adds 0.47 ns to tPHL at +-200 mV (switching_short pwd 12.17 against 11.84 ns).
+- bias_block read the start-up current from a device probe, which an extracted netlist has no name for; it now prints ST's voltage. bias_loop found mn2 by the name xmn2; it now finds it by its nets.
+
+Buffer and enable block:
+- The buffer's first drawing failed met1 spacing (46 KLayout, 224 Magic): via1 pads stacked on a 0.23 um strip are 0.26 wide, leaving 0.015 um notches between pads. A met1 bar as wide as the pads under each via stack, and the RO plate 0.13 um past its outer straps, cleared it.
+- The enable block's first drawing failed ct.4, li.3, li.6 and li.c2 at the ends of its tap strips: mcons placed evenly along a strip fell off the li1, which covers only the licons. The mcons now sit on licon positions.
+- Extracted, the enable block first carried 26.5 fF on X and 42.6 fF on DIS against the 3 and 5 fF estimates, with 8.3 fF from RE_N to X, and tPHZ went from 2.3 to 5.0 ns (tt, 27 C). Causes: the input pull-up chain's X end sat 60 um from the trunks, DIS took a 100 um run across the resistor array, and X's track lay beside RE_N's, which rises as X falls. Fix: the chains end at the trunk side, the filter's strips are turned so the slow node F takes the long run, and static tracks lie between X and RE_N. Now X is 17.0 fF, DIS 31.8 fF and tPHZ 4.2 ns, against 50 ns.
+- Schematic against extracted: the buffer is 0.11 to 0.16 ns slower drawn (2.34 against 2.22 ns at tt, 27 C). The enable block's VIH is 4 to 9 mV higher and its VIL 50 to 65 mV lower. The enable and disable times are about 1.7 x the schematic's, the standby filter 8 to 14 % longer, and enable from standby 0.73 against 0.62 us (tt, 27 C); all far inside their limits.
