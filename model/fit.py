@@ -22,7 +22,7 @@ FIT_VCM = (-7.0, 0.0, 12.0)
 # OP - ON, clear of the trip points (about +-6 to +-13 mV) at both ends
 COMP_SPAN = 0.025
 BAND = 1e9                 # highest frequency of the small-signal fits, Hz
-ATTEN_BAND = 1e8           # the attenuator's: the driver's 5 ns edges, where its mid-band dip lies
+ATTEN_BAND = 5e7           # the attenuator's: its mid-band dip; above it the drawn MIMs lift the gain
 
 HEAD = """{title}
 .include {header}
