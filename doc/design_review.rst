@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up (R1 to R7), the first transistor-level cut was reviewed again through its netlist and records (F1 to F6), the drawn channel was run again as a new user would, with the driver at the specification's minimum of +-200 mV (G1 to G3), and the plan for the receiver enable and standby was reviewed before it was built (M1 to M4). The even edges were then reviewed on the extracted core with mismatch and fast common-mode steps (H1 to H5), and the plan for yield and capacitor stress by a reviewer who had no part in it (N1, N3 to N5; N2 belongs to the drawn attenuator). Each finding names a failing case and the fix made for it. The last column gives the run that covers the fix and its result. "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``. Results of R1 to R7 are from the all-schematic cut (estimated junction areas and wire loads) unless they say extracted; F1 to F6 are from runs with the preamplifier and comparator extracted from their layouts and the attenuator, bias and buffer as schematics, before the gain stage was added. G1 and G2 are from the full run at commit 91b7c3c, with the preamplifier and comparator extracted and the attenuator, bias, gain stage and buffer as schematics. G3 and M1 to M4 are from the full run at commit 0103ddb in a clean clone, with the preamplifier and comparator extracted (both redrawn with their standby switches) and the attenuator, bias, gain stage, buffer and enable block as schematics. H1 to H5 and N1 to N5 are from the full run at commit d912833, with the preamplifier (redrawn with its well follower) and the comparator (redrawn with its longer loads) extracted and the other blocks as schematics.
+The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up (R1 to R7), the first transistor-level cut was reviewed again through its netlist and records (F1 to F6), the drawn channel was run again as a new user would, with the driver at the specification's minimum of +-200 mV (G1 to G3), and the plan for the receiver enable and standby was reviewed before it was built (M1 to M4). The even edges were then reviewed on the extracted core with mismatch and fast common-mode steps (H1 to H5), and the plan for yield and capacitor stress by a reviewer who had no part in it (N1 to N5; N2 was closed by the drawn attenuator). Each finding names a failing case and the fix made for it. The last column gives the run that covers the fix and its result. "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``. Results of R1 to R7 are from the all-schematic cut (estimated junction areas and wire loads) unless they say extracted; F1 to F6 are from runs with the preamplifier and comparator extracted from their layouts and the attenuator, bias and buffer as schematics, before the gain stage was added. G1 and G2 are from the full run at commit 91b7c3c, with the preamplifier and comparator extracted and the attenuator, bias, gain stage and buffer as schematics. G3 and M1 to M4 are from the full run at commit 0103ddb in a clean clone, with the preamplifier and comparator extracted (both redrawn with their standby switches) and the attenuator, bias, gain stage, buffer and enable block as schematics. H1 to H5 and N1, N3 to N5 are from the full run at commit d912833, with the preamplifier (redrawn with its well follower) and the comparator (redrawn with its longer loads) extracted and the other blocks as schematics. G4 and N2 are from the full run at commit f7d4b4d, with all seven blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,11 @@ The plan of the channel was reviewed against the specification and the locked li
      - minor
      - RO is in high impedance until the channel is valid: OE waits for the bias to run (a copy of the reference device against a long pull-up), for VCC / 3 to pass NBIAS (near 3.3 V), for a guard that holds both low below about twice |Vtp|, and then for a wake timer of about 0.5 us, and it stays set until standby.
      - Full run: powerup_no_false_start, 0 edges beyond one clean rise at every corner, -40, 27 and 125 C, -7 V, bus open and driven high, RO into 1 kohm to VCC and to GND (10 us ramp), met; at commit 411c4cf also at +12 V, 0. startup -2.06 to -0.64 us (worst fs, 125 C), met.
+   * - G4
+     - signoff labelled every row of the channel "met on the schematic", because the attenuator, the bias, the gain stage, the buffer and the enable block were schematics with estimated junctions and wire loads.
+     - minor
+     - All five drawn by klayout.db scripts on layout/draw.py's shared primitives, each with drc, lvs and one row in its own configuration, and listed with its layout in the channel's configuration; their schematics hold only kit devices, sized as drawn. Every configuration simulates Magic's extraction with identical parallel fingers folded (layout/fold.py).
+     - ``signoff run`` of signoff/atten.toml (atten_ratio 0.1000 at every corner), gain.toml (gain_stage_gain 1.94 to 3.81), bias.toml (bias_iref 8.41 uA least), obuf.toml (obuf_delay 2.98 ns worst), enable.toml (enable_vih 1.882 V worst): SIGNOFF PASS each, drc 0 and lvs match. Full run at commit f7d4b4d: every row extracted, no row labelled "met on the schematic"; all rows met but pwd_200mv_mismatch and cm_step_margin (signoff/pending), and the model rows, which met at commit 27abde5 (``signoff sim signoff/needlerx.toml model``, five corners) once the attenuator's fit ran to 50 MHz.
    * - M1
      - In standby VM was not driven, so a pin at -7 V pulled VM below GND and turned mn1 on from VCC, and both pins at +12 V drove current into VCC through mn1's p-well.
      - serious
@@ -140,8 +145,13 @@ The plan of the channel was reviewed against the specification and the locked li
    * - N1
      - Three equal MIMs across R1 would let the divider's fast gain sag 36 to 42 % under k, because each inner tap carries about 0.3 pF of strip capacitance.
      - serious
-     - MIMs graded by the charge each tap passes on: 1.93, 1.24 and 0.85 pF from the pin (30.9, 24.7 and 20.4 um squares), with the strips' edge capacitance that the kit's model lacks in the netlist.
-     - Full run: atten_hf_gain 0.967 (ff) to 1.033 (ss) of k, met (0.830 to 0.848 with the two equal MIMs).
+     - MIMs graded by the charge each tap passes on: 1.93, 1.24 and 0.85 pF from the pin (30.9, 24.7 and 20.4 um squares), with the strips' edge capacitance that the kit's model lacks in the netlist. Drawn, 2 % larger (31.5, 25.2 and 20.8 um), since neither the model nor the extraction holds the strips' edges.
+     - Full run at d912833: atten_hf_gain 0.967 (ff) to 1.033 (ss) of k, met (0.830 to 0.848 with the two equal MIMs). Full run at f7d4b4d, attenuator extracted: 1.004 (ff) to 1.078 (ss), met.
+   * - N2
+     - Each leg carries up to 0.56 mA through R2 into VM, so 1 ohm more wiring in one leg's R2-to-VM path moves the centre by about 5 mV at the bus; capacitance-only extraction cannot see it.
+     - serious
+     - Both R2 legs return to one VM star point by mirrored straps, with XP and XN taken at the R1-R2 junctions; layout/atten.py prints each leg's strap resistance from its squares and the kit's sheet and contact resistances.
+     - layout/atten.py: 4.6511 ohm each leg; tests/test_atten_straps.py holds the legs within 0.1 ohm and fails a strap with no via, a missing strip, an upside-down stub or a star 2 um off centre. Full run at commit f7d4b4d: vit_rising -78.3 mV, vit_falling -146.1 mV, met.
    * - N3
      - The planned distortion row with mismatch sampled the wrong corners and temperatures.
      - serious

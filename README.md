@@ -39,74 +39,74 @@ RO is high when A - B is above VIT+. SB and OE are the enable block's outputs: S
 
 ## Results
 
-All figures in this table are from `signoff run signoff/needlerx.toml` at commit d912833, and the clean-clone CI run at commit 068bca3 gave the same figures (SIGNOFF OPEN: pwd_200mv_mismatch and cm_step_margin are missed and on signoff/pending) with the preamplifier and the comparator extracted from their drawn layouts (capacitance only) and the attenuator, bias, gain stage, buffer and enable block as schematics (estimated junction areas and wire loads), over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. Every bench but the enable and standby ones holds RE_N at GND through 1 kohm. The worst figure is the one nearest its limit.
+All figures in this table are from `signoff run signoff/needlerx.toml` at commit f7d4b4d (SIGNOFF FAIL there only because the model bench's attenuator fit failed at ss; pwd_200mv_mismatch and cm_step_margin are missed and on signoff/pending), with every block extracted from its drawn layout (capacitance only, identical parallel fingers folded), except the model rows, which are from `signoff sim signoff/needlerx.toml model --corner tt,ss,ff,sf,fs` at commit 27abde5 once that fit ran to 50 MHz, over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. Every bench but the enable and standby ones holds RE_N at GND through 1 kohm. The worst figure is the one nearest its limit.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| vit_rising | -200 to -30 mV | -78.8 mV | sf, 125 C, +12 V | met, extracted preamp and comp |
-| vit_falling | -200 to -30 mV | -146.1 mV | ff, 125 C, -7 V | met, extracted preamp and comp |
-| hysteresis | at least 15 mV | 23.3 mV | ss, -40 C, +12 V | met, extracted preamp and comp |
-| vit_rising_mismatch | -200 to -30 mV | -73.5 mV | tt, +12 V, sample 30 of 30 | met, extracted preamp and comp |
-| vit_falling_mismatch | -200 to -30 mV | -167.6 mV | ff, -7 V, sample 3 of 30 | met, extracted preamp and comp |
-| hysteresis_mismatch | at least 15 mV | 18.9 mV | ss, +12 V, sample 28 of 30 | met, extracted preamp and comp |
-| iin_12v | at most 1.0 mA | 0.575 mA | ff, -40 C | met, extracted preamp and comp |
-| iin_m7v | at least -0.8 mA | -0.685 mA | ff, -40 C | met, extracted preamp and comp |
-| tplh | at most 50 ns | 19.6 ns | sf, -40 C, -7 V | met, extracted preamp and comp |
-| tphl | at most 50 ns | 20.4 ns | sf, -40 C, +12 V | met, extracted preamp and comp |
-| skew | at most 10 ns | 1.20 ns | fs, 125 C, +12 V | met, extracted preamp and comp |
-| skew_mismatch | at most 10 ns | 1.12 ns | tt, 0 V, sample 2 of 10 | met, extracted preamp and comp |
-| icc | at most 1.5 mA | 0.844 mA | tt, 2.5 V | met, extracted preamp and comp |
-| startup | at most 10 us | -0.64 us | fs, 125 C | met, extracted preamp and comp |
-| startup_mismatch | at most 10 us | -1.20 us | ss, sample 7 of 10 | met, extracted preamp and comp |
-| bias_startup | at most 5 us | 0.75 us | ff, -40 C | met, extracted preamp and comp |
-| receives_typical | 0 errors | 0 of 149 | tt, -7, 0 and +12 V | met, extracted preamp and comp |
-| receives | 0 errors | 0 of 149 | every corner, -7, 0 and +12 V | met, extracted preamp and comp |
-| model_trip_agreement | at most 5 mV | 0.09 mV | fs, -4, +5 and +9 V | met, model against extracted preamp and comp |
-| tplh_20mbps (stretch) | at most 50 ns | 17.3 ns | sf, +12 V | met, extracted preamp and comp |
-| tphl_20mbps (stretch) | at most 50 ns | 18.0 ns | sf, +12 V | met, extracted preamp and comp |
-| skew_20mbps (stretch) | at most 10 ns | 1.19 ns | ff, +12 V | met, extracted preamp and comp |
-| pwd_200mv (own) | at most 20 ns | 16.3 ns | sf, 125 C, -7 V | met, extracted preamp and comp |
-| tplh_200mv (own, stretch) | at most 50 ns | 18.9 ns | sf, -40 C, -7 V | met, extracted preamp and comp |
-| tphl_200mv (own, stretch) | at most 50 ns | 32.2 ns | sf, 125 C, -7 V | met, extracted preamp and comp |
-| trip_edges (own) | exactly 2 RO edges | 2 | every corner, temperature and common mode | met, extracted preamp and comp |
-| bias_loop_gain (own) | at most 0.8 | 0.640 | ff, 125 C | met, schematic (the bias alone) |
-| bias_reference (own) | at least 5 uA | 7.35 uA | sf, -40 C | met, extracted preamp and comp |
-| bias_kick (own) | at least 5 uA | 7.35 uA | sf, -40 C | met, schematic (the bias with its loads) |
-| model_vit_rising (own) | -200 to -30 mV | -80.9 mV | ss, -7 to +12 V | met, model |
-| model_vit_falling (own) | -200 to -30 mV | -134.6 mV | ff, -7 to +12 V | met, model |
-| model_delay_agreement (own) | at most 10 % | 3.9 % | ff | met, model against extracted preamp and comp |
-| model_pwd_200mv_agreement (own) | at most 3 ns | 1.00 ns | ff | met, model against extracted preamp and comp |
-| model_eye_200mv_height (own, stretch) | at least 300 mV | 391.1 mV | sf | met, model |
-| model_eye_200mv_width (own, stretch) | at least 0.5 UI | 0.86 UI | sf | met, model |
-| model_eye_1v5_height (own, stretch) | at least 2250 mV | 2989 mV | ff | met, model |
-| model_eye_1v5_width (own, stretch) | at least 0.8 UI | 0.99 UI | ff | met, model |
-| tpzh (own) | at most 50 ns | 6.03 ns | ss, 125 C | met, extracted preamp and comp |
-| tpzl (own) | at most 50 ns | 6.73 ns | ss, 125 C | met, extracted preamp and comp |
-| tphz (own) | at most 50 ns | 3.66 ns | ss, 125 C | met, extracted preamp and comp |
-| tplz (own) | at most 50 ns | 3.89 ns | ss, 125 C | met, extracted preamp and comp |
-| standby_filter_short (own) | no standby after a 60 ns pulse | none | every corner and temperature | met, extracted preamp and comp |
-| standby_filter (own) | 60 to 300 ns | 251 ns (138 ns least) | ss, 125 C | met, extracted preamp and comp |
-| enable_from_standby (own) | at most 2 us | 0.98 us | ss, 125 C, -7 V | met, extracted preamp and comp |
-| wake_no_false_start (own) | 0 RO edges beyond one clean move | 0 | every corner, temperature, -7 and +12 V | met, extracted preamp and comp |
-| powerup_no_false_start (own) | 0 RO edges beyond one clean rise | 0 | every corner and temperature, -7 V | met, extracted preamp and comp |
-| icc_standby (own) | at most 1 uA | 0.826 uA | sf, 125 C | met, extracted preamp and comp |
-| ro_leakage (own) | at most 1 uA | 0.037 uA | sf, 125 C | met, extracted preamp and comp |
-| iin_12v_standby (own) | at most 1.0 mA | 0.802 mA | ff, -40 C | met, extracted preamp and comp |
-| iin_m7v_standby (own) | at least -0.8 mA | -0.468 mA | ff, -40 C | met, extracted preamp and comp |
-| iin_12v_unpowered (own) | at most 1.0 mA | 0.751 mA | ff, -40 C | met, extracted preamp and comp, without placed well diodes (signoff/pending) |
-| iin_m7v_unpowered (own) | at least -0.8 mA | -0.415 mA | ff, -40 C | met, extracted preamp and comp, without placed well diodes (signoff/pending) |
-| ren_vih (own) | at most 2.0 V | 1.88 V | ff, -40 C | met, extracted preamp and comp |
-| ren_vil (own) | at least 0.8 V | 1.20 V | sf, 125 C | met, extracted preamp and comp |
-| hysteresis_3sigma (own) | mean less three sigma at least 15 mV | 15.19 mV | ss, +12 V, 30 samples | met, extracted preamp and comp |
-| vit_rising_3sigma (own) | mean plus and less three sigma within -200 to -30 mV | -63.2 mV | tt, -7 V, 30 samples | met, extracted preamp and comp |
-| vit_falling_3sigma (own) | mean plus and less three sigma within -200 to -30 mV | -169.8 mV | ff, -7 V, 30 samples | met, extracted preamp and comp |
-| pwd_200mv_mismatch (own) | mean plus three sigma at most 20 ns | 22.89 ns | sf, 125 C, -7 V, 30 samples | missed, extracted preamp and comp (signoff/pending) |
-| cm_step (own) | no RO edge | 0 | every corner, +-200 mV | met, extracted preamp and comp |
-| cm_step_margin (own) | above 0 mV | -39.6 mV | ss, sample 1 of 10 | missed, extracted preamp and comp (signoff/pending) |
-| atten_hf_gain (own) | 0.9 to 1.1 of k | 1.033 (0.967 least) | ss (ff) | met, extracted preamp |
-| mim_stress (own) | at most 5.0 V | 3.60 V | ss, 125 C, standby, a pin at +12 V | met, extracted preamp |
+| vit_rising | -200 to -30 mV | -78.3 mV | ss, 125 C, +12 V | met, extracted |
+| vit_falling | -200 to -30 mV | -146.1 mV | ff, 125 C, -7 V | met, extracted |
+| hysteresis | at least 15 mV | 25.3 mV | ss, -40 C, +12 V | met, extracted |
+| vit_rising_mismatch | -200 to -30 mV | -71.9 mV | ss, +12 V, sample 16 | met, extracted |
+| vit_falling_mismatch | -200 to -30 mV | -159.3 mV | ff, +12 V, sample 19 | met, extracted |
+| hysteresis_mismatch | at least 15 mV | 22.0 mV | ss, +12 V, sample 15 | met, extracted |
+| iin_12v | at most 1.0 mA | 0.574 mA | ff, -40 C | met, extracted |
+| iin_m7v | at least -0.8 mA | -0.685 mA | ff, -40 C | met, extracted |
+| tplh | at most 50 ns | 19.1 ns | sf, -40 C, -7 V | met, extracted |
+| tphl | at most 50 ns | 19.9 ns | sf, -40 C, +12 V | met, extracted |
+| skew | at most 10 ns | 1.22 ns | fs, -40 C, 0 V | met, extracted |
+| skew_mismatch | at most 10 ns | 1.23 ns | tt, 0 V, sample 6 | met, extracted |
+| icc | at most 1.5 mA | 0.837 mA | tt, +2.5 V | met, extracted |
+| startup | at most 10 us | -0.660 us | fs, 125 C | met, extracted |
+| startup_mismatch | at most 10 us | -1.37 us | ss, sample 8 | met, extracted |
+| bias_startup | at most 5 us | 0.619 us | ff, -40 C | met, extracted |
+| receives_typical | 0 errors | 0 of 149 | tt, -7, 0 and +12 V | met, extracted |
+| receives | 0 errors | 0 of 149 | every corner, -7, 0 and +12 V | met, extracted |
+| model_trip_agreement | at most 5 mV | 0.099 mV | fs, -4, +5 and +9 V | met, model against extracted blocks |
+| tplh_20mbps (stretch) | at most 50 ns | 17.4 ns | ss, +12 V | met, extracted |
+| tphl_20mbps (stretch) | at most 50 ns | 18.2 ns | ss, +12 V | met, extracted |
+| skew_20mbps (stretch) | at most 10 ns | 1.11 ns | ff, +12 V | met, extracted |
+| pwd_200mv (own) | at most 20 ns | 15.8 ns | sf, 125 C, -7 V | met, extracted |
+| tplh_200mv (own, stretch) | at most 50 ns | 18.5 ns | sf, -40 C, -7 V | met, extracted |
+| tphl_200mv (own, stretch) | at most 50 ns | 31.6 ns | sf, 125 C, -7 V | met, extracted |
+| trip_edges (own) | exactly 2 RO edges | 2 | every corner, temperature and common mode | met, extracted |
+| bias_loop_gain (own) | at most 0.8 | 0.634 | ff, 125 C | met, extracted |
+| bias_reference (own) | at least 5 uA | 7.63 uA | sf, -40 C | met, extracted |
+| bias_kick (own) | at least 5 uA | 7.63 uA | sf, -40 C | met, extracted |
+| model_vit_rising (own) | -200 to -30 mV | -78.8 mV | ss, -7 to +12 V | met, model |
+| model_vit_falling (own) | -200 to -30 mV | -134.7 mV | ff, -7 to +12 V | met, model |
+| model_delay_agreement (own) | at most 10 % | 4.53 % | ff | met, model against extracted blocks |
+| model_pwd_200mv_agreement (own) | at most 3 ns | 1.13 ns | ff | met, model against extracted blocks |
+| model_eye_200mv_height (own, stretch) | at least 300 mV | 391.2 mV | sf | met, model |
+| model_eye_200mv_width (own, stretch) | at least 0.5 UI | 0.862 UI | sf | met, model |
+| model_eye_1v5_height (own, stretch) | at least 2250 mV | 2989 mV | tt | met, model |
+| model_eye_1v5_width (own, stretch) | at least 0.8 UI | 0.990 UI | ff | met, model |
+| tpzh (own) | at most 50 ns | 9.12 ns | ss, 125 C | met, extracted |
+| tpzl (own) | at most 50 ns | 9.92 ns | ss, 125 C | met, extracted |
+| tphz (own) | at most 50 ns | 5.63 ns | ss, 125 C | met, extracted |
+| tplz (own) | at most 50 ns | 5.84 ns | ss, 125 C | met, extracted |
+| standby_filter_short (own) | no standby after a 60 ns pulse | none | every corner and temperature | met, extracted |
+| standby_filter (own) | 60 to 300 ns | 279.5 ns (157.9 ns least) | ss, 125 C | met, extracted |
+| enable_from_standby (own) | at most 2 us | 1.13 us | ss, 125 C, -7 V | met, extracted |
+| wake_no_false_start (own) | 0 RO edges beyond one clean move | 0 | every corner, temperature, -7 and +12 V | met, extracted |
+| powerup_no_false_start (own) | 0 RO edges beyond one clean rise | 0 | every corner and temperature, -7 V | met, extracted |
+| icc_standby (own) | at most 1 uA | 0.966 uA | sf, 125 C | met, extracted |
+| ro_leakage (own) | at most 1 uA | 0.058 uA | sf, 125 C | met, extracted |
+| iin_12v_standby (own) | at most 1.0 mA | 0.802 mA | ff, -40 C | met, extracted |
+| iin_m7v_standby (own) | at least -0.8 mA | -0.468 mA | ff, -40 C | met, extracted |
+| iin_12v_unpowered (own) | at most 1.0 mA | 0.750 mA | ff, -40 C | met, extracted, without placed well diodes (signoff/pending) |
+| iin_m7v_unpowered (own) | at least -0.8 mA | -0.416 mA | ff, -40 C | met, extracted, without placed well diodes (signoff/pending) |
+| ren_vih (own) | at most 2.0 V | 1.88 V | ff, -40 C | met, extracted |
+| ren_vil (own) | at least 0.8 V | 1.15 V | ss, 125 C | met, extracted |
+| hysteresis_3sigma (own) | mean less three sigma at least 15 mV | 17.63 mV | ss, +12 V, 30 samples | met, extracted |
+| vit_rising_3sigma (own) | mean plus and less three sigma within -200 to -30 mV | -63.96 mV | tt, +12 V, 30 samples | met, extracted |
+| vit_falling_3sigma (own) | mean plus and less three sigma within -200 to -30 mV | -168.24 mV | ff, -7 V, 30 samples | met, extracted |
+| pwd_200mv_mismatch (own) | mean plus three sigma at most 20 ns | 21.49 ns | sf, 125 C, -7 V, 30 samples | missed, extracted (signoff/pending) |
+| cm_step (own) | no RO edge | 0 | every corner, +-200 mV | met, extracted |
+| cm_step_margin (own) | above 0 mV | -40.9 mV | ss, -200 mV, sample 3 | missed, extracted (signoff/pending) |
+| atten_hf_gain (own) | 0.9 to 1.1 of k | 1.078 (1.004 least) | ss (ff) | met, extracted |
+| mim_stress (own) | at most 5.0 V | 3.60 V | ss, 125 C | met, extracted |
 
-The start-up times run from the instant VCC crosses 4.5 V, so a negative figure means RO was already high and stayed high before then; RO now waits in high impedance until VCC has passed about 3.3 V and the wake timer has run, so these figures sit nearer 0 than the -4.09 us before the enable block. The mismatch samples change with each netlist change: with the same design, the hysteresis's sample sigma at ss, +12 V was 2.14 mV at the fixed seeds and 3.12 mV once the divider's new devices had changed the netlist (schematic runs, doc/notes.md), so the three-sigma rows beside the mismatch rows hold the design to its mean and sigma, not to one draw's worst sample. The wider hysteresis that hysteresis_3sigma needs at ss widens the window at every corner, so vit_rising lost 5.8 mV of margin (-84.5 to -78.8 mV) and vit_falling_mismatch 6.3 mV (-161.3 to -167.6 mV), more than the 5 mV kept for each locked row; both are met, and the loss is on signoff/pending. When the driver releases the bus after a low bit, RO settles high 63.1 ns (ff, 27 C) to 71.5 ns (sf, -40 C) after the release reaches the pins (`make datasheet-runs`: release_low at the five corners and -40, 27 and 125 C, extracted preamp and comp, 0 V common mode); this case is recorded in the datasheet, not a row.
+The start-up times run from the instant VCC crosses 4.5 V, so a negative figure means RO was already high and stayed high before then; RO now waits in high impedance until VCC has passed about 3.3 V and the wake timer has run, so these figures sit nearer 0 than the -4.09 us before the enable block. The mismatch samples change with each netlist change: with the same design, the hysteresis's sample sigma at ss, +12 V was 2.14 mV at the fixed seeds and 3.12 mV once the divider's new devices had changed the netlist (schematic runs, doc/notes.md), so the three-sigma rows beside the mismatch rows hold the design to its mean and sigma, not to one draw's worst sample. The wider hysteresis that hysteresis_3sigma needs at ss widens the window at every corner, so vit_rising has lost 6.2 mV of margin since before that change (-84.5 to -78.3 mV, of which 0.9 mV came with the drawn bias), more than the 5 mV kept for each locked row; it is met, and the loss is on signoff/pending. vit_falling_mismatch, which had lost 6.3 mV, is back at -159.3 mV with the blocks drawn. When the driver releases the bus after a low bit, RO settles high 63.1 ns (ff, 27 C) to 71.5 ns (sf, -40 C) after the release reaches the pins (`make datasheet-runs`: release_low at the five corners and -40, 27 and 125 C, extracted preamp and comp, 0 V common mode); this case is recorded in the datasheet, not a row.
 
 The rows marked own are the project's rows in signoff/needlerx.toml. The trip ramp must give exactly one fall and one rise of RO (no chatter). The beta multiplier's return ratio, from an AC run with the loop broken at the gate of mn2 and its operating point held, must peak at 0.8 or less. The reference current must reach 5 uA at the end of the start-up record (bias_startup settles against its own last value, so a reference that never starts would pass it) and after bias_kick lets the core go from its zero-current state with VCC up, which only the start-up leg can leave. The model's own trip points must lie in the specification's window at every corner over -7 to +12 V, and its eye openings are printed as stretch rows.
 
@@ -114,10 +114,10 @@ At the specification's minimum of +-200 mV at the pins (switching bench with the
 
 | Input at the pins | tPLH | tPHL | Skew or distortion | Source |
 |---|---|---|---|---|
-| +-1.5 V | 12.8 to 19.6 ns | 13.9 to 20.4 ns | 0.69 to 1.20 ns | full run, extracted preamp and comp |
-| +-200 mV | 12.6 to 18.9 ns | 24.8 to 32.2 ns | 8.7 to 16.3 ns | full run, extracted preamp and comp |
+| +-1.5 V | 12.6 to 19.1 ns | 13.7 to 19.9 ns | 0.66 to 1.22 ns | full run at f7d4b4d, every block extracted |
+| +-200 mV | 12.6 to 18.5 ns | 24.6 to 31.6 ns | 8.6 to 15.8 ns | full run at f7d4b4d, every block extracted |
 
-With mismatch (pwd_200mv_mismatch: 30 samples on an 11-bit pattern at ff and sf, 125 C, -7 V) the distortion's mean plus three sigma is 22.89 ns at sf (mean 16.89 ns, sigma 2.00 ns) and 20.58 ns at ff, over the 20 ns line; it is on signoff/pending. The bus common mode stepping -7 V to +12 V and back in 19 ns with +-200 mV held gives no RO edge at any corner (cm_step); GP - GN, read from zero, keeps 45 to 82 mV at ff but goes 25 to 40 mV the wrong way at ss while the comparator's hysteresis holds RO (cm_step_margin, on signoff/pending). The channel drew 43.8 ns of distortion at +-200 mV before the gain stage, the compensated divider and the faster preamplifier (doc/notes.md gives the analysis and each attempt).
+With mismatch (pwd_200mv_mismatch: 30 samples on an 11-bit pattern at ff and sf, 125 C, -7 V) the distortion's mean plus three sigma is 21.49 ns at sf (mean 16.29 ns, sigma 1.73 ns), over the 20 ns line, and 19.54 ns at ff; it is on signoff/pending. The bus common mode stepping -7 V to +12 V and back in 19 ns with +-200 mV held gives no RO edge at any corner (cm_step); GP - GN, read from zero, keeps 7 to 20 mV at ff but goes 26 to 41 mV the wrong way at ss while the comparator's hysteresis holds RO (cm_step_margin, on signoff/pending); the drawn attenuator couples the follower's gates to VM, and two gate capacitors on them keep RO steady (doc/notes.md). The channel drew 43.8 ns of distortion at +-200 mV before the gain stage, the compensated divider and the faster preamplifier (doc/notes.md gives the analysis and each attempt).
 
 ### Model
 
@@ -148,47 +148,65 @@ Figures from `signoff run signoff/needlerx.toml` at commit d912833 (model bench,
 
 ### Planted faults
 
-Each is a patch that signoff applies to a copy of the project, whose first lines say it is a deliberate test bug.
+Each is a patch that signoff applies to a copy of the project, whose first lines say it is a deliberate test bug. A fault in a drawn block changes its script and its schematic alike, or its script alone where lvs is to catch it, and `make layout` redraws and extracts the copy.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/comp_drain_via.patch | a via takes the comparator pair's d1 rail to the d2 trunk | lvs of signoff/comp.toml |
 | tests/faults/offset_divider_length.patch | the offset divider's rd2 drawn and netlisted at 1.98 um for 19.8 um | failsafe_shift of signoff/preamp.toml: the shift falls to about -1.7 mV at tt |
-| tests/faults/mim_two_caps.patch | the divider's chain back to two equal 17.6 um MIMs a leg | mim_stress: 6.13 to 6.38 V on the MIM nearest the pin through the 5 ns common-mode step |
-| tests/faults/kick_gate_gnd.patch | the start-up kick's gate on GND, so it can never turn on | bias_kick |
-| tests/faults/bias_kick_off.patch | the start-up pull-up chain's drain on PBIAS instead of ST | bias_reference |
-| tests/faults/standby_filter_cap.patch | the standby filter's capacitor drawn at a tenth of its 0.5 pF | standby_filter_short: a 60 ns pulse on RE_N enters standby |
+| tests/faults/mim_two_caps.patch | the divider's chain back to two equal 17.6 um MIMs a leg, drawn and netlisted | mim_stress: 6.04 to 6.25 V on the MIM nearest the pin (tt, ss and ff, extracted) |
+| tests/faults/kick_gate_gnd.patch | the start-up kick's gate on GND, drawn and netlisted, so it can never turn on | bias_kick |
+| tests/faults/bias_kick_off.patch | the start-up pull-up chain's drain on PBIAS instead of ST, drawn and netlisted | bias_reference |
+| tests/faults/standby_filter_cap.patch | the standby filter's capacitor drawn and netlisted at a tenth of its 0.5 pF | standby_filter_short: a 60 ns pulse on RE_N enters standby |
+| tests/faults/obuf_oe_via.patch | the via onto the buffer's last OE stub left out of the drawing | lvs of signoff/obuf.toml: xpi's gate open |
 
 ### Drawn blocks
 
-Each drawn block has its own configuration of kind analog, with drc (the kit's KLayout deck and Magic's full rules), lvs and one row on the block alone. Figures are from `signoff run signoff/preamp.toml` and `signoff run signoff/comp.toml`, extracted, at the five corners and -40, 27 and 125 C, without mismatch.
+Each block is drawn by a short klayout.db script on the primitives in layout/draw.py and has its own configuration of kind analog, with drc (the kit's KLayout deck and Magic's full rules), lvs and one row on the block alone. Figures are from `signoff run signoff/BLOCK.toml` at commit f7d4b4d, extracted, at the five corners and -40, 27 and 125 C, without mismatch; each ends in SIGNOFF PASS. Every configuration simulates Magic's extraction with identical parallel fingers folded into one instance (layout/fold.py), which halves a channel run's time.
 
 | Block | Layout | Area | Wiring capacitance | drc, lvs | Row | Worst figure | Status |
 |---|---|---|---|---|---|---|---|
-| preamp | layout/preamp.py | 9767 um2 | 1441 fF | 0 errors, match | failsafe_shift, -13.5 to -9.5 mV at its input | -9.87 mV (ss, -40 C, input common mode VCC - 0.6 V) | met, extracted |
-| comp | layout/comp.py | 1996 um2 | 183 fF | 0 errors, match | comp_hysteresis, 24 to 100 mV at its input | 38.1 mV (sf, -40 C) | met, extracted |
+| atten | layout/atten.py | 70032 um2 | 1702 fF | 0 errors, match | atten_ratio, k within 0.098 to 0.102 | 0.1000 at every corner | met, extracted |
+| preamp | layout/preamp.py | 9767 um2 | 1441 fF | 0 errors, match | failsafe_shift, -13.5 to -9.5 mV at its input | -9.85 mV (ss, -40 C, input common mode VCC - 0.6 V) | met, extracted |
+| gain | layout/gain.py | 1618 um2 | 53 fF | 0 errors, match | gain_stage_gain, 1.7 to 4.5 | 1.94 (ff, 125 C); 3.81 at ss, -40 C | met, extracted |
+| comp | layout/comp.py | 1996 um2 | 183 fF | 0 errors, match | comp_hysteresis, 24 to 100 mV at its input | 38.4 mV (sf, -40 C) | met, extracted |
+| bias | layout/bias.py | 3038 um2 | 297 fF | 0 errors, match | bias_iref, at least 5 uA | 8.41 uA (sf, -40 C) | met, extracted |
+| obuf | layout/obuf.py | 1648 um2 | 197 fF | 0 errors, match | obuf_delay, at most 8 ns into 15 pF | 2.98 ns (ss, 125 C) | met, extracted |
+| enable | layout/enable.py | 8516 um2 | 589 fF | 0 errors, match | enable_vih, at most 2.0 V | 1.882 V (ff, -40 C) | met, extracted |
 
-Most of the preamplifier's wiring capacitance is its two isolated p-wells to VCC (378 fF on SR, the well follower's node, and 101 fF on SA). XP and XN are drawn as one shape turned half a turn about the pair's centre and carry 58.18 and 58.19 fF (`signoff run signoff/preamp.toml`). The tail mirror, 100 fingers of 0.5 um, is drawn in two rows that mirror each other about one centroid, and the loads are 2.85 um strips, since their mismatch is the largest term of the threshold spread. The comparator's block row sits behind the gain stage: 15 mV at the bus and 4.5 mV for three sigma of mismatch is 24 mV at its input through k = 0.1, a preamplifier gain of 4.5 and a gain stage of 2.7, and above 100 mV VIT- would leave -200 mV with a centre at -135 mV and 25 mV of mismatch (signoff/comp.toml).
+The attenuator's two dividers are one array of 48 strips with a dummy at each end: the left half in quads a b b a, each holding a section of A and one of B, the right half its mirror with A and B swapped, so each leg's R1 and R2 centre on the middle of the array. Both R2 legs reach one VM star by mirrored straps; layout/atten.py prints each leg's strap resistance from its squares and the kit's sheet and contact resistances, 4.6511 ohm each, which tests/test_atten_straps.py holds within 0.1 ohm. The graded MIMs of A and B are drawn alike, one column a leg, and XP and XN leave with the VM track between them. The followers sit in their own wells, the NMOS in isolated p-wells inside the deep n-well ring and the PMOS in n-wells with p+ guard rings. The gain stage's pair is four fingers each in a b b a with dummies and its loads two strips each interleaved the same way; the bias core's mn2 is four units of mn1 in two isolated p-wells either side of mn1 on one axis, so both centroids lie on mn1's gate. Most of the preamplifier's wiring capacitance is its two isolated p-wells to VCC (378 fF on SR, the well follower's node, and 101 fF on SA); XP and XN carry 58.18 and 58.19 fF. The comparator's block row sits behind the gain stage: 15 mV at the bus and 4.5 mV for three sigma of mismatch is 24 mV at its input through k = 0.1, a preamplifier gain of 4.5 and a gain stage of 2.7, and above 100 mV VIT- would leave -200 mV with a centre at -135 mV and 25 mV of mismatch (signoff/comp.toml).
 
-![preamplifier layout](layout/preamp.png) ![comparator layout](layout/comp.png)
+![attenuator layout](layout/atten.png)
+
+![preamplifier layout](layout/preamp.png) ![comparator layout](layout/comp.png) ![gain stage layout](layout/gain.png)
+
+![bias layout](layout/bias.png) ![buffer layout](layout/obuf.png) ![enable block layout](layout/enable.png)
 
 ### Extracted against schematic
 
-At the worst corner of each row at commit 91b7c3c, before the enable block, from that commit's full run (extracted preamp and comp) and from `signoff sim signoff/needlerx.toml trip switching --corner ss,ff,sf --samples 0 --schematic` (the drawn blocks' schematics, which carry no internal wire loads; the channel's wire loads between blocks stay in both).
+Worst figure of each row from the full run at commit f7d4b4d (every block extracted) and from `signoff sim signoff/needlerx.toml trip switching switching_short enable wake cm_step atten_block mim_stress iin ren_thresholds --schematic --samples 0` at the same commit (every block's schematic, which holds only kit devices and no wiring of its own; the channel's wire loads between blocks stay in both). Margins that moved by more than 5 mV or 5 ns are explained in doc/notes.md.
 
-| Figure | Where | Extracted | Schematic |
-|---|---|---|---|
-| VIT+ | ss, 125 C, +12 V | -85.8 mV | -85.9 mV |
-| VIT- | ff, 125 C, -7 V | -145.2 mV | -145.1 mV |
-| hysteresis | ss, -40 C, +12 V | 19.1 mV | 20.5 mV |
-| tPLH | sf, -40 C, +12 V | 17.7 ns | 15.9 ns |
-| tPHL | sf, -40 C, +12 V | 18.5 ns | 16.7 ns |
-| skew | ff, 125 C, +12 V | 1.20 ns | 1.09 ns |
-| distortion at +-200 mV | sf, 125 C, -7 V | 17.3 ns | 15.5 ns |
+| Figure | Limit | Extracted | Schematic | Margin lost drawn |
+|---|---|---|---|---|
+| VIT+ | at most -30 mV | -78.3 mV (ss, 125 C, +12 V) | -78.0 mV | none |
+| VIT- | at least -200 mV | -146.1 mV (ff, 125 C, -7 V) | -146.4 mV | none |
+| hysteresis | at least 15 mV | 25.3 mV (ss, -40 C, +12 V) | 26.2 mV | 0.9 mV |
+| tPLH | at most 50 ns | 19.1 ns (sf, -40 C) | 17.2 ns | 1.9 ns |
+| tPHL | at most 50 ns | 19.9 ns (sf, -40 C, +12 V) | 17.8 ns | 2.2 ns |
+| skew | at most 10 ns | 1.22 ns | 0.98 ns | 0.24 ns |
+| distortion at +-200 mV | at most 20 ns | 15.8 ns (sf, 125 C, -7 V) | 11.7 ns | 4.1 ns |
+| tPHL at +-200 mV (stretch) | at most 50 ns | 31.6 ns (sf, 125 C) | 25.5 ns | 6.1 ns |
+| tPZH, tPZL | at most 50 ns | 9.1, 9.9 ns (ss, 125 C) | 5.6, 6.2 ns | 3.5, 3.7 ns |
+| standby filter | 60 to 300 ns | 279.5 ns (ss, 125 C) | 248.8 ns | 30.7 ns |
+| enable from standby | at most 2 us | 1.13 us (ss, 125 C, -7 V) | 0.92 us | 0.21 us |
+| VIL of RE_N | at least 0.8 V | 1.152 V (ss, 125 C) | 1.210 V (sf, 125 C) | 58 mV |
+| VIH of RE_N | at most 2.0 V | 1.882 V (ff, -40 C) | 1.878 V | 4 mV |
+| divider's fast gain | 0.9 to 1.1 of k | 1.004 to 1.078 | 1.091 to 1.167 | missed on the schematic |
+| MIM stress | at most 5.0 V | 3.60 V | 3.62 V | none |
 
-The divider no longer has a node time constant of its own: at tt the model fits it up to 100 MHz as k (1 + 8.5 ns s + 11.6 ns2 s2) / (1 + 8.9 ns s + 10.0 ns2 s2), the graded chain's dip of about 3 % between 5 and 10 ns after a step (params.json of the full run's model bench at commit d912833).
+The divider no longer has a node time constant of its own: the model fits its response up to 50 MHz with two zeros and two poles, the graded chain's dip of about 2 % between 5 and 10 ns after a step; above that the drawn MIMs lift the gain (1.07 at 100 MHz at tt, 1.15 at ss), which a two-pole fit up to 100 MHz could not follow at ss.
 
-What is not built yet, and every row not met, is listed in signoff/pending, which `make check` prints. It holds: the unpowered input-current rows, which run without the kit's well diodes placed at VM because they stop ngspice there (doc/notes.md); the preamplifier's schematic, which can't carry its p-well junction since lvs refuses it (a tool: item); pwd_200mv_mismatch and cm_step_margin, missed with their best figures and analysis; the margin that vit_rising and vit_falling_mismatch lost to the wider hysteresis; and the CI time, which is over its 30-minute aim.
+What is not built yet, and every row not met, is listed in signoff/pending, which `make check` prints. It holds: the unpowered input-current rows, which run without the kit's well diodes placed at VM because they stop ngspice there (doc/notes.md); the preamplifier's and the attenuator's schematics, which can't carry their well junctions since lvs refuses them, the strips' edge capacitance that neither the kit's model nor Magic holds, and the met4-to-met3 overlap that Magic adds over each MIM (tool: items); pwd_200mv_mismatch and cm_step_margin, missed with their best figures and analysis; the margin that vit_rising lost to the wider hysteresis; the kit notes' stale figures; and the CI time, which is over its 30-minute aim.
 
 ## Use
 

@@ -206,3 +206,9 @@ Buffer and enable block:
 - The enable block's first drawing failed ct.4, li.3, li.6 and li.c2 at the ends of its tap strips: mcons placed evenly along a strip fell off the li1, which covers only the licons. The mcons now sit on licon positions.
 - Extracted, the enable block first carried 26.5 fF on X and 42.6 fF on DIS against the 3 and 5 fF estimates, with 8.3 fF from RE_N to X, and tPHZ went from 2.3 to 5.0 ns (tt, 27 C). Causes: the input pull-up chain's X end sat 60 um from the trunks, DIS took a 100 um run across the resistor array, and X's track lay beside RE_N's, which rises as X falls. Fix: the chains end at the trunk side, the filter's strips are turned so the slow node F takes the long run, and static tracks lie between X and RE_N. Now X is 17.0 fF, DIS 31.8 fF and tPHZ 4.2 ns, against 50 ns.
 - Schematic against extracted: the buffer is 0.11 to 0.16 ns slower drawn (2.34 against 2.22 ns at tt, 27 C). The enable block's VIH is 4 to 9 mV higher and its VIL 50 to 65 mV lower. The enable and disable times are about 1.7 x the schematic's, the standby filter 8 to 14 % longer, and enable from standby 0.73 against 0.62 us (tt, 27 C); all far inside their limits.
+
+Extracted against schematic, whole channel (full run at f7d4b4d against `signoff sim signoff/needlerx.toml ... --schematic --samples 0` at the same commit; the schematics now hold no wiring of their own, so the difference is every block's drawn wiring):
+- tPHL at +-200 mV is 31.6 ns extracted against 25.5 ns on the schematic (sf, 125 C), and the distortion 15.8 against 11.7 ns: the slow fall runs through every linear stage's load, and each stage's drawn wiring (OP and ON, GP and GN, d1 and d2, and XP and XN from the divider) adds to it. The row is a stretch row at 50 ns; the distortion keeps 4.2 ns to its 20 ns line.
+- The standby filter's time is 279.5 ns extracted against 248.8 ns (ss, 125 C), 20.5 ns under its 300 ns line: the filter's slow node F took the long run across the resistor array, so its extra wiring adds to the 0.5 pF MIM, and DIS drives the 465 kohm string through its own 31.8 fF. Enable from standby follows the wake timer's node T and the supply guard, 1.13 against 0.92 us, 0.87 us under 2 us.
+- RE_N's VIL is 58 mV lower extracted (1.152 V at ss, 125 C against 1.210 V at sf, 125 C): X carries 17 fF of wiring, 8 fF of it from RE_N, which adds to the weak path's hysteresis in standby. It keeps 352 mV over 0.8 V.
+- The divider's fast gain on the schematic, with no wiring at the taps, is 1.091 to 1.167 of k and misses the row's 1.1; extracted, the taps' wiring and the wells' junctions bring it to 1.004 to 1.078. The MIM sizes are set for the drawn cell, whose node capacitance the schematic cannot carry (lvs refuses ideal capacitors).
