@@ -157,14 +157,5 @@ def draw(name="comp"):
     return c
 
 
-def main(argv):
-    if len(argv) < 2:
-        sys.exit("usage: comp.py OUT.gds [--png PATH]")
-    c = draw()
-    c.ly.write(argv[1])
-    if "--png" in argv:
-        d.write_png(c.ly, c.top, argv[argv.index("--png") + 1], width=240)
-
-
 if __name__ == "__main__":
-    main(sys.argv)
+    d.main(sys.argv, draw, png_width=240)

@@ -1,3 +1,5 @@
+import os
+import sys
 import zlib
 
 import klayout.db as db
@@ -459,3 +461,13 @@ def mim(cell, x, y, w, l):
         via2(cell, xb, v)
     bot = box(cell, "met2", xb - 0.2, min(ys) - 0.15, xb + 0.2, max(ys) + 0.15)
     return {"top": top, "bot": bot}
+
+
+def main(argv, draw, png_width):
+    """A block script's command line, `CELL.py OUT.gds [--png PATH]`: draw() returns a Cell."""
+    if len(argv) < 2:
+        sys.exit(f"usage: {os.path.basename(argv[0])} OUT.gds [--png PATH]")
+    c = draw()
+    c.ly.write(argv[1])
+    if "--png" in argv:
+        write_png(c.ly, c.top, argv[argv.index("--png") + 1], width=png_width)

@@ -133,14 +133,5 @@ def draw(name="obuf"):
     return c
 
 
-def main(argv):
-    if len(argv) < 2:
-        sys.exit("usage: obuf.py OUT.gds [--png PATH]")
-    c = draw()
-    c.ly.write(argv[1])
-    if "--png" in argv:
-        d.write_png(c.ly, c.top, argv[argv.index("--png") + 1], width=480)
-
-
 if __name__ == "__main__":
-    main(sys.argv)
+    d.main(sys.argv, draw, png_width=480)
