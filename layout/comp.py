@@ -43,21 +43,8 @@ def draw(name="comp"):
     c.rail(7.5, strips(n1, "tail"), xa=x_tail)
     c.rail(4.5, strips(n1, "GND"), xb=x_gnd)
 
-    # input pair: dummy | A B B A | dummy, two fingers a unit, sources shared;
-    # common centroid in x, dummies keep the end fingers' surroundings equal
-    A = [("OP", "t"), "d1", ("OP", "t")]
-    B = [("ON", "b"), "d2", ("ON", "b")]
-    seq = ["tail", ("dum", "t"), "tail"] + A + ["tail"] + B + ["tail"] + B + ["tail"] + A + ["tail", ("dum", "t"), "tail"]
-    n2 = c.row(xl, 12.0, 15.0, 1.0, seq, False)
-    op = bus(c, pads(n2, "OP"))
-    on = bus(c, pads(n2, "ON"))
-    c.label("OP", (op[0] + op[2]) / 2, (op[1] + op[3]) / 2)
-    c.label("ON", (on[0] + on[2]) / 2, (on[1] + on[3]) / 2)
-    # dummies: gate, source and drain on tail
-    ss = n2["strips"]
-    for pad, s in zip(pads(n2, "dum"), (ss[0], ss[-1])):
-        c.m1(min(pad[0], s[1] - 0.115), pad[1], max(pad[2], s[1] + 0.115), pad[3])
-        c.m1(s[1] - 0.115, s[3] - 0.1, s[1] + 0.115, pad[3])
+    # input pair, common centroid in x
+    n2 = d.abba_pair(c, xl, 12.0, 15.0, 1.0, ("OP", "d1"), ("ON", "d2"), "tail")
     c.rail(15.5, strips(n2, "tail"), xa=x_tail)
     c.rail(23.5, strips(n2, "d1"), xa=x_d1)
     c.rail(19.5, strips(n2, "d2"), xb=x_d2)

@@ -370,6 +370,26 @@ def bus(c, boxes, xa=None, xb=None):
     return (x0, y0, x1, y1)
 
 
+def abba_pair(c, x, y, w, l, a, b, common):
+    """An input pair in one row: dummy | A B B A | dummy, two fingers a unit round its drain, sources
+    on common, so both centroids fall on the row's centre; the dummies, gate, source and drain on
+    common, keep the end fingers' surroundings equal. a and b are (gate, drain); the gate buses carry
+    the gates' port labels. Returns the row."""
+    (ga, da), (gb, db_) = a, b
+    ua = [(ga, "t"), da, (ga, "t")]
+    ub = [(gb, "b"), db_, (gb, "b")]
+    end = [common, ("dum", "t"), common]
+    r = c.row(x, y, w, l, end + ua + [common] + ub + [common] + ub + [common] + ua + end, False)
+    for g in (ga, gb):
+        gb_ = bus(c, pads(r, g))
+        c.label(g, (gb_[0] + gb_[2]) / 2, (gb_[1] + gb_[3]) / 2)
+    ss = r["strips"]
+    for pad, s in zip(pads(r, "dum"), (ss[0], ss[-1])):
+        c.m1(min(pad[0], s[1] - 0.115), pad[1], max(pad[2], s[1] + 0.115), pad[3])
+        c.m1(s[1] - 0.115, s[3] - 0.1, s[1] + 0.115, pad[3])
+    return r
+
+
 def label(cell, layer, text, x, y):
     """Port label text on a label layer (met1.label, met2.label, li1.label) at a point inside its metal."""
     ly = cell.layout()

@@ -43,20 +43,8 @@ def draw(name="gain"):
     c.rail(4.5, strips(n1, "GND"), xb=x_gnd)
     c.rail(9.5, strips(n1, "S"), xa=x_s)
 
-    # pair: dummy | A B B A | dummy, two fingers a unit round its drain, sources shared;
-    # A (xm1, gate IP, drain ON) and B (xm2, gate IN, drain OP) share the centroid in x
-    A = [("IP", "t"), "ON", ("IP", "t")]
-    B = [("IN", "b"), "OP", ("IN", "b")]
-    seq = ["S", ("dum", "t"), "S"] + A + ["S"] + B + ["S"] + B + ["S"] + A + ["S", ("dum", "t"), "S"]
-    n2 = c.row(xl, 14.0, 10.5, 1.4, seq, False)
-    ip = bus(c, pads(n2, "IP"))
-    inn = bus(c, pads(n2, "IN"))
-    c.label("IP", (ip[0] + ip[2]) / 2, (ip[1] + ip[3]) / 2)
-    c.label("IN", (inn[0] + inn[2]) / 2, (inn[1] + inn[3]) / 2)
-    ss = n2["strips"]
-    for pad, s in zip(pads(n2, "dum"), (ss[0], ss[-1])):
-        c.m1(min(pad[0], s[1] - 0.115), pad[1], max(pad[2], s[1] + 0.115), pad[3])
-        c.m1(s[1] - 0.115, s[3] - 0.1, s[1] + 0.115, pad[3])
+    # pair: A (xm1, gate IP, drain ON) and B (xm2, gate IN, drain OP) share the centroid in x
+    n2 = d.abba_pair(c, xl, 14.0, 10.5, 1.4, ("IP", "ON"), ("IN", "OP"), "S")
     c.rail(15.5, strips(n2, "S"), xa=x_s)
     c.rail(19.25, strips(n2, "ON"), xb=x_on)
     c.rail(23.0, strips(n2, "OP"), xa=x_op)
