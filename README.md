@@ -237,7 +237,7 @@ Two commands do everything on a fresh machine:
 | KLayout Python module (klayout.db) | the layout scripts; `make` uses $PYTHON_EXE where it is set, and .ci/run installs the klayout package where no Python has it |
 | Python 3 with pytest, numpy, scipy and matplotlib | the link and delay measurements, the model, the datasheet generator and their tests; .ci/run installs them with pip |
 
-The whole of `.ci/run` took 2230 s of wall time on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit 5457aa1), over the 30-minute aim, which signoff/pending records. Its channel run spent 1946 s on its rows and 148 s on its four planted faults, and ended SIGNOFF OPEN (pwd_200mv_mismatch and cm_step_margin, both on signoff/pending); the seven blocks' configurations each ended SIGNOFF PASS, together in about 2 minutes. Its figures equal those of the full run at f7d4b4d in the Results table. At commit 068bca3, with only the preamplifier and comparator drawn, the whole took 2733 s: folding the extraction's identical fingers (layout/fold.py) halved a channel run's time, and drawing the other five blocks took part of that back (a trip run at tt 16 s with two blocks drawn, 22.5 s with seven). The slowest benches are the locked rows' switching (116 runs, 3677 core-seconds) and trip (315 runs, 2865), link and standby, whose slowest run took 491 s (fs, 125 C). `make check` prints signoff/pending before the sign-off run.
+The whole of `.ci/run` took 2457 s of wall time on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit 3ebe59e; 2230 s at 5457aa1 before two drawing-neutral script changes), over the 30-minute aim, which signoff/pending records. Its channel run spent 2142 s on its rows (1946 s at 5457aa1) and 150 s on its four planted faults, and ended SIGNOFF OPEN (pwd_200mv_mismatch and cm_step_margin, both on signoff/pending); the seven blocks' configurations each ended SIGNOFF PASS, together in about 2 minutes. Its figures equal those of the full run at f7d4b4d in the Results table. At commit 068bca3, with only the preamplifier and comparator drawn, the whole took 2733 s: folding the extraction's identical fingers (layout/fold.py) halved a channel run's time, and drawing the other five blocks took part of that back (a trip run at tt 16 s with two blocks drawn, 22.5 s with seven). The slowest benches are the locked rows' switching (116 runs, 3677 core-seconds) and trip (315 runs, 2865), link and standby, whose slowest run took 491 s (fs, 125 C). `make check` prints signoff/pending before the sign-off run.
 
 ## Repository
 
