@@ -212,4 +212,4 @@ Extracted against schematic, whole channel (full run at f7d4b4d against `signoff
 - The standby filter's time is 279.5 ns extracted against 248.8 ns (ss, 125 C), 20.5 ns under its 300 ns line: the filter's slow node F took the long run across the resistor array, so its extra wiring adds to the 0.5 pF MIM, and DIS drives the 465 kohm string through its own 31.8 fF. Enable from standby follows the wake timer's node T and the supply guard, 1.13 against 0.92 us, 0.87 us under 2 us.
 - RE_N's VIL is 58 mV lower extracted (1.152 V at ss, 125 C against 1.210 V at sf, 125 C): X carries 17 fF of wiring, 8 fF of it from RE_N, which adds to the weak path's hysteresis in standby. It keeps 352 mV over 0.8 V.
 - The divider's fast gain on the schematic, with no wiring at the taps, is 1.091 to 1.167 of k and misses the row's 1.1; extracted, the taps' wiring and the wells' junctions bring it to 1.004 to 1.078. The MIM sizes are set for the drawn cell, whose node capacitance the schematic cannot carry (lvs refuses ideal capacitors).
-- CI took 2230 s in a clean clone at commit 5457aa1 and 2457 s at 3ebe59e, with the same drawings, (2733 s at 068bca3 with two), over the 30-minute aim. In the full run at f7d4b4d the channel's standby bench took 491 s in one run (fs, 125 C) against 165 s before the blocks were drawn; a rerun with rusage, the attenuator as its schematic, took 41393 Newton iterations for 1377 accepted time points, about 30 a point, so the cost is convergence in standby rather than device count. Not fixed; on signoff/pending with ci_time.
+- CI took 2230 s in a clean clone at commit 5457aa1 and 2457 s at 3ebe59e, both with all seven blocks drawn alike (2733 s at 068bca3 with two drawn), over the 30-minute aim. In the full run at f7d4b4d the channel's standby bench took 491 s in one run (fs, 125 C) against 165 s before the blocks were drawn; a rerun with rusage, the attenuator as its schematic, took 41393 Newton iterations for 1377 accepted time points, about 30 a point, so the cost is convergence in standby rather than device count. Not fixed; on signoff/pending with ci_time.
