@@ -39,8 +39,13 @@ DEVICES = {
 LINKED = {
     "eye_200mv": ("doc/eye_200mv.png", True),
     "eye_1v5": ("doc/eye_1v5.png", True),
+    "layout_atten": ("layout/atten.png", False),
     "layout_preamp": ("layout/preamp.png", False),
+    "layout_gain": ("layout/gain.png", False),
     "layout_comp": ("layout/comp.png", False),
+    "layout_bias": ("layout/bias.png", False),
+    "layout_obuf": ("layout/obuf.png", False),
+    "layout_enable": ("layout/enable.png", False),
 }
 
 
@@ -312,8 +317,7 @@ def folder_date(path):
 
 
 def shown_path(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+    return os.path.relpath(Path(path).resolve(), ROOT)
 
 
 def git_commit():
@@ -772,9 +776,9 @@ def description(links):
         "The attenuator divides each pin by 10 (16.2 kohm and 1.8 kohm) to VM, about 0.6 VCC, so each pin is two thirds of a unit load, "
         "and capacitors across R1 make the ratio hold at high frequency. A gain stage between the preamplifier and the comparator "
         "keeps the two edges even at the specification's minimum input of +-200 mV. "
-        "The preamplifier and the comparator are drawn and every figure below marked extracted comes from their extracted layouts.",
+        "Every block is drawn, and every figure below marked extracted comes from the blocks' extracted layouts.",
         "",
-        f"![preamplifier layout]({links['layout_preamp']}) ![comparator layout]({links['layout_comp']})",
+        " ".join(f"![{name[len('layout_'):]} layout]({links[name]})" for name in LINKED if name.startswith("layout_")),
         "",
         "## Pins",
         "",

@@ -71,7 +71,8 @@ def make_inputs(tmp_path, values_lines):
     netlists(sweeps / "release_low")
 
     root = tmp_path / "root"
-    for path in ("layout/preamp.png", "layout/comp.png"):
+    for cell in ("atten", "preamp", "gain", "comp", "bias", "obuf", "enable"):
+        path = f"layout/{cell}.png"
         (root / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / path, root / path)
     return run, sweeps, root
