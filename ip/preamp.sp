@@ -1,4 +1,4 @@
-.subckt preamp XP XN OP ON NBIAS PBIAS VCC GND SB
+.subckt preamp XP XN OP ON NBIAS PBIAS VCC GND SB CO
 * nbias is not used
 
 * m repeats a drawn finger; mult sizes its one mismatch draw to the whole width
@@ -31,7 +31,14 @@ xmtw SR NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=32 mult=32 ad=0.1025
 * about m dv = 0.25 x 45 mv, whatever gm does. expected drift +-10 % (+-1.15 mv) from vcc over 4.5 to
 * 5.5 v. extracted -9.87 to -10.16 mv at ss, -40 c and -11.69 to -11.88 mv at ff, 125 c, and within
 * 0.3 mv over the input common mode.
-xmta SA NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=12 mult=12 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 1.5 x iref, m = 0.25
+xmta SA NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=9 mult=9 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 1.125 x iref, always in the pair
+* switched width, provisional (schematic only, not drawn): co high steers xmtb's 0.375 x iref into
+* sa, the quarter pair's m grows by a third and the shift moves out to vit-; co low steers it to vcc
+xmtb SW NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=3 mult=3 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 0.375 x iref, a quarter of the tail
+xmsa SA CO SW GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; on with co high
+xmsv VCC COB SW GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; on with co low
+xmip COB CO VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; co-bar
+xmin COB CO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xma1 ON TP SA SA sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=4 m=4 mult=4 ad=2.5625 as=2.5625 pd=12.91 ps=12.91 ; quarter of m1, own p-well
 xma2 OP TN SA SA sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=4 m=4 mult=4 ad=2.5625 as=2.5625 pd=12.91 ps=12.91
 * rd1 and rd3 in eight strips each, 261.6 kohm, folded alike
