@@ -1,5 +1,6 @@
 """Runs ngspice on a deck in a folder and reads what it printed and wrote."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -14,13 +15,27 @@ class SimulationError(Exception):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+def init():
+    """signoff's start-up lines for ngspice, from $SPICE_USERINIT_DIR, then one thread a run, so the
+    model's runs read as signoff's benches do: without them (ngbehavior=hsa among them) the trip
+    bench at ss and -40 C read each trip point 6 to 8 mV from signoff's run of the same deck."""
+    where = os.environ.get("SPICE_USERINIT_DIR")
+    if not where:
+        raise SimulationError("SPICE_USERINIT_DIR is not set: run the model bench under signoff")
+    try:
+        lines = (Path(where) / ".spiceinit").read_text()
+    except OSError as error:
+        raise SimulationError(f"no start-up file from signoff: {error}")
+    return lines.rstrip("\n") + "\nset num_threads=1\n"
+
+
 def run(folder, name, text):
     """Writes NAME.sp into folder, runs it on one thread and returns the log; any error or a missing end fails."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    # one thread a run; ngspice reads .spiceinit from the folder it starts in
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # ngspice reads .spiceinit from the folder it starts in before signoff's
+    (folder / ".spiceinit").write_text(init())
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
