@@ -174,8 +174,16 @@ def transistor_overdrive(env, rise, fall):
 
 
 def comparator_ramp(atten, preamp):
-    """The production test's ramp as the comparator sees it at 0 V, V/s."""
-    return TEST_RAMP * atten.k * preamp.at(atten.vic(0.0))[1]
+    """The production test's ramp as the comparator sees it at 0 V, through the mean of the
+    preamplifier's gains with CO low and high, V/s."""
+    vic = atten.vic(0.0)
+    return TEST_RAMP * atten.k * 0.5 * (preamp.at(vic, False)[1] + preamp.at(vic, True)[1])
+
+
+def mean_out_cm(preamp):
+    """The preamplifier's output common mode at each fit point, the mean of its two states', where
+    the comparator alone is fitted."""
+    return tuple(0.5 * (low + high) for low, high in zip(preamp.out_cm_low, preamp.out_cm_high))
 
 
 def fit_channel(env, pool, tripped=None):
@@ -190,13 +198,14 @@ def fit_channel(env, pool, tripped=None):
     pole = pool.submit(fit.preamp_pole, folder, env, preamp, vics[1])
     noise = pool.submit(fit.noise_rms, folder, env, atten, preamp)
     obuf = pool.submit(fit.fit_obuf, folder, env, vdd)
-    rise, fall = fit.comp_trips(folder, env, preamp.out_cm, vdd, comparator_ramp(atten, preamp))
-    trips = dict(cm=tuple(preamp.out_cm), rise=tuple(rise), fall=tuple(fall))
+    cms = mean_out_cm(preamp)
+    rise, fall = fit.comp_trips(folder, env, cms, vdd, comparator_ramp(atten, preamp))
+    trips = dict(cm=cms, rise=tuple(rise), fall=tuple(fall))
     if tripped:
         # the trip points alone, before the law is fitted
         placeholder = Comp(**trips, limit=1.0, tau=1.0, t0_rise=0, q_rise=1, vc_rise=0, t0_fall=0, q_fall=1, vc_fall=0)
         tripped(*Channel(atten, preamp, placeholder, None, None).trip_points(0.0))
-    law, law_miss = fit.comp_law(folder, env, preamp.out_cm[1], rise[1], fall[1], preamp.swing, vdd, DT)
+    law, law_miss = fit.comp_law(folder, env, cms[1], rise[1], fall[1], preamp.swing, vdd, DT)
     tau, tau_zero, step_lags = pole.result()
     preamp = replace(preamp, tau=tau, tau_zero=tau_zero)
     agreement = {"preamp_step_lag_ns": {"transistor": step_lags[0] * 1e9, "model": step_lags[1] * 1e9},
@@ -299,11 +308,12 @@ def main():
                      "transistor_rising_mv": rise * 1e3, "transistor_falling_mv": fall * 1e3})
     # how far the production test's ramp reads each trip point beyond a ramp ten times slower, at 0 V
     vic0 = model.atten.vic(0.0)
-    cm0 = model.preamp.at(vic0)[2]
+    cm0 = 0.5 * (model.preamp.at(vic0, False)[2] + model.preamp.at(vic0, True)[2])
     trips0 = model.comp.trips(cm0)
     slow = fit.comp_slow(folder, env, cm0, env["vdd"], comparator_ramp(model.atten, model.preamp) / 10, *trips0)
-    lag = [abs(model.preamp.inverse(ramp, vic0) - model.preamp.inverse(still, vic0)) / model.atten.k
-           for ramp, still in zip(trips0, slow)]
+    lag = [abs(model.preamp.inverse(ramp, vic0, high) - model.preamp.inverse(still, vic0, high)) / model.atten.k
+           for ramp, still, high in zip(trips0, slow, (False, True))]
+    widths0 = model.widths(0.0)
     grid = np.linspace(-7, 12, 39)
     curve = [model.trip_points(vcm) for vcm in grid]
     rising = [1e3 * r for r, _ in curve]
@@ -327,6 +337,8 @@ def main():
         "ramp_lag": {"rising_mv": lag[0] * 1e3, "falling_mv": lag[1] * 1e3,
                      "note": "trip points read at 2 mV/us less those read at 0.2 mV/us, at the bus, 0 V"},
         "model_trip_cm": {"vcm": grid.tolist(), "rising_mv": rising, "falling_mv": falling},
+        "hysteresis_0v": {"switched_mv": widths0[0] * 1e3, "comparator_mv": widths0[1] * 1e3,
+                          "note": "the model's VIT+ - VIT- at 0 V: the preamplifier's switched width over k, and the rest"},
         "noise": {"preamp_input_uv_rms": model.noise.bus_rms * model.atten.k * 1e6,
                   "bus_uv_rms": model.noise.bus_rms * 1e6, "band_hz": [1e3, 1e10],
                   "note": "estimate from .noise"},
@@ -349,6 +361,8 @@ def main():
     print(f"vit_falling_mv = {worst_in_window(falling, WINDOW):.4g}")
     print(f"hysteresis_mv = {min(r - f for r, f in zip(rising, falling)):.4g}")
     print(f"ramp_lag_mv = {max(lag) * 1e3:.4g}")
+    print(f"switched_width_mv = {widths0[0] * 1e3:.4g}")
+    print(f"comp_width_mv = {widths0[1] * 1e3:.4g}")
     for row in rows:
         tag = f"{row['vcm']:+g}".replace("+", "p").replace("-", "m")
         print(f"vit_rising_{tag}_mv = {row['model_rising_mv']:.4g}")

@@ -6,6 +6,8 @@ The gain stage limits and lags:
 The trip points, set by the comparator's cross-coupled loads, are levels of u, so w meets them at
 limit tanh(trip / limit). Once w passes the trip point ahead, the decision takes a charge q from an
 overdrive current that grows as (w - trip + vc), so a step of w decides after t0 + q / (overdrive + vc).
+While CO is low the comparator reads u with the preamplifier's shift for CO low and waits to rise;
+while CO is high it reads u with the shift for CO high and waits to fall.
 """
 
 from dataclasses import dataclass
@@ -61,12 +63,18 @@ class Comp:
     def decide(self, t, u, cm, high):
         """CO edges for u(t) on an even grid, starting high or low: once w passes the trip point
         ahead, the charge integral of (overdrive + vc) / q runs, restarts if w falls back, and the
-        decision at 1 is followed by t0. Returns [(instant, +1 rising or -1 falling)]."""
+        decision at 1 is followed by t0. u and cm are one record and one common mode, or pairs
+        (CO low, CO high): the wait for a rise reads the first, the wait for a fall the second, so
+        the state read switches with each decision. Returns [(instant, +1 rising or -1 falling)]."""
         dt = t[1] - t[0]
-        w = self.stage(u, dt)
-        rise, fall = (self.limit * np.tanh(trip / self.limit) for trip in self.trips(cm))
+        records = u if isinstance(u, tuple) else (u, u)
+        cms = cm if isinstance(cm, tuple) else (cm, cm)
+        rise = self.limit * np.tanh(self.trips(cms[0])[0] / self.limit)
+        fall = self.limit * np.tanh(self.trips(cms[1])[1] / self.limit)
         law = {1: (rise, self.q_rise, self.vc_rise, self.t0_rise), -1: (fall, self.q_fall, self.vc_fall, self.t0_fall)}
-        od = {sense: sense * (w - law[sense][0]) for sense in law}
+        w = {1: self.stage(records[0], dt)}
+        w[-1] = w[1] if records[1] is records[0] else self.stage(records[1], dt)
+        od = {sense: sense * (w[sense] - law[sense][0]) for sense in law}
         past = {sense: np.flatnonzero(od[sense] > 0) for sense in law}
         short = {sense: np.flatnonzero(od[sense] <= 0) for sense in law}
         edges = []
@@ -80,9 +88,10 @@ class Comp:
                 return edges
             j = past[sense][n]
             m = np.searchsorted(short[sense], j)
-            run_end = short[sense][m] if m < len(short[sense]) else len(u)
-            # trapezoids from the crossing, the first one from where w met the trip point
-            lead = over[j] / (over[j] - over[j - 1]) if j > 0 else 1.0
+            run_end = short[sense][m] if m < len(short[sense]) else len(over)
+            # trapezoids from the crossing, the first one from where w met the trip point; a record
+            # already past it where the wait begins starts at that sample
+            lead = over[j] / (over[j] - over[j - 1]) if j > 0 and over[j - 1] <= 0 else 1.0
             steps = np.empty(run_end - j)
             steps[0] = lead * (0.5 * over[j] + vc)
             steps[1:] = 0.5 * (over[j:run_end - 1] + over[j + 1:run_end]) + vc

@@ -3,7 +3,8 @@
 Each deck includes the corner's header and the cells' netlist that signoff supplies, so the drawn
 preamp and comp are simulated as extracted. The fit common modes are -7, 0 and +12 V at the bus.
 The attenuator and the preamplifier are linear in their small signal, taken from .ac; the gain stage
-and comparator are fitted to steps, through the model's own decision.
+and comparator are fitted to steps, through the model's own decision. The preamplifier's CO is tied
+high and low at each fit common mode for its two shifts, and low wherever else it is simulated.
 """
 
 from dataclasses import replace
@@ -50,7 +51,7 @@ eb{j} sb{j} c{j} d 0 -0.5
 vpa{j} sa{j} a{j} 0 ac 0.5
 vpb{j} sb{j} b{j} 0 ac -0.5
 x{j} a{j} b{j} xp{j} xn{j} vcc 0 0 atten
-xp{j} xp{j} xn{j} op{j} on{j} nbias pbias vcc 0 0 preamp
+xp{j} xp{j} xn{j} op{j} on{j} nbias pbias vcc 0 0 0 preamp
 xg{j} op{j} on{j} gp{j} gn{j} nbias vcc 0 gain
 xc{j} gp{j} gn{j} co{j} nbias pbias vcc 0 0 comp
 """
@@ -69,21 +70,22 @@ quit
 .end
 """
 
+# CO tied to co, vcc or 0
 PREAMP_STAGE = """vc{j} c{j} 0 {vic}
 ep{j} p{j} c{j} d 0 0.5
 en{j} n{j} c{j} d 0 -0.5
-x{j} p{j} n{j} op{j} on{j} nbias pbias vcc 0 0 preamp
+x{j} p{j} n{j} op{j} on{j} nbias pbias vcc 0 0 {co} preamp
 """
 
-# the small signal at the shift, loaded by the gain stage and comparator; then the channel's largest
-# input, the bus at +-1.5 V, as steps about the shift with 1 ns edges
+# the small signal at the shift with CO low, loaded by the gain stage and comparator; then the
+# channel's largest input, the bus at +-1.5 V, as steps about the shift with 1 ns edges
 PREAMP_STEP = """
 xbias vcc 0 nbias pbias 0 bias
 vc c 0 {vic}
 vd d 0 dc {shift} ac 1 pwl(0 {low} 100n {low} 101n {high} 300n {high} 301n {low} 500n {low})
 ep p c d 0 0.5
 en n c d 0 -0.5
-x1 p n op on nbias pbias vcc 0 0 preamp
+x1 p n op on nbias pbias vcc 0 0 0 preamp
 xg op on gp gn nbias vcc 0 gain
 xc gp gn co nbias pbias vcc 0 0 comp
 xo co ro vcc 0 vcc obuf
@@ -172,7 +174,7 @@ quit
 .end
 """
 
-# the front end from the pins at the trip point, for the noise at OP - ON
+# the front end from the pins at the rising trip point, CO low, for the noise at OP - ON
 NOISE = """
 xbias vcc 0 nbias pbias 0 bias
 vc c 0 {vcm}
@@ -180,7 +182,7 @@ vd d 0 dc {vd} ac 1
 ea sa c d 0 0.5
 eb sb c d 0 -0.5
 xa sa sb xp xn vcc 0 0 atten
-x1 xp xn op on nbias pbias vcc 0 0 preamp
+x1 xp xn op on nbias pbias vcc 0 0 0 preamp
 xg op on gp gn nbias vcc 0 gain
 xc gp gn co nbias pbias vcc 0 0 comp
 xo co ro vcc 0 vcc obuf
@@ -270,16 +272,18 @@ def fit_atten(folder, env):
 
 
 def fit_preamp(folder, env, vics):
-    """Shift, gain, output common mode and swing at DC; the gain stage's gates draw no current, so
-    it is left off here. The pole and zero come from preamp_pole."""
-    stages = "".join(PREAMP_STAGE.format(j=j, vic=vic) for j, vic in enumerate(vics))
-    vectors = " ".join(f"v(op{j},on{j}) v(op{j}) v(on{j})" for j in range(3))
-    spice.run(folder, "preamp", head("preamplifier at the fit input common modes", env)
+    """Shift, gain and output common mode with CO low and with CO high, and the swing, at DC; the
+    gain stage's gates draw no current, so it is left off here. The pole and zero come from
+    preamp_pole. A shift with CO high that is not the more negative one fails."""
+    states = [(vic, co) for co in ("0", "vcc") for vic in vics]
+    stages = "".join(PREAMP_STAGE.format(j=j, vic=vic, co=co) for j, (vic, co) in enumerate(states))
+    vectors = " ".join(f"v(op{j},on{j}) v(op{j}) v(on{j})" for j in range(len(states)))
+    spice.run(folder, "preamp", head("preamplifier at the fit input common modes, CO low and high", env)
               + PREAMP.format(stages=stages, vectors=vectors))
-    wide = spice.table(Path(folder) / "preamp_wide.dat", 9)
-    fine = spice.table(Path(folder) / "preamp_fine.dat", 9)
+    wide = spice.table(Path(folder) / "preamp_wide.dat", 3 * len(states))
+    fine = spice.table(Path(folder) / "preamp_fine.dat", 3 * len(states))
     shift, gain, out_cm, swing = [], [], [], []
-    for j in range(3):
+    for j in range(len(states)):
         column = 1 + 3 * j
         x, od = fine[:, 0], fine[:, column]
         s = crossing(x, od)
@@ -289,16 +293,24 @@ def fit_preamp(folder, env, vics):
         cm = 0.5 * (fine[:, column + 1] + fine[:, column + 2])
         out_cm.append(np.interp(s, x, cm))
         swing.append(0.5 * (wide[-1, column] - wide[0, column]))
-    return Preamp(vic=tuple(vics), shift=tuple(shift), gain=tuple(gain), out_cm=tuple(out_cm),
-                  swing=float(np.mean(swing)), tau=float("nan"), tau_zero=float("nan"))
+    n = len(vics)
+    low, high = slice(0, n), slice(n, 2 * n)
+    try:
+        return Preamp(vic=tuple(vics), shift_low=tuple(shift[low]), shift_high=tuple(shift[high]),
+                      gain_low=tuple(gain[low]), gain_high=tuple(gain[high]), out_cm_low=tuple(out_cm[low]),
+                      out_cm_high=tuple(out_cm[high]), swing=float(np.mean(swing)), tau=float("nan"),
+                      tau_zero=float("nan"))
+    except ValueError as error:
+        raise FitError(f"{error}: {np.round(np.array(shift[low]) * 1e3, 3)} mV with CO low, "
+                       f"{np.round(np.array(shift[high]) * 1e3, 3)} mV with CO high")
 
 
 def preamp_pole(folder, env, preamp, vic):
     """(tau, tau_zero, lags): the pole and the feedthrough zero from the small signal of OP - ON at
-    the shift, loaded by the gain stage and comparator; then the zero crossings of OP - ON after the
+    the shift with CO low, loaded by the gain stage and comparator; then the zero crossings of OP - ON after the
     large steps, transistors and model, as (transistor, model) in s. A model that misses the large
     step by more than 20 % fails."""
-    shift, gain, _ = preamp.at(vic)
+    shift, gain, _ = preamp.at(vic, False)
     spice.run(folder, "preamp_step", head("preamplifier small signal and step", env)
               + PREAMP_STEP.format(vic=vic, shift=shift, low=shift - 0.15, high=shift + 0.15))
     ac = spice.table(Path(folder) / "preamp_ac.dat", 2)
@@ -308,7 +320,7 @@ def preamp_pole(folder, env, preamp, vic):
     t, d, od = step[:, 0], step[:, 1], step[:, 2]
     dt = 0.02e-9
     grid = np.arange(0, t[-1], dt)
-    model = fitted.respond(np.interp(grid, t, d), vic, dt)
+    model = fitted.respond(np.interp(grid, t, d), vic, dt, False)
     lags = []
     for lo, hi in ((50e-9, 250e-9), (250e-9, 450e-9)):
         window, near = (t >= lo) & (t <= hi), (grid >= lo) & (grid <= hi)
@@ -455,12 +467,12 @@ def fit_obuf(folder, env, vdd):
 
 
 def noise_rms(folder, env, atten, preamp):
-    """Output noise of the front end at the trip point at 0 V, over 1 kHz to 10 GHz, divided by the
-    gain from the bus to OP - ON: an estimate from .noise of the noise at the bus."""
+    """Output noise of the front end at the rising trip point at 0 V, CO low, over 1 kHz to 10 GHz,
+    divided by the gain from the bus to OP - ON: an estimate from .noise of the noise at the bus."""
     vic = atten.vic(0.0)
-    vd = preamp.at(vic)[0] / atten.k
+    vd = preamp.at(vic, False)[0] / atten.k
     log = spice.run(folder, "noise", head("front-end noise at the trip point", env)
                     + NOISE.format(vcm=0.0, vd=vd))
     onoise = spice.printed(log, ["onoise_v"])["onoise_v"]
-    gain = atten.k * preamp.at(vic)[1]
+    gain = atten.k * preamp.at(vic, False)[1]
     return onoise / gain

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
-from model import bench, eye, fit, params  # noqa: E402
+from model import bench, eye, fit, params, spice  # noqa: E402
 from model.atten import Atten  # noqa: E402
 from model.cable import Driver, Line  # noqa: E402
 from model.channel import Channel  # noqa: E402
@@ -29,12 +29,13 @@ def divider(vm0=3.0, r_source=100.0, r_sink=300.0):
     return Atten(k=0.1, r_in=18e3, vm0=vm0, r_source=r_source, r_sink=r_sink, num=(6e-9, 3e-18), den=(8e-9, 2.5e-18))
 
 
-def preamp(shift=-0.0115, gain=5.0):
-    return Preamp(vic=(1.9, 2.6, 4.1), shift=(shift,) * 3, gain=(gain,) * 3, out_cm=(4.65,) * 3,
-                  swing=10.0, tau=2e-9, tau_zero=1.5e-9)
+def preamp(low=-0.0101, high=-0.0129, gain=5.0, tau=2e-9, tau_zero=1.5e-9):
+    return Preamp(vic=(1.9, 2.6, 4.1), shift_low=(low,) * 3, shift_high=(high,) * 3, gain_low=(gain,) * 3,
+                  gain_high=(gain,) * 3, out_cm_low=(4.65,) * 3, out_cm_high=(4.64,) * 3, swing=10.0,
+                  tau=tau, tau_zero=tau_zero)
 
 
-def comparator(rise=0.0075, fall=-0.0075, q=1e-15, limit=10.0, tau=1e-15):
+def comparator(rise=0.0025, fall=-0.0025, q=1e-15, limit=10.0, tau=1e-15):
     return Comp(cm=(4.65, 4.65, 4.65), rise=(rise,) * 3, fall=(fall,) * 3, limit=limit, tau=tau,
                 t0_rise=5e-9, q_rise=q, vc_rise=1e-3, t0_fall=7e-9, q_fall=q, vc_fall=1e-3)
 
@@ -86,23 +87,109 @@ def test_parabola_through_three_points():
 
 
 def test_preamp_gain_shift_and_inverse():
-    amp = Preamp(vic=(1.9, 2.6, 4.1), shift=(-0.0115,) * 3, gain=(5.0,) * 3, out_cm=(4.65,) * 3,
-                 swing=0.5, tau=10e-9, tau_zero=0.0)
-    assert amp.static(-0.0115, 2.6) == pytest.approx(0.0, abs=1e-15)
-    slope = (amp.static(-0.0114, 2.6) - amp.static(-0.0116, 2.6)) / 0.0002
-    assert slope == pytest.approx(5.0, rel=1e-4)
-    assert amp.static(1.0, 2.6) == pytest.approx(0.5, rel=1e-6)
-    assert amp.static(-1.0, 2.6) == pytest.approx(-0.5, rel=1e-6)
-    assert amp.inverse(amp.static(-0.008, 2.6), 2.6) == pytest.approx(-0.008, abs=1e-12)
+    amp = Preamp(vic=(1.9, 2.6, 4.1), shift_low=(-0.0115,) * 3, shift_high=(-0.0135,) * 3, gain_low=(5.0,) * 3,
+                 gain_high=(4.0,) * 3, out_cm_low=(4.65,) * 3, out_cm_high=(4.6,) * 3, swing=0.5, tau=10e-9,
+                 tau_zero=0.0)
+    for high, shift, gain in ((False, -0.0115, 5.0), (True, -0.0135, 4.0)):
+        assert amp.static(shift, 2.6, high) == pytest.approx(0.0, abs=1e-15)
+        slope = (amp.static(shift + 1e-4, 2.6, high) - amp.static(shift - 1e-4, 2.6, high)) / 0.0002
+        assert slope == pytest.approx(gain, rel=1e-4)
+        assert amp.static(1.0, 2.6, high) == pytest.approx(0.5, rel=1e-6)
+        assert amp.static(-1.0, 2.6, high) == pytest.approx(-0.5, rel=1e-6)
+        assert amp.inverse(amp.static(-0.008, 2.6, high), 2.6, high) == pytest.approx(-0.008, abs=1e-12)
+    assert amp.at(2.6, True)[2] == pytest.approx(4.6) and amp.at(2.6, False)[2] == pytest.approx(4.65)
+    assert amp.width(2.6) == pytest.approx(0.002, abs=1e-12)
+
+
+def test_preamp_refuses_swapped_states():
+    # CO high must hold the more negative shift, the one that VIT- is made from
+    with pytest.raises(ValueError):
+        preamp(low=-0.0129, high=-0.0101)
+    with pytest.raises(ValueError):
+        preamp(low=-0.0115, high=-0.0115)
 
 
 def test_trip_points_known_answer():
-    # shift -11.5 mV, gain 5, comparator +-7.5 mV, k = 0.1: VIT+ = (-11.5 + 1.5) / 0.1 = -100 mV
+    # shifts -10.1 and -12.9 mV, gain 5, comparator +-2.5 mV, k = 0.1:
+    # VIT+ = (-10.1 + 0.5) / 0.1 = -96 mV, VIT- = (-12.9 - 0.5) / 0.1 = -134 mV
     rise, fall = channel().trip_points(0.0)
-    assert rise == pytest.approx(-0.100, abs=2e-6)
-    assert fall == pytest.approx(-0.130, abs=2e-6)
+    assert rise == pytest.approx(-0.096, abs=2e-6)
+    assert fall == pytest.approx(-0.134, abs=2e-6)
+    switched, own = channel().widths(0.0)
+    assert switched == pytest.approx(0.028, abs=1e-9) and own == pytest.approx(0.010, abs=2e-6)
     rise, fall = channel(comp=comparator(0.0075, -0.0025)).trip_points(0.0)
-    assert rise - fall == pytest.approx(0.020, abs=2e-6)
+    assert rise - fall == pytest.approx(0.048, abs=2e-6)
+
+
+def test_switched_width_alone_sets_the_hysteresis():
+    # a comparator of no width of its own: the trip points lie exactly the switched width apart,
+    # about the centre (-10.1 - 12.9) / 2 / 0.1 = -115 mV
+    ch = channel(comp=comparator(1e-9, -1e-9))
+    rise, fall = ch.trip_points(0.0)
+    assert rise - fall == pytest.approx(0.028, abs=1e-7)
+    assert 0.5 * (rise + fall) == pytest.approx(-0.115, abs=1e-7)
+    wider = channel(preamp=preamp(low=-0.0095, high=-0.0135), comp=comparator(1e-9, -1e-9))
+    assert wider.trip_points(0.0)[0] - wider.trip_points(0.0)[1] == pytest.approx(0.040, abs=1e-7)
+
+
+def fast_channel(**parts):
+    """A channel whose filters are all far faster than the records below."""
+    base = dict(atten=Atten(k=0.1, r_in=18e3, vm0=3.0, r_source=0, r_sink=0, num=(), den=()),
+                preamp=preamp(tau=1e-15, tau_zero=0.0), obuf=Obuf(0.0, 0.0))
+    base.update(parts)
+    return channel(**base)
+
+
+def test_receive_trips_in_the_state_it_is_in():
+    # a slow triangle at the pins: the fall at VIT- = -134 mV and the rise at VIT+ = -96 mV, each
+    # read in the state that the edge before left; with the states swapped the edges would come at
+    # -106 and -124 mV
+    ch = fast_channel(comp=comparator(q=1e-18))
+    dt = 1e-9
+    t = np.arange(0, 4e-6, dt)
+    pins = np.interp(t, [0, 2e-6, 4e-6], [0.0, -0.2, 0.0])
+    edges = ch.receive(t, pins, 0.0, high=True)
+    assert [s for _, s in edges] == [-1, 1]
+    # each edge t0 after the decision: 7 ns falling, 5 ns rising
+    assert np.interp(edges[0][0] - 7e-9, t, pins) == pytest.approx(-0.134, abs=2e-5)
+    assert np.interp(edges[1][0] - 5e-9, t, pins) == pytest.approx(-0.096, abs=2e-5)
+
+
+def test_receive_holds_inside_the_switched_width():
+    # +-10 mV about the centre at the bus: past the comparator's own +-5 mV there, inside the
+    # switched +-14 mV, so one edge and no more; a comparator that read one state's shift alone
+    # would follow every swing
+    ch = fast_channel(comp=comparator(q=1e-18))
+    dt = 1e-9
+    t = np.arange(0, 4e-6, dt)
+    pins = -0.115 + 0.010 * np.sin(2 * np.pi * 5e6 * t)
+    pins[t < 0.3e-6] = 0.2
+    edges = ch.receive(t, pins, 0.0, high=True)
+    assert [s for _, s in edges] == []
+    pins[(t > 0.3e-6) & (t < 0.5e-6)] = -0.2
+    edges = ch.receive(t, pins, 0.0, high=True)
+    assert [s for _, s in edges] == [-1]
+    one_state = fast_channel(preamp=preamp(low=-0.0115, high=-0.011501, tau=1e-15, tau_zero=0.0),
+                             comp=comparator(q=1e-18))
+    assert len(one_state.receive(t, pins, 0.0, high=True)) > 10
+
+
+def test_comparator_reads_the_record_of_its_state():
+    comp = comparator(q=1e-18)
+    dt = 1e-9
+    t = np.arange(0, 300e-9, dt)
+    # trips +-2.5 mV; the record for CO high lies 4 mV over the one for CO low. From 100 ns the
+    # record for CO low is past the falling trip and the one for CO high is not, until 200 ns
+    low = np.select([t < 50e-9, t < 100e-9, t < 200e-9], [-0.01, 0.005, -0.004], -0.02)
+    high = low + 0.004
+    # each step lies between two samples, then t0: 5 ns rising, 7 ns falling
+    edges = comp.decide(t, (low, high), (4.65, 4.64), high=False)
+    assert [s for _, s in edges] == [1, -1]
+    assert [i for i, _ in edges] == pytest.approx([54.5e-9, 206.5e-9], abs=0.6e-9)
+    alone = comp.decide(t, low, 4.65, high=False)
+    assert [i for i, _ in alone] == pytest.approx([54.5e-9, 106.5e-9], abs=0.6e-9)
+    swapped = comp.decide(t, (high, low), (4.64, 4.65), high=False)
+    assert [i for i, _ in swapped] == pytest.approx([54.5e-9, 106.5e-9], abs=0.6e-9)
 
 
 def test_comparator_hysteresis_and_order():
@@ -137,8 +224,7 @@ def test_comparator_holds_inside_its_hysteresis():
 
 def test_receive_delays_add_buffer_by_edge():
     ch = channel(atten=Atten(k=0.1, r_in=18e3, vm0=3.0, r_source=0, r_sink=0, num=(), den=()),
-                 preamp=Preamp(vic=(1.9, 2.6, 4.1), shift=(-0.0115,) * 3, gain=(5.0,) * 3,
-                               out_cm=(4.65,) * 3, swing=10.0, tau=1e-15, tau_zero=0.0))
+                 preamp=preamp(tau=1e-15, tau_zero=0.0))
     dt = 0.01e-9
     t = np.arange(0, 200e-9, dt)
     pins = np.where((t > 50e-9) & (t < 120e-9), 1.0, -1.0)
@@ -355,8 +441,8 @@ def test_preamp_feedthrough_dips_against_the_step():
     dt = 0.01e-9
     t = np.arange(0, 20e-9, dt)
     step = 1e-3
-    x = np.where(t >= 5e-9, -0.0115 + step, -0.0115)
-    u = amp.respond(x, 2.6, dt)
+    x = np.where(t >= 5e-9, -0.0101 + step, -0.0101)
+    u = amp.respond(x, 2.6, dt, False)
     # a step of gain x step through (1 - s 1.5n) / (1 + s 2n): 5 mV (1 - 1.75 exp(-t / 2n))
     after = t - 5e-9
     expected = 5e-3 * (1 - 1.75 * np.exp(-after / 2e-9))
@@ -531,3 +617,15 @@ def test_atten_divides_with_its_lag():
     later = after > 0.05e-9
     assert x[later] == pytest.approx(0.1 * (1 - 0.5 * np.exp(-after[later] / 8e-9)), abs=2e-4)
     assert x[0] == pytest.approx(-0.1)
+
+
+def test_runs_take_signoffs_start_up_lines(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    assert spice.init() == "set ngbehavior=hsa\nset numdgt=10\nset num_threads=1\n"
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "none"))
+    with pytest.raises(spice.SimulationError):
+        spice.init()
+    monkeypatch.delenv("SPICE_USERINIT_DIR")
+    with pytest.raises(spice.SimulationError):
+        spice.init()
