@@ -108,7 +108,7 @@ All figures in this table are from `signoff run signoff/needlerx.toml` at commit
 
 The start-up times run from the instant VCC crosses 4.5 V, so a negative figure means RO was already high and stayed high before then; RO now waits in high impedance until VCC has passed about 3.3 V and the wake timer has run, so these figures sit nearer 0 than the -4.09 us before the enable block. The mismatch samples change with each netlist change: with the same design, the hysteresis's sample sigma at ss, +12 V was 2.14 mV at the fixed seeds and 3.12 mV once the divider's new devices had changed the netlist (schematic runs, doc/notes.md), so the three-sigma rows beside the mismatch rows hold the design to its mean and sigma, not to one draw's worst sample. The wider hysteresis that hysteresis_3sigma needs at ss widens the window at every corner, so vit_rising has lost 6.2 mV of margin since before that change (-84.5 to -78.3 mV, of which 0.9 mV came with the drawn bias), more than the 5 mV kept for each locked row; it is met, and the loss is on signoff/pending. vit_falling_mismatch, which had lost 6.3 mV, is back at -159.3 mV with the blocks drawn. When the driver releases the bus after a low bit, RO settles high 63.1 ns (ff, 27 C) to 71.5 ns (sf, -40 C) after the release reaches the pins (`make datasheet-runs`: release_low at the five corners and -40, 27 and 125 C, extracted preamp and comp, 0 V common mode); this case is recorded in the datasheet, not a row.
 
-The rows marked own are the project's rows in signoff/needlerx.toml. The trip ramp must give exactly one fall and one rise of RO (no chatter). The beta multiplier's return ratio, from an AC run with the loop broken at the gate of mn2 and its operating point held, must peak at 0.8 or less. The reference current must reach 5 uA at the end of the start-up record (bias_startup settles against its own last value, so a reference that never starts would pass it) and after bias_kick lets the core go from its zero-current state with VCC up, which only the start-up leg can leave. The model's own trip points must lie in the specification's window at every corner over -7 to +12 V, and its eye openings are printed as stretch rows.
+The rows marked own are the project's rows in signoff/needlerx.toml. The trip ramp must give exactly one fall and one rise of RO (no chatter). The beta multiplier's return ratio, from an AC run with the loop broken at the gate of mn2 and its operating point held, must peak at 0.8 or less. The reference current must reach 5 uA at the end of the start-up record (bias_startup settles against its own last value, so a reference that never starts would pass it) and after bias_kick lets the core go from its zero-current state with VCC up, which only the start-up leg can leave. The model's own trip points must lie in the specification's window at every corner over -7 to +12 V, and its eye openings are printed as stretch rows. hysteresis_band holds VIT+ - VIT- to 22 to 40 mV wherever the specification's hysteresis row runs, and trip_noise (benches/trip_noise.sp) ramps A - B at 2 mV/us over +-10 mV about each trip point, found first by a noiseless ramp at 10 mV/us, with seeded noise of 1.2 mV rms at the bus through the preamplifier's pole on the pins (trrandom, 10 ns steps), and must see exactly one fall and one rise of RO at tt, ss and ff, 0 V.
 
 At the specification's minimum of +-200 mV at the pins (switching bench with the driver's open-circuit level vod at 0.29 V) a rise passes VIT+ by about 300 mV and a fall passes VIT- by only 55 to 90 mV, so the fall is the slower edge. The project's row pwd_200mv holds the pulse-width distortion, |tPHL - tPLH| of each whole pulse, high or low, to 20 ns at every corner, -40, 27 and 125 C and -7, 0 and +12 V, and prints tPLH and tPHL there as stretch rows. Beside the +-1.5 V figures:
 
@@ -126,13 +126,13 @@ model/ holds one module a part, each with its law in its docstring:
 | Part | Law |
 |---|---|
 | attenuator | XP - XN = k (1 + b1 s + b2 s^2) / (1 + a1 s + a2 s^2) (A - B), the compensated divider's residual lag and lead, and VM against the bus current |
-| preamplifier | OP - ON = (1 - s tau_zero) / (1 + s tau) swing tanh(gain (x - shift) / swing): the fail-safe shift, the load's pole and the pair's gate-drain feedthrough |
-| gain stage and comparator | w = limit tanh(u / limit) / (1 + s tau) from u = OP - ON; once w passes a trip point the decision takes a charge q from an overdrive current (w - trip + vc), then t0 |
+| preamplifier | OP - ON = (1 - s tau_zero) / (1 + s tau) swing tanh(gain (x - shift) / swing): the fail-safe shift, the load's pole and the pair's gate-drain feedthrough; shift, gain and output common mode have one value with CO low and one with CO high |
+| gain stage and comparator | w = limit tanh(u / limit) / (1 + s tau) from u = OP - ON, read with the shift of CO's present state; once w passes a trip point the decision takes a charge q from an overdrive current (w - trip + vc), then t0 |
 | buffer | a delay for each edge |
 | noise | seeded draws shaped by the preamplifier's pole, sized from .noise |
 | cable and driver | the benches' ladder, solved as a state space |
 
-The command bench `model` (model/bench.py) fits it at each corner to block simulations that include the corner's header and netlist, so the drawn blocks are simulated extracted. The attenuator's two zeros and two poles come from its complex AC response, the preamplifier's pole and zero from its AC response checked against a large step, and the gain stage's limit and pole with each edge's t0, q and vc from comparator steps that start at three levels, fitted through the model's own decision. The DC fits are at -7, 0 and +12 V, and the channel's transistor trip bench runs at -4, +5 and +9 V. The comparator's trip points are read by a ramp at the rate that the production test gives at its input, so model and transistors read the same lag. The bench then runs one PRBS15 period at 10 Mbps through the cable at +-200 mV and +-1.5 V with its noise, the switching bench's bits at +-1.5 V and at +-200 mV beside the transistor switching runs at both levels, and steps of 20 mV to 1.5 V of overdrive beside four transistor steps (20, 50, 200 and 1500 mV). Its parameters and results land in params.json and model.json in each corner's run folder.
+The command bench `model` (model/bench.py) fits it at each corner to block simulations that include the corner's header and netlist, so the drawn blocks are simulated extracted. The attenuator's two zeros and two poles come from its complex AC response, the preamplifier's pole and zero from its AC response checked against a large step, and the gain stage's limit and pole with each edge's t0, q and vc from comparator steps that start at three levels, fitted through the model's own decision. The DC fits are at -7, 0 and +12 V, the preamplifier's with CO tied low and high, and the channel's transistor trip bench runs at -4, +5 and +9 V. VIT+ is read with CO low and VIT- with CO high, so the trip points are the centre plus and less half the preamplifier's switched width, each moved out by the comparator's own trip point; the bench prints both parts at 0 V (switched_width_mv, comp_width_mv). Every run of the bench starts from signoff's ngspice start-up lines, as signoff's own benches do. The comparator's trip points are read by a ramp at the rate that the production test gives at its input, so model and transistors read the same lag. The bench then runs one PRBS15 period at 10 Mbps through the cable at +-200 mV and +-1.5 V with its noise, the switching bench's bits at +-1.5 V and at +-200 mV beside the transistor switching runs at both levels, and steps of 20 mV to 1.5 V of overdrive beside four transistor steps (20, 50, 200 and 1500 mV). Its parameters and results land in params.json and model.json in each corner's run folder.
 
 | Corner | Trip error | Delay error | Model at +-1.5 V | Transistors at +-1.5 V | Model at +-200 mV | Transistors at +-200 mV | Eye at +-200 mV | Eye at +-1.5 V | Noise at the bus |
 |---|---|---|---|---|---|---|---|---|---|

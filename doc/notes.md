@@ -62,6 +62,7 @@ Failures met while building the channel, each with its cause and fix. Figures in
 - One preamplifier pole missed the feedthrough of the pair's gate-drain capacitance, about -0.8 of the gain at high frequency with stiff inputs. The preamplifier has a pole and a right-half-plane zero from its AC response, checked against the large step.
 - signoff read a trip error of 0.09 mV against a 5 mV limit as a lost unit prefix. The model bench lists its three agreement figures in as_printed.
 - ngspice ran two threads for each of the model bench's runs with no gain in wall time. Each run folder gets a .spiceinit with num_threads=1.
+- That .spiceinit held num_threads=1 alone, and ngspice reads a run folder's .spiceinit before signoff's, so the model bench's own runs lost signoff's start-up lines (ngbehavior=hsa among them). At tt nothing moved; at ss and -40 C the trip bench read VIT+ at -78.3 mV and VIT- at -118.2 mV (+5 V, the preamplifier before its switched width) where signoff's run of the same deck read -85.8 and -112.2 mV, so the model agreed within 0.1 mV with transistors that the sign-off rows never see. Each run folder's .spiceinit now starts with the lines of $SPICE_USERINIT_DIR/.spiceinit, and the bench fails where that is missing.
 - The +-200 mV transistor run needs vod set after benches/bus.inc, whose own .param vod=2.185 would otherwise hold. The model bench puts the .param after the last include and fails if the bench defines no vod.
 
 ## Even edges at +-200 mV
