@@ -13,7 +13,7 @@ inb vccp nbias 10u
 * bus open, for the quiescent figures
 vcc1 vcc1 0 {vdd}
 x1 a1 b1 xp1 xn1 vcc1 0 0 atten
-xpre1 xp1 xn1 op1 on1 nbias pbias vccp 0 0 preamp
+xpre1 xp1 xn1 op1 on1 nbias pbias vccp 0 0 vccp preamp
 
 * bus driven through 27 ohm a side: 0 V, both at +12 V, both at -7 V,
 * each pin alone at +12 V and -7 V, then A - B stepped from -2 V to +2 V at 0 V
@@ -23,14 +23,14 @@ vb vb 0 pwl(0 0 2u 0 2.1u 12 4u 12 4.1u -7 6u -7 6.1u 0 10.1u 0 10.2u 1 12u 1 12
 rsa va a2 27
 rsb vb b2 27
 x2 a2 b2 xp2 xn2 vcc2 0 0 atten
-xpre2 xp2 xn2 op2 on2 nbias pbias vccp 0 0 preamp
+xpre2 xp2 xn2 op2 on2 nbias pbias vccp 0 0 vccp preamp
 
 * 1.4 mA forced through both pins into vm, then out of it
 vcc3 vcc3 0 {vdd}
 ia3 0 a3 pwl(0 0 2u 0 2.1u 0.7m 4u 0.7m 4.1u -0.7m 6u -0.7m)
 ib3 0 b3 pwl(0 0 2u 0 2.1u 0.7m 4u 0.7m 4.1u -0.7m 6u -0.7m)
 x3 a3 b3 xp3 xn3 vcc3 0 0 atten
-xpre3 xp3 xn3 op3 on3 nbias pbias vccp 0 0 preamp
+xpre3 xp3 xn3 op3 on3 nbias pbias vccp 0 0 vccp preamp
 
 * gain stage input and wire
 cop1 op1 0 100f

@@ -15,7 +15,7 @@ xhold nbias hold 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=
 
 * the channel's consumers of nbias and pbias
 vic ic 0 2.6
-xpre ic ic op on nbias pbias vcc 0 0 preamp
+xpre ic ic op on nbias pbias vcc 0 0 vcc preamp
 xgain op on gp gn nbias vcc 0 gain
 xcmp gp gn co nbias pbias vcc 0 0 comp
 xbuf co ro vcc 0 vcc obuf

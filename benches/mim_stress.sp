@@ -29,7 +29,7 @@ bdn dn 0 v = v(cm) - 0.5 * v(id)
 rap pa ap 27
 rbp pb bp 27
 xp ap bp pp np vcc 0 0 atten
-xqp pp np opp onp nbias pbias vccp 0 0 preamp
+xqp pp np opp onp nbias pbias vccp 0 0 vccp preamp
 cop opp 0 100f
 cnp onp 0 100f
 
@@ -37,7 +37,7 @@ cnp onp 0 100f
 rau pa au 27
 rbu pb bu 27
 xu au bu pu nu vz 0 0 atten
-xqu pu nu opu onu 0 0 vz 0 0 preamp
+xqu pu nu opu onu 0 0 vz 0 0 vz preamp
 cou opu 0 100f
 cnu onu 0 100f
 
@@ -45,7 +45,7 @@ cnu onu 0 100f
 ras pa as 27
 rbs pb bs 27
 xs as bs ps ns vcc 0 vcc atten
-xqs ps ns ops ons 0 vcc vcc 0 vcc preamp
+xqs ps ns ops ons 0 vcc vcc 0 vcc vcc preamp
 cos ops 0 100f
 cns ons 0 100f
 
@@ -53,7 +53,7 @@ cns ons 0 100f
 rac dp ac 27
 rbc dn bc 27
 xc ac bc pc nc vcc 0 0 atten
-xqc pc nc opc onc nbias pbias vccp 0 0 preamp
+xqc pc nc opc onc nbias pbias vccp 0 0 vccp preamp
 coc opc 0 100f
 cnc onc 0 100f
 

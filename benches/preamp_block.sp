@@ -27,9 +27,9 @@ rn3 n3 xn3 1.62k
 vdd1 vs v1 0
 vdd2 vs v2 0
 vdd3 vs v3 0
-x1 xp1 xn1 op1 on1 nbias pbias v1 0 0 preamp
-x2 xp2 xn2 op2 on2 nbias pbias v2 0 0 preamp
-x3 xp3 xn3 op3 on3 nbias pbias v3 0 0 preamp
+x1 xp1 xn1 op1 on1 nbias pbias v1 0 0 v1 preamp
+x2 xp2 xn2 op2 on2 nbias pbias v2 0 0 v2 preamp
+x3 xp3 xn3 op3 on3 nbias pbias v3 0 0 v3 preamp
 
 * each output pair loaded by its gain stage, comparator and buffer
 .include ip/gain.sp

@@ -9,8 +9,8 @@ xm0 tail NBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 p
 xm3 d1 d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1.5 ad=6 as=6 pd=25 ps=25
 xm4 d2 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1.5 ad=6 as=6 pd=25 ps=25
 * cross-coupled loads, 1.75 x diode sets the hysteresis: mean less three sigma of 15 mv at the bus at ss
-xm5 d1 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=21 l=1.5 ad=10.5 as=10.5 pd=43 ps=43
-xm6 d2 d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=21 l=1.5 ad=10.5 as=10.5 pd=43 ps=43
+xm5 d1 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1.5 ad=7.5 as=7.5 pd=31 ps=31
+xm6 d2 d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1.5 ad=7.5 as=7.5 pd=31 ps=31
 
 * gain stage
 xm7 ng d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=15 ps=15

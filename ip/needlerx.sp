@@ -2,7 +2,7 @@
 xenable RE_N SB OE NBIAS PBIAS VCC GND enable
 xatten A B XP XN VCC GND SB atten
 xbias VCC GND NBIAS PBIAS SB bias
-xpreamp XP XN OP ON NBIAS PBIAS VCC GND SB preamp
+xpreamp XP XN OP ON NBIAS PBIAS VCC GND SB CO preamp
 xgain OP ON GP GN NBIAS VCC GND gain
 xcomp GP GN CO NBIAS PBIAS VCC GND SB comp
 xobuf CO RO VCC GND OE obuf

@@ -1,4 +1,4 @@
-.subckt preamp XP XN OP ON NBIAS PBIAS VCC GND SB
+.subckt preamp XP XN OP ON NBIAS PBIAS VCC GND SB CO
 * nbias is not used
 
 * m repeats a drawn finger; mult sizes its one mismatch draw to the whole width
@@ -26,12 +26,32 @@ xmw1 VCC XP SR SR sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 
 xmw2 VCC XN SR SR sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmtw SR NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=32 mult=32 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 4 x iref, 40 ua slews 378 ff at 0.106 v/ns
 
-* fail-safe offset
-* a quarter-scale pair at the same density with its gates 0.91 % of vcc apart shifts the input by
-* about m dv = 0.25 x 45 mv, whatever gm does. expected drift +-10 % (+-1.15 mv) from vcc over 4.5 to
-* 5.5 v. extracted -9.87 to -10.16 mv at ss, -40 c and -11.69 to -11.88 mv at ff, 125 c, and within
-* 0.3 mv over the input common mode.
-xmta SA NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=12 mult=12 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 1.5 x iref, m = 0.25
+* fail-safe offset and hysteresis
+* a quarter-scale pair at the same density with its gates 0.98 % of vcc apart shifts the input by
+* about m dv, whatever gm does; its tail is 1.25 x iref, and 0.25 x iref more while co is high, so
+* the channel's two trip points are the one term at two currents and both drift with it (+-10 %).
+* schematic: centre -9.90 to -12.01 mv, switched width 1.31 to 1.63 mv at the input (preamp_shift,
+* five corners, three temperatures, three common modes)
+xmta SA NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=10 mult=10 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 1.25 x iref, always in sa
+xmtb SW NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=2 mult=2 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 0.25 x iref, a sixth of the pair's tail, switched
+
+* co high (a - b past vit+) steers xmtb into sa, which moves the threshold to vit-; co low
+* steers it into vcc. only sw moves, so the new width follows co's edge within a few ns
+xmsa SA CO SW GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.41 as=0.41 pd=2.82 ps=2.82 ; to the quarter pair
+xmsv VCC COB SW GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.41 as=0.41 pd=2.82 ps=2.82 ; to vcc
+xmci COB CO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.41 as=0.41 pd=2.82 ps=2.82
+xmcp COB CO VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.41 as=0.41 pd=2.82 ps=2.82
+
+* standby: tails off and every tail node to vcc, so no node floats; to gnd the pairs would conduct
+* from xp and xn, which the bus at +12 v holds at 1.2 v
+xmbi SBN SB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.41 as=0.41 pd=2.82 ps=2.82
+xmbp SBN SB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.41 as=0.41 pd=2.82 ps=2.82
+xmnt NT SB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.41 as=0.41 pd=2.82 ps=2.82 ; tails off
+xmus S SBN VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.41 as=0.41 pd=2.82 ps=2.82
+xmur SR SBN VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.41 as=0.41 pd=2.82 ps=2.82
+xmua SA SBN VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.41 as=0.41 pd=2.82 ps=2.82
+xmuw SW SBN VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.41 as=0.41 pd=2.82 ps=2.82
+
 xma1 ON TP SA SA sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=4 m=4 mult=4 ad=2.5625 as=2.5625 pd=12.91 ps=12.91 ; quarter of m1, own p-well
 xma2 OP TN SA SA sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=4 m=4 mult=4 ad=2.5625 as=2.5625 pd=12.91 ps=12.91
 * rd1 and rd3 in eight strips each, 261.6 kohm, folded alike
@@ -45,7 +65,7 @@ xrd1e d4 d5 GND sky130_fd_pr__res_high_po_0p35 l=31.9
 xrd1f d5 d6 GND sky130_fd_pr__res_high_po_0p35 l=31.9
 xrd1g d6 d7 GND sky130_fd_pr__res_high_po_0p35 l=31.9
 xrd1h d7 TP GND sky130_fd_pr__res_high_po_0p35 l=31.9
-xrd2 TP TN GND sky130_fd_pr__res_high_po_1p41 l=19.8 ; 4.8 kohm, dv = 0.91 % of vcc, centre 2 mv inside -115 mv at the bus
+xrd2 TP TN GND sky130_fd_pr__res_high_po_1p41 l=21.6 ; 5.2 kohm, dv = 0.98 % of vcc, the mean tail of 11 fingers puts the centre near -115 mv at the bus
 xrd3a TN e1 GND sky130_fd_pr__res_high_po_0p35 l=31.9
 xrd3b e1 e2 GND sky130_fd_pr__res_high_po_0p35 l=31.9
 xrd3c e2 e3 GND sky130_fd_pr__res_high_po_0p35 l=31.9

@@ -98,7 +98,7 @@ def draw(name="comp"):
     # every device centred on the quad; the d1 mirror (m3, m6) and the d2 mirror
     # (m4, m5) share that centroid, so gradients move both trip points alike
     lq = 1.5
-    wd, wc = 6.0, 10.5         # two fingers a device: 12 and 21 um
+    wd, wc = 6.0, 7.5          # two fingers a device: 12 and 15 um
     wq = 5 * SD + 4 * lq
     xq = at(wq)
     yd = 47.5

@@ -14,9 +14,13 @@ MIRROR_UNITS = "TWTRWTATWTWTATWTWTATWRTWT"
 RL = 40.6
 RLW = 2.85
 RD = 31.9
-RD2 = 19.8
+RD2 = 21.6
 YB = 8.2
 Y0 = 31.2
+Y_UP, Y_DN = 0.75, -0.45      # via1 pair that takes a net across the mirror ring's gnd metal
+TRACKS = ["SW", "SA", "S", "SR", "NT", "CO", "COB", "SBN", "SB", "VCC"]
+Y_TRACK = -1.05               # first met2 track under the ring, 0.6 apart
+Y_LOGIC = -9.0                # switches' diffusion
 
 
 def tie(c, x, y):
@@ -207,6 +211,59 @@ def switch(c, x, y):
     return m, li
 
 
+LOGIC = [
+    ("n", [("SA", None), ("CO", "xmsa"), ("SW", None), ("COB", "xmsv"), ("VCC", None)]),
+    ("n", [("COB", None), ("CO", "xmci"), ("GND", None), ("SB", "xmbi"), ("SBN", None)]),
+    ("n", [("NT", None), ("SB", "xmnt"), ("GND", None)]),
+    ("p", [("COB", None), ("CO", "xmcp"), ("VCC", None), ("SB", "xmbp"), ("SBN", None)]),
+    ("p", [("S", None), ("SBN", "xmus"), ("VCC", None), ("SBN", "xmur"), ("SR", None)]),
+    ("p", [("SA", None), ("SBN", "xmua"), ("VCC", None), ("SBN", "xmuw"), ("SW", None)]),
+]
+
+
+def logic(c, x, ys, ends, y_gnd, x_vcc):
+    """the steering pair, the two inverters and the standby switches, 1 x 0.5 um each, in rows of two
+    under the tracks ys; every terminal rises on met1 to its net's track (ends collects the x), gnd
+    to the mirror ring's metal at y_gnd, the pmos sources down to the n-well's tap at y_tap."""
+    w, l = 1.0, 0.5
+    y0 = Y_LOGIC
+    y_tap = y0 - 1.3
+    xw = None
+    for kind, seq in LOGIC:
+        if kind == "p" and xw is None:
+            x += 1.8
+            xw = x - 1.2
+        m = d.mos(c, x, y0, w, l, len(seq) // 2, kind=kind, top=0.3, bottom=0.2)
+        for k, (net, dev) in enumerate(seq):
+            if dev is None:
+                sx = m["sd"][k // 2]
+                if net == "GND":
+                    d.box(c, "met1", sx - 0.115, y0 + 0.3, sx + 0.115, y_gnd)
+                elif net == "VCC" and kind == "p":
+                    d.box(c, "met1", sx - 0.115, y_tap, sx + 0.115, y0 + 0.7)
+                else:
+                    d.box(c, "met1", sx - 0.115, y0 + 0.3, sx + 0.115, ys[net])
+                    ends[net].append(sx)
+            else:
+                gx0, gx1 = m["gates"][k // 2]
+                li = d.poly_contact(c, gx0 - 0.05, y0 + w + 0.3, gx1 + 0.05, y0 + w + 0.71)
+                xg = (gx0 + gx1) / 2
+                d.box(c, "met1", xg - 0.145, li[1], xg + 0.145, ys[net])
+                ends[net].append(xg)
+        x = m["x1"] + 1.2
+    x1 = x - 1.2
+    # n-well with its tap along the bottom, met1 over it out to the vcc riser
+    d.nwell_box(c, xw, y_tap - 0.6, max(x1 + 1.0, x_vcc + 0.8), y0 + w + 1.4)
+    t = d.box(c, "tap", xw + 0.6, y_tap - 0.205, x_vcc + 0.3, y_tap + 0.205)
+    d.box(c, "nsdm", t[0] - 0.125, t[1] - 0.125, t[2] + 0.125, t[3] + 0.125)
+    d.box(c, "li1", *t)
+    d.cuts(c, "licon", t[0] + 0.1, t[1] + 0.12, t[2] - 0.1, t[3] - 0.12)
+    d.mcon_stack(c, t[0] + 0.1, t[1] + 0.04, t[2] - 0.1, t[3] - 0.04)
+    d.box(c, "met1", t[0], y_tap - 0.16, x_vcc + 0.16, y_tap + 0.16)
+    d.box(c, "hvi", 99.0, y_tap - 0.8, max(x1 + 1.2, x_vcc + 1.0), 0.0)
+    return {"y_tap": y_tap}
+
+
 def draw(ly, c):
     # tail mirror: xmr2 : xmt : xmtw : xmta = 8 : 48 : 32 : 12 in two rows of 0.5 um fingers, each unit
     # two fingers round a drain, interleaved about the centre (t w t r w t a ...); the second row mirrors
@@ -237,6 +294,12 @@ def draw(ly, c):
         if i % 2 == 1 or i in (0, ng):
             d.box(c, "li1", sx - 0.085, 0.2, sx + 0.085, ym1 + 0.3)
             d.box(c, "li1", sx - 0.085, ym2 + 0.2, sx + 0.085, mring[3] - 0.2)
+        elif i == ng // 2:
+            # the middle a column: its lower row is xmtb (sw, down through the ring), its upper xmta
+            drains["A"].append(sx)
+            d.box(c, "met1", sx - 0.115, Y_UP - 0.16, sx + 0.115, ym1 + wm - 0.1)
+            d.box(c, "met1", sx - 0.115, 3.0, sx + 0.115, ym2 + wm - 0.1)
+            x_sw = sx
         else:
             drains[MIRROR_UNITS[i // 2 - 1]].append(sx)
             d.box(c, "met1", sx - 0.115, ym1 + 0.1, sx + 0.115, ym2 + wm - 0.1)
@@ -375,6 +438,38 @@ def draw(ly, c):
     d.box(c, "met1", rd[1][1][0], rd[1][1][1] + 1.0, xdt + 0.115, rd[1][1][1] + 1.4)
     x_sb = (sg[0] + sg[2]) / 2
     d.box(c, "met1", x_sb - 0.16, sg[1], x_sb + 0.16, y_top + 0.5)
+
+    # hysteresis steering and standby switches under the mirror
+    ys = {n: Y_TRACK - 0.6 * k for k, n in enumerate(TRACKS)}
+    ends = {n: [] for n in TRACKS}
+    for net, xr, yb in (("SA", gc[26], y_sa), ("S", gc[28], y_s), ("SR", gc[30], y_sr), ("NT", gc[32], y_nt)):
+        d.via1(c, xr, yb)
+        riser(c, xr, yb, Y_UP)
+        ends[net].append(xr)
+    for net, xr in (("SW", x_sw), ("SA", gc[26]), ("S", gc[28]), ("SR", gc[30]), ("NT", gc[32])):
+        d.via1(c, xr, Y_UP)
+        d.box(c, "met2", xr - 0.16, Y_DN, xr + 0.16, Y_UP)
+        d.via1(c, xr, Y_DN)
+        riser(c, xr, Y_DN, ys[net])
+        if net == "SW":
+            ends[net].append(xr)
+    x_sbe, x_vce = mring[2] + 0.9, mring[2] + 1.7
+    lg = logic(c, 100.0, ys, ends, mring[1] + 0.2, x_vce)
+    # sb down the right edge from the switch's gate; vcc from the top rail
+    y_sbt = y_top + 1.2
+    d.box(c, "met1", x_sb - 0.16, y_top, x_sb + 0.16, y_sbt + 0.16)
+    d.box(c, "met1", x_sb - 0.16, y_sbt - 0.16, x_sbe + 0.16, y_sbt + 0.16)
+    riser(c, x_sbe, y_sbt, ys["SB"])
+    ends["SB"].append(x_sbe)
+    d.box(c, "met2", x_v, y_top - 0.16, x_vce + 0.16, y_top + 0.16)
+    d.via1(c, x_vce, y_top)
+    riser(c, x_vce, y_top, lg["y_tap"])
+    ends["VCC"].append(x_vce)
+    for net, xs in ends.items():
+        for x in xs:
+            d.via1(c, x, ys[net])
+        d.box(c, "met2", min(xs) - 0.16, ys[net] - 0.16, max(xs) + 0.16, ys[net] + 0.16)
+    d.label(c, "met2.label", "CO", (min(ends["CO"]) + max(ends["CO"])) / 2, ys["CO"])
 
     # ports
     d.label(c, "met1.label", "XP", *mid(mp["xp"]))
