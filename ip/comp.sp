@@ -5,10 +5,11 @@ xm2 d2 ON tail GND sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 ad=30 as=30 pd=121 ps=1
 * tail, 6 x reference; pbias is not used
 xm0 tail NBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=49
 
-* diode loads, low gm/id; l = 1.5 for their share of the hysteresis sigma
+* diode loads, low gm/id; l = 1.5 for the own width's sigma
 xm3 d1 d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1.5 ad=6 as=6 pd=25 ps=25
 xm4 d2 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1.5 ad=6 as=6 pd=25 ps=25
-* cross-coupled loads, 1.75 x diode sets the hysteresis: mean less three sigma of 15 mv at the bus at ss
+* cross-coupled loads, 1.25 x diode: the comparator's own width, 12.7 to 23.2 mv here, about 9 mv at the bus
+* at ss, -40 c; the preamplifier switches the rest
 xm5 d1 d2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1.5 ad=7.5 as=7.5 pd=31 ps=31
 xm6 d2 d1 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1.5 ad=7.5 as=7.5 pd=31 ps=31
 

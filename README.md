@@ -22,9 +22,9 @@ A receiver enable RE_N floats RO while it is high, and once it has held high for
 | needlerx | ip/needlerx.sp | no (the blocks are) | A B RO RE_N VCC GND | the channel, with estimated wire loads between blocks |
 | atten | ip/atten.sp, layout/atten.py | 70032 um2 | A B XP XN VCC GND SB | 16.2 kohm / 1.8 kohm res_high_po dividers (k = 0.1) to VM, about 0.6 VCC, from a class-AB push-pull follower biased by diode-connected copies of itself; three MIM capacitors in series across each R1, each across two of its six sections and graded by the charge that its tap passes on (2.0, 1.29 and 0.88 pF from the pin, 2 % over that rule for the strips' edge capacitance), so the gain just after a fast step is k within 4 % and no MIM holds more than 3.6 V; in standby the ladder is cut, the NMOS follower's gate held at GND and VM tied to GND by a 40/0.5 um NMOS; drawn with both dividers common-centroid between A and B, the R2 legs joined at one VM star by mirrored straps of equal resistance, and the followers' wells in guard rings |
 | bias | ip/bias.sp, layout/bias.py | 3038 um2 | VCC GND NBIAS PBIAS SB | constant-gm beta multiplier (K = 4, mn2's four units in two isolated p-wells either side of mn1 on one axis, res_high_po R_B, 10 uA at tt) with a start-up leg of about 1 uA; in standby NBIAS, PBIAS and the kick's gate are held off and the leg opened, all released by one edge |
-| preamp | ip/preamp.sp, layout/preamp.py | 9767 um2 | XP XN OP ON NBIAS PBIAS VCC GND SB | NMOS pair at 60 uA with 9.6 kohm res_high_po loads, gain about 4.5, in an isolated p-well that a 5/1 um pair on the same inputs with its own 40 uA drives 0.1 to 0.2 V under the tail node, so a fast common-mode fall slews the well from that tail; a quarter-scale pair at the same density, its gates 0.91 % of VCC apart, sets the -11.2 mV fail-safe shift; a PMOS cuts its divider in standby |
+| preamp | ip/preamp.sp, layout/preamp.py | 11502 um2 | XP XN OP ON NBIAS PBIAS VCC GND SB CO | NMOS pair at 60 uA with 9.6 kohm res_high_po loads, gain about 4.5, in an isolated p-well that a 5/1 um pair on the same inputs with its own 40 uA drives 0.1 to 0.2 V under the tail node, so a fast common-mode fall slews the well from that tail; a quarter-scale pair at the same density, its gates 0.98 % of VCC apart, sets the fail-safe shift, and CO steers a sixth of its tail in (CO high) or out, which makes the channel's switched hysteresis, 1.3 to 1.6 mV at its input; a PMOS cuts its divider in standby, the tails are held off and every tail node at VCC |
 | gain | ip/gain.sp, layout/gain.py | 1618 um2 | IP IN OP ON NBIAS VCC GND | NMOS pair at 20 uA, four fingers each in a b b a with dummies, with 13.8 kohm res_high_po loads interleaved the same way and a common-mode resistor, gain about 2.7 |
-| comp | ip/comp.sp, layout/comp.py | 1996 um2 | OP ON CO NBIAS PBIAS VCC GND SB | weak-inversion NMOS pair with diode and cross-coupled PMOS loads (12/1.5 and 21/1.5 um, ratio 1.75) for hysteresis, then a gain stage; an NMOS holds the output stage's gate low in standby |
+| comp | ip/comp.sp, layout/comp.py | 1911 um2 | OP ON CO NBIAS PBIAS VCC GND SB | weak-inversion NMOS pair with diode and cross-coupled PMOS loads (12/1.5 and 15/1.5 um, ratio 1.25) for its own part of the hysteresis, then a gain stage; an NMOS holds the output stage's gate low in standby |
 | obuf | ip/obuf.sp, layout/obuf.py | 1648 um2 | CO RO VCC GND OE | tapered chain into 15 pF whose output devices are driven by a NAND and a NOR, so OE low turns both off |
 | enable | ip/enable.sp, layout/enable.py | 8516 um2 | RE_N SB OE NBIAS PBIAS VCC GND | RE_N input with TTL thresholds and a long PMOS diode as pull-up; SB after a filter of about 0.2 us that falls at once; OE, which follows RE_N at once while the channel runs and, after standby and at power-up, waits for the bias, for VCC / 3 to pass NBIAS and for a wake timer of about 0.5 us |
 
@@ -153,7 +153,8 @@ Each is a patch that signoff applies to a copy of the project, whose first lines
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/comp_drain_via.patch | a via takes the comparator pair's d1 rail to the d2 trunk | lvs of signoff/comp.toml |
-| tests/faults/offset_divider_length.patch | the offset divider's rd2 drawn and netlisted at 1.98 um for 19.8 um | failsafe_shift of signoff/preamp.toml: the shift falls to about -1.7 mV at tt |
+| tests/faults/offset_divider_length.patch | the offset divider's rd2 drawn and netlisted at 2.16 um for 21.6 um | failsafe_shift of signoff/preamp.toml: the shift falls to about -1.7 mV at tt |
+| tests/faults/steering_gate_vcc.patch | the steering pair's gate to the quarter pair drawn and netlisted on VCC in place of CO | switched_width of signoff/preamp.toml: no switched width left |
 | tests/faults/mim_two_caps.patch | the divider's chain back to two equal 17.6 um MIMs a leg, drawn and netlisted | mim_stress: 6.04 to 6.25 V on the MIM nearest the pin (tt, ss and ff, extracted) |
 | tests/faults/kick_gate_gnd.patch | the start-up kick's gate on GND, drawn and netlisted, so it can never turn on | bias_kick |
 | tests/faults/bias_kick_off.patch | the start-up pull-up chain's drain on PBIAS instead of ST, drawn and netlisted | bias_reference |
@@ -162,19 +163,19 @@ Each is a patch that signoff applies to a copy of the project, whose first lines
 
 ### Drawn blocks
 
-Each block is drawn by a short klayout.db script on the primitives in layout/draw.py and has its own configuration of kind analog, with drc (the kit's KLayout deck and Magic's full rules), lvs and one row on the block alone. Figures are from `signoff run signoff/BLOCK.toml` at commit f7d4b4d, extracted, at the five corners and -40, 27 and 125 C, without mismatch; each ends in SIGNOFF PASS. Every configuration simulates Magic's extraction with identical parallel fingers folded into one instance (layout/fold.py), which halves a channel run's time.
+Each block is drawn by a short klayout.db script on the primitives in layout/draw.py and has its own configuration of kind analog, with drc (the kit's KLayout deck and Magic's full rules), lvs and one row on the block alone. Figures are from `signoff run signoff/BLOCK.toml` at commit f7d4b4d (the preamplifier's and comparator's at commit 9a43f89, once the hysteresis moved into the preamplifier), extracted, at the five corners and -40, 27 and 125 C, without mismatch; each ends in SIGNOFF PASS. Every configuration simulates Magic's extraction with identical parallel fingers folded into one instance (layout/fold.py), which halves a channel run's time.
 
 | Block | Layout | Area | Wiring capacitance | drc, lvs | Row | Worst figure | Status |
 |---|---|---|---|---|---|---|---|
 | atten | layout/atten.py | 70032 um2 | 1702 fF | 0 errors, match | atten_ratio, k within 0.098 to 0.102 | 0.1000 at every corner | met, extracted |
-| preamp | layout/preamp.py | 9767 um2 | 1441 fF | 0 errors, match | failsafe_shift, -13.5 to -9.5 mV at its input | -9.85 mV (ss, -40 C, input common mode VCC - 0.6 V) | met, extracted |
+| preamp | layout/preamp.py | 11502 um2 | 1518 fF | 0 errors, match | failsafe_shift, -13.5 to -9.5 mV at its input; switched_width, 1.2 to 2.0 mV | -9.90 mV (ss, -40 C, input common mode VCC - 0.6 V); 1.31 mV (ss, 125 C) | met, extracted |
 | gain | layout/gain.py | 1618 um2 | 53 fF | 0 errors, match | gain_stage_gain, 1.7 to 4.5 | 1.94 (ff, 125 C); 3.81 at ss, -40 C | met, extracted |
-| comp | layout/comp.py | 1996 um2 | 183 fF | 0 errors, match | comp_hysteresis, 24 to 100 mV at its input | 38.4 mV (sf, -40 C) | met, extracted |
+| comp | layout/comp.py | 1911 um2 | 172 fF | 0 errors, match | comp_hysteresis, 11 to 27 mV at its input | 12.7 mV (sf, -40 C) | met, extracted |
 | bias | layout/bias.py | 3038 um2 | 297 fF | 0 errors, match | bias_iref, at least 5 uA | 8.41 uA (sf, -40 C) | met, extracted |
 | obuf | layout/obuf.py | 1648 um2 | 197 fF | 0 errors, match | obuf_delay, at most 8 ns into 15 pF | 2.98 ns (ss, 125 C) | met, extracted |
 | enable | layout/enable.py | 8516 um2 | 589 fF | 0 errors, match | enable_vih, at most 2.0 V | 1.882 V (ff, -40 C) | met, extracted |
 
-The attenuator's two dividers are one array of 48 strips with a dummy at each end: the left half in quads a b b a, each holding a section of A and one of B, the right half its mirror with A and B swapped, so each leg's R1 and R2 centre on the middle of the array. Both R2 legs reach one VM star by mirrored straps; layout/atten.py prints each leg's strap resistance from its squares and the kit's sheet and contact resistances, 4.6511 ohm each, which tests/test_atten_straps.py holds within 0.1 ohm. The graded MIMs of A and B are drawn alike, one column a leg, and XP and XN leave with the VM track between them. The followers sit in their own wells, the NMOS in isolated p-wells inside the deep n-well ring and the PMOS in n-wells with p+ guard rings. The gain stage's pair is four fingers each in a b b a with dummies and its loads two strips each interleaved the same way; the bias core's mn2 is four units of mn1 in two isolated p-wells either side of mn1 on one axis, so both centroids lie on mn1's gate. Most of the preamplifier's wiring capacitance is its two isolated p-wells to VCC (378 fF on SR, the well follower's node, and 101 fF on SA); XP and XN carry 58.18 and 58.19 fF. The comparator's block row sits behind the gain stage: 15 mV at the bus and 4.5 mV for three sigma of mismatch is 24 mV at its input through k = 0.1, a preamplifier gain of 4.5 and a gain stage of 2.7, and above 100 mV VIT- would leave -200 mV with a centre at -135 mV and 25 mV of mismatch (signoff/comp.toml).
+The attenuator's two dividers are one array of 48 strips with a dummy at each end: the left half in quads a b b a, each holding a section of A and one of B, the right half its mirror with A and B swapped, so each leg's R1 and R2 centre on the middle of the array. Both R2 legs reach one VM star by mirrored straps; layout/atten.py prints each leg's strap resistance from its squares and the kit's sheet and contact resistances, 4.6511 ohm each, which tests/test_atten_straps.py holds within 0.1 ohm. The graded MIMs of A and B are drawn alike, one column a leg, and XP and XN leave with the VM track between them. The followers sit in their own wells, the NMOS in isolated p-wells inside the deep n-well ring and the PMOS in n-wells with p+ guard rings. The gain stage's pair is four fingers each in a b b a with dummies and its loads two strips each interleaved the same way; the bias core's mn2 is four units of mn1 in two isolated p-wells either side of mn1 on one axis, so both centroids lie on mn1's gate. Most of the preamplifier's wiring capacitance is its two isolated p-wells to VCC (378 fF on SR, the well follower's node, and 101 fF on SA); XP and XN carry 58.18 and 58.19 fF. The comparator's block row holds its own part of the hysteresis, beside the preamplifier's switched part: 11 to 27 mV at its input keeps the channel's band inside 22 to 40 mV at the bus (signoff/comp.toml).
 
 ![attenuator layout](layout/atten.png)
 

@@ -99,6 +99,23 @@ At the specification's minimum of +-200 mV at the pins the thresholds sit near -
 - The distortion at +-200 mV (sf, 125 C, -7 V, extracted at commit 7ab3d40) splits as follows, fall against rise: XP - XN reaches the centre 3.2 ns later, OP - ON crosses zero 3.0 ns later again, GP - GN 3.0 ns, and the comparator's decision 7.4 ns. Each linear stage costs about 1.5 of its time constant because a fall starts from +142 mV at the preamplifier's output (the rise's end, 300 mV past VIT+) and ends only -38 mV past zero. A preamplifier at twice the current with half the load took 2 ns off at sf but lost 21 % of its gain, which widens the hysteresis at the bus by 27 % at every corner; not taken.
 - The model's delay at 20 mV of overdrive came out 17 % short of the transistors' once the divider was graded: its response dips 3 % between 5 and 10 ns after a step and recovers by 50 ns, which a rational fit up to 1 GHz, weighted by its lead near 1 GHz, missed. The attenuator is now fitted up to 100 MHz, the band of the driver's 5 ns edges: 2.0 % at tt.
 
+## Hysteresis in the preamplifier
+
+Figures here are from `signoff sim signoff/needlerx.toml BENCH` and `signoff run signoff/preamp.toml` and `signoff/comp.toml` at commit 9a43f89, every block extracted, trip at a 200 ns step, unless they say schematic.
+
+- The comparator's cross-coupled loads made the whole hysteresis: its weak-inversion width over the gains ahead of it, 25.3 mV (ss, -40 C, +12 V) to 60.7 mV (sf, 125 C, -7 V) at the bus. The wide end put VIT- at -146.1 mV (ff, 125 C) and the distortion with mismatch over 20 ns; the narrow end, which hysteresis_3sigma needs, cost VIT+ 6.2 mV. The fail-safe shift itself spreads only +-10 %.
+- Fix: the hysteresis is a switched part of the shift. The offset pair's tail is xmta, 10 fingers (1.25 x iref), and xmtb, 2 fingers (0.25 x iref), which a steering pair puts into SA while CO is high and into VCC while CO is low; only SW moves, a node of 11 fF. CO high means A - B is past VIT+, so the threshold is then VIT-, the one with more offset current. The step across the quarter pair went from 19.8 to 21.6 um, so that the mean tail of 11 fingers keeps the centre. A sixth more current gives about 13 % more shift, not 18 %, because the quarter pair runs in moderate inversion: the switched width is 1.31 mV (ss, 125 C) to 1.63 mV (ff, -40 C) at the preamplifier input, within 1 uV of the schematic (preamp_shift, five corners, three temperatures, three common modes), and the centre -9.90 to -12.11 mV.
+- Comparator: the cross-coupled loads from 21/1.5 to 15/1.5 um beside the 12/1.5 um diodes, ratio 1.75 to 1.25. Its own width is 12.7 mV (sf, -40 C) to 23.2 mV (fs, 125 C) at its input (comp_block), about 9 to 20 mV at the bus. A ratio of 1.25 was the first tried; it gave 23.8 to 34.5 mV at the bus on the schematic, inside 22 to 40 mV, and kept cm_step free of RO edges at ss, tt and ff.
+- Channel trip points (trip, five corners, -40, 27 and 125 C, -7, 0 and +12 V): hysteresis 23.3 mV (ss, -40 C, +12 V) to 33.7 mV (sf, 125 C, 0 V), 1.45 to 1 against 2.4 to 1; VIT+ -87.5 mV at its worst (ss, -40 C, +12 V) against -78.3 mV before; VIT- -136.8 mV at its worst (ff, 125 C, -7 V) against -146.1 mV, so a fall at +-200 mV has about 63 mV of overdrive there. The centre now sits at -99 mV at ss, -40 C and -121 mV at ff, 125 C: the shift's own +-10 %.
+- With mismatch (trip, 30 samples, ss at +12 V and ff at -7 V): hysteresis mean less three sigma 19.20 mV at ss (worst sample 21.28 mV) and 28.53 mV at ff, against the 18 mV aim; VIT+ and VIT- at their mean plus and less three sigma -64.83 and -133.71 mV at ss, -81.06 and -164.49 mV at ff, inside -185 to -45 mV. The switched part's sigma is a current ratio's (xmtb against xmta), so the width's sample sigma is about 1.7 mV at the bus at both corners.
+- Distortion at +-200 mV with mismatch (switching_short, 30 samples, 125 C, -7 V): mean plus three sigma 21.21 ns at sf (mean 15.46 ns, sigma 1.92 ns) and 19.83 ns at ff, against 21.49 and 19.54 ns before. VIT- nearer the centre took 0.8 ns off the mean at sf, but the spread is the centre's sigma, about 7.5 mV at the bus, which the move does not touch. Still over 20 ns; on signoff/pending.
+- Not taken: switching the step at the offset string's taps. Their Thevenin resistance of about 132 kohm against the quarter pair's 0.3 pF of gate is about 40 ns, and a switch's charge there is about 7 mV at the bus.
+- Standby: the bias block holds PBIAS at VCC, so NT, S, SR, SA and SW had no DC path and a standby run took about 30 Newton iterations a point. xmnt holds NT at GND, and four 1/0.5 um PMOS on SB's inverse hold S, SR, SA and SW at VCC. Pulling them to GND instead would let the pairs conduct: in standby the bus at +12 V puts XP and XN at 1.2 V. The switches carry no current while the channel runs, so the shift does not move.
+- The common-mode step (cm_step, 19 ns, +-200 mV held) keeps RO free of edges at all five corners, and in every one of the 10 samples at ss and ff. GP - GN still goes the wrong way at ss: 30.2 mV nominal and 20.2 to 38.3 mV over the samples (40.9 mV worst before); ff keeps 13.8 mV nominal and -1.3 to 24.9 mV over the samples. In the ss record the main pair's current falls while S slews (OP - ON is already +4.7 mV at 710 ns with S at 1.25 V), and then S reaches 0.25 V as XP falls to 1.03 V and the main pair's tail collapses (GP - GN's peak, 722 ns), while the quarter pair's tail, on fixed gates at about VCC / 2, keeps its current. Attempts on a copy of the extracted netlist at ss, -40 C, nominal (scratch runs, not in the drawing):
+  - Attempt 1: the quarter pair's tail gate (xmta, xmtb) on its own node NTA, joined to NT by a resistor, with a capacitor from S, so the quarter pair's tail falls while S falls. 100 kohm and 10 fF gave a peak of 15.5 mV, 300 kohm and 10 fF 4.1 mV, 500 kohm and 8 fF 1.1 mV; more coupling or a longer time constant pays it back at the rising step, where NTA stays high after S stops (12.7 mV at 500 kohm and 10 fF, 33.2 mV at 1 Mohm and 3 fF).
+  - Attempt 2: a cascode from SA to the quarter pair's tail with its gates on XP and XN (25/1 um each, in the substrate or in its own well), so the quarter tail collapses with the main one: RO went high (95 and 109 mV), because the cascode's gate-drain capacitance took XP's 2.8 V fall into SA and raised the quarter pair's current.
+  - Attempt 3: as attempt 1 with the capacitor from the well node SR, which the well follower drives: 500 kohm and 8 fF gave -0.4 mV (margin +0.4 mV), the first nominal pass; with two 0.42/20 um NMOS held on by VCC as the resistor (one device is too little), 12 fF gave a peak of 2.1 mV on the fall and 1.3 mV on the rise. At ff it gives 46.4 mV against 13.8 mV nominal, but the worst ss samples of cm_step_margin (4 and 3) only come from -38.3 and -36.5 mV to -17.5 and -15.3 mV, and the drawing needs the tail mirror's gate bar cut round the a columns. Not drawn; cm_step_margin stays on signoff/pending.
+
 ## Layout
 
 - The preamplifier's mirror dummies had their gates on NT and source and drain on GND, and lvs counted them as an extra device, because netgen drops a dummy only when every terminal is on one net. The dummy gates now have their own pads on GND.
@@ -117,6 +134,8 @@ At the specification's minimum of +-200 mV at the pins the thresholds sit near -
 - The preamplifier redrawn for the well follower (the main pair's p-well on SR, xmw1 and xmw2 beside the rows, xmtw as eight more units of the tail mirror, 25 a row): the lower row with its XP wiring, buses and xmw1 is drawn once and turned half a turn about the pair's centre, so the upper row reads b b a a a a b b and its copy is XN's wiring and xmw2. In the first drawing each row's buses ran ON, OP, S and the ON and OP risers stood side by side in the gap, which coupled OP to ON by 11.2 fF (5.6 fF before). The buses now run ON, S, OP and the S riser stands between ON and OP: 2.2 fF.
 - ON then carried 1.4 fF more than OP, because its bus runs on across the quarter pair to the outer a strip, 8.8 um past OP's last b strip. OP's bus is drawn as long, with a dead end: 53.7 fF against 54.1 fF.
 - Redrawn preamplifier, `signoff run signoff/preamp.toml` (extracted, SIGNOFF PASS): 9767 um2, 1441 fF of wiring. The p-well's junction, now 378 fF to VCC over the larger well, lands on SR (0.8 fF left from S to VCC). XP and XN carry 58.2 fF each, within 0.02 fF: 18.6 fF to S, 16.4 fF to SR, 16.9 fF to ON and OP, 0.7 fF to GND. failsafe_shift -9.87 mV (ss, -40 C, cm 1) to -11.88 mV (ff, 125 C, cm 0), within 1 uV of the schematic's at every point (a DC sweep), so the move from -10.02 mV comes from the main pair's body on SR, not from the drawing.
+- The preamplifier redrawn for the switched width (`signoff run signoff/preamp.toml`, SIGNOFF PASS): the tail mirror's middle a column is split, its lower row xmtb (SW) and its upper row xmta, so no unit moves and both rows keep their centroid. The steering pair, the CO and SB inverters and the standby switches are eleven 1/0.5 um devices in a strip under the mirror; SW, SA, S, SR and NT leave the mirror between its drain columns over a gate's centre, cross its GND metal by a via1 pair and run on ten metal 2 tracks; SB comes down the right edge from the divider's switch and VCC from the top rail. drc and lvs passed at the first run. 11502 um2 against 9767, 1518 fF of wiring; XP and XN still carry 58.18 and 58.19 fF; SA carries 156 fF and SW 11 fF. The planted fault tests/faults/steering_gate_vcc.patch (xmsa's gate on VCC, drawn and netlisted) leaves no switched width and is caught by switched_width; offset_divider_length.patch follows rd2's new 21.6 um.
+- The comparator's cross-coupled loads are drawn as two fingers of 7.5 um each in the same quad.
 
 ## Crossings
 
