@@ -30,7 +30,7 @@ xmtw SR NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=32 mult=32 ad=0.1025
 * a quarter-scale pair at the same density with its gates 0.98 % of vcc apart shifts the input by
 * about m dv, whatever gm does; its tail is 1.25 x iref, and 0.25 x iref more while co is high, so
 * the channel's two trip points are the one term at two currents and both drift with it (+-10 %).
-* schematic: centre -9.90 to -12.01 mv, switched width 1.31 to 1.63 mv at the input (preamp_shift,
+* schematic and extracted alike: centre -9.90 to -12.11 mv, switched width 1.31 to 1.63 mv at the input (preamp_shift,
 * five corners, three temperatures, three common modes)
 xmta SA NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=10 mult=10 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 1.25 x iref, always in sa
 xmtb SW NT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 m=2 mult=2 ad=0.1025 as=0.1025 pd=0.91 ps=0.91 ; 0.25 x iref, a sixth of the pair's tail, switched

@@ -106,6 +106,8 @@ All figures in this table are from `signoff run signoff/needlerx.toml` at commit
 | atten_hf_gain (own) | 0.9 to 1.1 of k | 1.078 (1.004 least) | ss (ff) | met, extracted |
 | mim_stress (own) | at most 5.0 V | 3.60 V | ss, 125 C | met, extracted |
 
+Since commit 9a43f89 the preamplifier makes most of the hysteresis (doc/notes.md, Hysteresis in the preamplifier), and the rows it moves were run again there with every block extracted (`signoff sim signoff/needlerx.toml BENCH`, trip at a 200 ns step): vit_rising -87.5 mV (ss, -40 C, +12 V), vit_falling -136.8 mV (ff, 125 C, -7 V), hysteresis 23.3 to 33.7 mV over the five corners, temperatures and common modes, trip_edges 2 everywhere; with 30 samples hysteresis_3sigma 19.20 mV (ss, +12 V), vit_rising_3sigma -64.83 mV (ss, +12 V), vit_falling_3sigma -164.49 mV (ff, -7 V), vit_falling_mismatch -150.96 mV (ff, -7 V, sample 27); pwd_200mv 14.81 ns (sf, 125 C, -7 V), pwd_200mv_mismatch 21.21 ns (sf; ff 19.83 ns), icc 0.837 mA (tt, +2.5 V), cm_step 0 edges at all five corners and cm_step_margin -38.33 mV (ss, sample 4). The table above keeps the full run's figures until the next one.
+
 The start-up times run from the instant VCC crosses 4.5 V, so a negative figure means RO was already high and stayed high before then; RO now waits in high impedance until VCC has passed about 3.3 V and the wake timer has run, so these figures sit nearer 0 than the -4.09 us before the enable block. The mismatch samples change with each netlist change: with the same design, the hysteresis's sample sigma at ss, +12 V was 2.14 mV at the fixed seeds and 3.12 mV once the divider's new devices had changed the netlist (schematic runs, doc/notes.md), so the three-sigma rows beside the mismatch rows hold the design to its mean and sigma, not to one draw's worst sample. The wider hysteresis that hysteresis_3sigma needs at ss widens the window at every corner, so vit_rising has lost 6.2 mV of margin since before that change (-84.5 to -78.3 mV, of which 0.9 mV came with the drawn bias), more than the 5 mV kept for each locked row; it is met, and the loss is on signoff/pending. vit_falling_mismatch, which had lost 6.3 mV, is back at -159.3 mV with the blocks drawn. When the driver releases the bus after a low bit, RO settles high 63.1 ns (ff, 27 C) to 71.5 ns (sf, -40 C) after the release reaches the pins (`make datasheet-runs`: release_low at the five corners and -40, 27 and 125 C, extracted preamp and comp, 0 V common mode); this case is recorded in the datasheet, not a row.
 
 The rows marked own are the project's rows in signoff/needlerx.toml. The trip ramp must give exactly one fall and one rise of RO (no chatter). The beta multiplier's return ratio, from an AC run with the loop broken at the gate of mn2 and its operating point held, must peak at 0.8 or less. The reference current must reach 5 uA at the end of the start-up record (bias_startup settles against its own last value, so a reference that never starts would pass it) and after bias_kick lets the core go from its zero-current state with VCC up, which only the start-up leg can leave. The model's own trip points must lie in the specification's window at every corner over -7 to +12 V, and its eye openings are printed as stretch rows.

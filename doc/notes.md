@@ -110,7 +110,7 @@ Figures here are from `signoff sim signoff/needlerx.toml BENCH` and `signoff run
 - With mismatch (trip, 30 samples, ss at +12 V and ff at -7 V): hysteresis mean less three sigma 19.20 mV at ss (worst sample 21.28 mV) and 28.53 mV at ff, against the 18 mV aim; VIT+ and VIT- at their mean plus and less three sigma -64.83 and -133.71 mV at ss, -81.06 and -164.49 mV at ff, inside -185 to -45 mV. The switched part's sigma is a current ratio's (xmtb against xmta), so the width's sample sigma is about 1.7 mV at the bus at both corners.
 - Distortion at +-200 mV with mismatch (switching_short, 30 samples, 125 C, -7 V): mean plus three sigma 21.21 ns at sf (mean 15.46 ns, sigma 1.92 ns) and 19.83 ns at ff, against 21.49 and 19.54 ns before. VIT- nearer the centre took 0.8 ns off the mean at sf, but the spread is the centre's sigma, about 7.5 mV at the bus, which the move does not touch. Still over 20 ns; on signoff/pending.
 - Not taken: switching the step at the offset string's taps. Their Thevenin resistance of about 132 kohm against the quarter pair's 0.3 pF of gate is about 40 ns, and a switch's charge there is about 7 mV at the bus.
-- Standby: the bias block holds PBIAS at VCC, so NT, S, SR, SA and SW had no DC path and a standby run took about 30 Newton iterations a point. xmnt holds NT at GND, and four 1/0.5 um PMOS on SB's inverse hold S, SR, SA and SW at VCC. Pulling them to GND instead would let the pairs conduct: in standby the bus at +12 V puts XP and XN at 1.2 V. The switches carry no current while the channel runs, so the shift does not move.
+- Standby: the bias block holds PBIAS at VCC, so NT, S, SR, SA and SW had no DC path and a standby run took about 30 Newton iterations a point. xmnt holds NT at GND, and four 1/0.5 um PMOS on SB's inverse hold S, SR, SA and SW at VCC. Pulling them to GND instead would let the pairs conduct: in standby the bus at +12 V puts XP and XN at 1.2 V. The switches carry no current while the channel runs, so the shift does not move. The standby bench (every block extracted, rusage on a copy of its run) took 5778 Newton iterations for 553 time points at fs, 125 C, 10.4 a point against about 30 before, and 3448 for 416 at sf, 125 C; icc_standby is 0.968 uA at sf, 125 C against 0.966 uA before, the rest of its rows met there.
 - The common-mode step (cm_step, 19 ns, +-200 mV held) keeps RO free of edges at all five corners, and in every one of the 10 samples at ss and ff. GP - GN still goes the wrong way at ss: 30.2 mV nominal and 20.2 to 38.3 mV over the samples (40.9 mV worst before); ff keeps 13.8 mV nominal and -1.3 to 24.9 mV over the samples. In the ss record the main pair's current falls while S slews (OP - ON is already +4.7 mV at 710 ns with S at 1.25 V), and then S reaches 0.25 V as XP falls to 1.03 V and the main pair's tail collapses (GP - GN's peak, 722 ns), while the quarter pair's tail, on fixed gates at about VCC / 2, keeps its current. Attempts on a copy of the extracted netlist at ss, -40 C, nominal (scratch runs, not in the drawing):
   - Attempt 1: the quarter pair's tail gate (xmta, xmtb) on its own node NTA, joined to NT by a resistor, with a capacitor from S, so the quarter pair's tail falls while S falls. 100 kohm and 10 fF gave a peak of 15.5 mV, 300 kohm and 10 fF 4.1 mV, 500 kohm and 8 fF 1.1 mV; more coupling or a longer time constant pays it back at the rising step, where NTA stays high after S stops (12.7 mV at 500 kohm and 10 fF, 33.2 mV at 1 Mohm and 3 fF).
   - Attempt 2: a cascode from SA to the quarter pair's tail with its gates on XP and XN (25/1 um each, in the substrate or in its own well), so the quarter tail collapses with the main one: RO went high (95 and 109 mV), because the cascode's gate-drain capacitance took XP's 2.8 V fall into SA and raised the quarter pair's current.
