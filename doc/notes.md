@@ -107,7 +107,7 @@ Figures here are from `signoff sim signoff/needlerx.toml BENCH` and `signoff run
 - Fix: the hysteresis is a switched part of the shift. The offset pair's tail is xmta, 10 fingers (1.25 x iref), and xmtb, 2 fingers (0.25 x iref), which a steering pair puts into SA while CO is high and into VCC while CO is low; only SW moves, a node of 11 fF. CO high means A - B is past VIT+, so the threshold is then VIT-, the one with more offset current. The step across the quarter pair went from 19.8 to 21.6 um, so that the mean tail of 11 fingers keeps the centre. A sixth more current gives about 13 % more shift, not 18 %, because the quarter pair runs in moderate inversion: the switched width is 1.31 mV (ss, 125 C) to 1.63 mV (ff, -40 C) at the preamplifier input, within 1 uV of the schematic (preamp_shift, five corners, three temperatures, three common modes), and the centre -9.90 to -12.11 mV.
 - Comparator: the cross-coupled loads from 21/1.5 to 15/1.5 um beside the 12/1.5 um diodes, ratio 1.75 to 1.25. Its own width is 12.7 mV (sf, -40 C) to 23.2 mV (fs, 125 C) at its input (comp_block), about 9 to 20 mV at the bus. A ratio of 1.25 was the first tried; it gave 23.8 to 34.5 mV at the bus on the schematic, inside 22 to 40 mV, and kept cm_step free of RO edges at ss, tt and ff.
 - Channel trip points (trip, five corners, -40, 27 and 125 C, -7, 0 and +12 V): hysteresis 23.3 mV (ss, -40 C, +12 V) to 33.7 mV (sf, 125 C, 0 V), 1.45 to 1 against 2.4 to 1; VIT+ -87.5 mV at its worst (ss, -40 C, +12 V) against -78.3 mV before; VIT- -136.8 mV at its worst (ff, 125 C, -7 V) against -146.1 mV, so a fall at +-200 mV has about 63 mV of overdrive there. The centre now sits at -99 mV at ss, -40 C and -121 mV at ff, 125 C: the shift's own +-10 %.
-- With mismatch (trip, 30 samples, ss at +12 V and ff at -7 V): hysteresis mean less three sigma 19.20 mV at ss (worst sample 21.28 mV) and 28.53 mV at ff, against the 18 mV aim; VIT+ and VIT- at their mean plus and less three sigma -64.83 and -133.71 mV at ss, -81.06 and -164.49 mV at ff, inside -185 to -45 mV. The switched part's sigma is a current ratio's (xmtb against xmta), so the width's sample sigma is about 1.7 mV at the bus at both corners.
+- With mismatch (trip, 30 samples, ss at +12 V, tt at 0 V and ff at -7 V): hysteresis mean less three sigma 19.20 mV at ss (worst sample 21.28 mV), 25.31 mV at tt and 28.53 mV at ff, against the 18 mV aim; VIT+ and VIT- at their mean plus and less three sigma -64.83 and -133.71 mV at ss, -76.55 and -146.64 mV at tt, -81.06 and -164.49 mV at ff, inside -185 to -45 mV. The other common modes were not run with samples. The switched part's sigma is a current ratio's (xmtb against xmta), so the width's sample sigma is about 1.7 mV at the bus at both corners.
 - Distortion at +-200 mV with mismatch (switching_short, 30 samples, 125 C, -7 V): mean plus three sigma 21.21 ns at sf (mean 15.46 ns, sigma 1.92 ns) and 19.83 ns at ff, against 21.49 and 19.54 ns before. VIT- nearer the centre took 0.8 ns off the mean at sf, but the spread is the centre's sigma, about 7.5 mV at the bus, which the move does not touch. Still over 20 ns; on signoff/pending.
 - Not taken: switching the step at the offset string's taps. Their Thevenin resistance of about 132 kohm against the quarter pair's 0.3 pF of gate is about 40 ns, and a switch's charge there is about 7 mV at the bus.
 - Standby: the bias block holds PBIAS at VCC, so NT, S, SR, SA and SW had no DC path and a standby run took about 30 Newton iterations a point. xmnt holds NT at GND, and four 1/0.5 um PMOS on SB's inverse hold S, SR, SA and SW at VCC. Pulling them to GND instead would let the pairs conduct: in standby the bus at +12 V puts XP and XN at 1.2 V. The switches carry no current while the channel runs, so the shift does not move. The standby bench (every block extracted, rusage on a copy of its run) took 5778 Newton iterations for 553 time points at fs, 125 C, 10.4 a point against about 30 before, and 3448 for 416 at sf, 125 C; icc_standby is 0.968 uA at sf, 125 C against 0.966 uA before, the rest of its rows met there.
