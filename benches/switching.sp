@@ -15,7 +15,7 @@ needlerx propagation delay, skew and supply current through 4 m of cat5e
 
 .include benches/bus.inc
 
-.tran 0.2n {tstop}
+.tran 2n {tstop}
 .meas tran icc_a avg i(vcc) from={icc_from} to={icc_to}
 .meas tran icc_ma param='-1000*icc_a'
 

@@ -25,7 +25,7 @@ rren ren 0 1k
 cload ro 0 15p
 bpins pins 0 v = v(a) - v(b)
 
-.tran 20n 210u
+.tran 100n 210u
 .meas tran vit_falling_v find v(pins) when v(ro)={vdd/2} fall=1 from=10u
 .meas tran vit_rising_v find v(pins) when v(ro)={vdd/2} rise=1 from=110u
 .meas tran vit_falling_mv param='vit_falling_v*1000'
