@@ -15,7 +15,7 @@ needlerx link: PRBS7 at 10 Mbps through 4 m of cat5e, two stop bits, then the id
 
 .include benches/bus.inc
 
-.tran 0.5n {tstop}
+.tran 2n {tstop}
 
 .control
 run

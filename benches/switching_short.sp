@@ -21,7 +21,7 @@ xdut a b ro ren vcc 0 needlerx
 rren ren 0 1k
 cload ro 0 15p
 
-.tran 0.2n {tstop}
+.tran 2n {tstop}
 
 .control
 run
