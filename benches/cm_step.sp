@@ -29,7 +29,7 @@ rren ren 0 1k
 cload ro 0 15p
 bcmp cmp 0 v = v(xdut.gp) - v(xdut.gn)
 
-.tran 0.2n 1.2u
+.tran 0.5n 1.2u
 
 .control
 run
