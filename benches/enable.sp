@@ -30,7 +30,7 @@ xlo a2 b2 rolo ren vcc 0 needlerx
 clo rolo 0 15p
 rlo rolo vcc 1k
 
-.tran 1n 5.5u
+.tran 5n 5.5u
 * edges from re_n at half swing; disable ends 0.5 v from the driven level, enable at vcc/2
 .meas tran re_rise when v(re)={vdd/2} rise=1 from=3u
 .meas tran re_fall when v(re)={vdd/2} fall=1 from=3u
