@@ -39,7 +39,7 @@ xhiu a3 b3 rohiu ren vcc 0 needlerx
 chiu rohiu 0 15p
 rhiu rohiu vcc 1k
 
-.tran 5n 14u
+.tran 20n 14u
 
 .control
 run
