@@ -39,7 +39,7 @@ xlo a3 b3 rolo ren vcc 0 needlerx
 clo rolo 0 15p
 rlo rolo vcc 1k
 
-.tran 2n 7u
+.tran 3n 7u
 .meas tran re_fall when v(re)={vdd/2} fall=1
 .meas tran up when v(roopd)={vdd/2} rise=1 from=4u
 .meas tran down when v(rolo)={vdd/2} fall=1 from=4u
