@@ -29,7 +29,7 @@ cl2 ro2 0 15p
 cl3 ro3 0 15p
 cl4 ro4 0 15p
 
-.tran 50n 20u
+.tran 400n 20u
 .meas tran ia_12v find i(va1) at=20u
 .meas tran ib_12v find i(vb2) at=20u
 .meas tran ia_m7v find i(va3) at=20u
