@@ -18,7 +18,7 @@ cload ro 0 15p
 * ro counts as high above 90 % of vcc
 bvalid valid 0 v = v(ro) - 0.9*v(vcc) - 1m
 
-.tran 10n 30u
+.tran 20n 30u
 
 .control
 run
