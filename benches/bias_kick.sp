@@ -26,7 +26,7 @@ bgate gate 0 v = v(nbias)
 vmon mon 0 2
 xcopy mon gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 
-.tran 10n 60u
+.tran 200n 60u
 
 .control
 run

@@ -18,7 +18,7 @@ cb b 0 2p
 xdut a b ro ren vcc 0 needlerx
 cload ro 0 15p
 
-.tran 10n 26u
+.tran 20n 26u
 * the input stage's decision, read at dis
 .meas tran vih_v find v(ren) when v(xdut.xenable.dis)={vdd/2} rise=1 from=3u
 .meas tran vil_v find v(ren) when v(xdut.xenable.dis)={vdd/2} fall=1 from=15u
