@@ -26,6 +26,8 @@ bgate gate 0 v = v(nbias)
 vmon mon 0 2
 xcopy mon gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 
+* the configuration's reltol of 1e-4 moves no figure here (doc/notes.md)
+.options reltol=1e-3
 .tran 200n 60u
 
 .control

@@ -29,6 +29,8 @@ cl2 ro2 0 15p
 cl3 ro3 0 15p
 cl4 ro4 0 15p
 
+* the configuration's reltol of 1e-4 moves no figure here (doc/notes.md)
+.options reltol=1e-3
 .tran 400n 20u
 .meas tran ia_12v find i(va1) at=20u
 .meas tran ib_12v find i(vb2) at=20u

@@ -57,6 +57,8 @@ xqc pc nc opc onc nbias pbias vccp 0 0 preamp
 coc opc 0 100f
 cnc onc 0 100f
 
+* the configuration's reltol of 1e-4 moves no figure here (doc/notes.md)
+.options reltol=1e-3
 .tran 10n 1.9u
 
 .control

@@ -25,6 +25,8 @@ rren ren 0 1k
 cload ro 0 15p
 bpins pins 0 v = v(a) - v(b)
 
+* the configuration's reltol of 1e-4 moves no figure here (doc/notes.md)
+.options reltol=1e-3
 .tran 100n 210u
 .meas tran vit_falling_v find v(pins) when v(ro)={vdd/2} fall=1 from=10u
 .meas tran vit_rising_v find v(pins) when v(ro)={vdd/2} rise=1 from=110u
