@@ -19,7 +19,7 @@ vre re 0 pwl(0 0 3u 0 3.1u 0.4 13.1u 2.4 15u 2.4 25u 0.4 25.1u 0)
 rre re ren 1k
 xdut ren sb oe nbias pbias vcc 0 enable
 
-.tran 10n 26u
+.tran 20n 26u
 * the input stage's decision, read at dis
 .meas tran vih_v find v(ren) when v(xdut.dis)={vdd/2} rise=1 from=3u
 .meas tran vil_v find v(ren) when v(xdut.dis)={vdd/2} fall=1 from=15u

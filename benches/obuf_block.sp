@@ -19,7 +19,7 @@ cload ro 0 15p
 
 .control
 save v(co) v(ro) i(vcc)
-tran 0.05n 1020n
+tran 0.2n 1020n
 meas tran rise_s trig v(ro) val=$&vlow rise=3 targ v(ro) val=$&vhigh rise=3
 meas tran fall_s trig v(ro) val=$&vhigh fall=3 targ v(ro) val=$&vlow fall=3
 meas tran plh_s trig v(co) val=$&vmid rise=3 targ v(ro) val=$&vmid rise=3
