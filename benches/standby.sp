@@ -66,6 +66,8 @@ x18 bus0 busm7 0 vz pins
 * unpowered, vm is clamped by the followers' own drain junctions, which the models hold; the kit's
 * well diodes placed beside them stop ngspice (doc/notes.md)
 
+* the configuration's reltol of 1e-4 moves no figure here (doc/notes.md)
+.options reltol=1e-3
 .tran 100n 5u
 .meas tran i1 avg i(v.x1.vs) from=4.5u to=5u
 .meas tran i2 avg i(v.x2.vs) from=4.5u to=5u
