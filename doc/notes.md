@@ -213,3 +213,40 @@ Extracted against schematic, whole channel (full run at f7d4b4d against `signoff
 - RE_N's VIL is 58 mV lower extracted (1.152 V at ss, 125 C against 1.210 V at sf, 125 C): X carries 17 fF of wiring, 8 fF of it from RE_N, which adds to the weak path's hysteresis in standby. It keeps 352 mV over 0.8 V.
 - The divider's fast gain on the schematic, with no wiring at the taps, is 1.091 to 1.167 of k and misses the row's 1.1; extracted, the taps' wiring and the wells' junctions bring it to 1.004 to 1.078. The MIM sizes are set for the drawn cell, whose node capacitance the schematic cannot carry (lvs refuses ideal capacitors).
 - CI took 2230 s in a clean clone at commit 5457aa1 and 2457 s at 3ebe59e, both with all seven blocks drawn alike (2733 s at 068bca3 with two drawn), over the 30-minute aim. In the full run at f7d4b4d the channel's standby bench took 491 s in one run (fs, 125 C) against 165 s before the blocks were drawn; a rerun with rusage, the attenuator as its schematic, took 41393 Newton iterations for 1377 accepted time points, about 30 a point, so the cost is convergence in standby rather than device count. Not fixed; on signoff/pending with ci_time.
+
+## Time steps and tolerances
+
+ngspice's largest step defaults to the lesser of TSTEP and the span over 50, so TSTEP set most benches' work. Each bench now steps as its signal needs, and the configuration's reltol of 1e-4 stays only where a figure needs it: trip, link, iin, standby, mim_stress and bias_kick set `.options reltol=1e-3` in their decks, which follows signoff's options line in the run's deck and so overrides it. The same runs, corners, temperatures, common modes and samples stay. Every figure below is from `signoff sim signoff/needlerx.toml BENCH --corner tt` (enable_block and obuf_block from signoff/enable.toml and obuf.toml), all seven blocks extracted, before and after the change; a figure had to agree within 0.5 mV, 0.2 ns or exactly for a count. Run times are a run folder's log time less its deck's, on a machine shared with other jobs, so they carry their load; the points are the rows of the run's record.
+
+| Bench | Point | Step, reltol before | After | Figures before | Figures after | Run time, points before | After |
+|---|---|---|---|---|---|---|---|
+| trip | 0 V, 27 C | 20 ns, 1e-4 | 100 ns, 1e-3 | VIT+ -86.464, VIT- -131.391, hysteresis 44.927 mV, 2 edges | -86.558, -131.32, 44.761 mV, 2 edges | 17.9 s, 10833 | 3.9 s, 2159 |
+| switching | 0 V, 27 C | 0.2 ns, 1e-4 | 2 ns, 1e-4 | tPLH 15.84, tPHL 16.68, skew 0.877 ns, 1.0857 mA | 15.84, 16.68, 0.882 ns, 1.0857 mA | 57.2 s, 33544 | 19.5 s, 7942 |
+| switching | 20 Mbps | 0.2 ns | 2 ns | 15.83, 16.73, 0.906 ns | 15.83, 16.72, 0.904 ns | 42.3 s | 14.9 s |
+| switching | +-200 mV | 0.2 ns | 2 ns | tPLH 15.67, tPHL 28.66, distortion 13.03 ns | 15.65, 28.59, 12.98 ns | 56.0 s | 18.3 s |
+| switching_short | 125 C, -7 V, 2 samples | 0.2 ns, 1e-4 | 2 ns, 1e-4 | distortion mean + 3 sigma 16.34 ns, tPHL 29.74 to 29.99 ns | 16.26, 29.68 to 29.92 ns | 15.2 s, 8225 | 5.8 to 11.7 s, 2139 |
+| link | 0 V, 27 C | 0.5 ns, 1e-4 | 2 ns, 1e-3 | 0 bit errors of 149 | 0 of 149; RO's 65 edges within 0.81 ns | 172.6 s, 73672 | 53.1 s, 21303 |
+| cm_step | -200, +200 mV | 0.2 ns, 1e-4 | 0.5 ns, 1e-4 | 0, 0 edges; margin -12.37, 210.1 mV | 0, 0; -12.14, 210.4 mV | 22.3, 9.7 s, 6020 | 4.8, 9.8 s, 2451 |
+| enable | 27 C | 1 ns, 1e-4 | 5 ns, 1e-4 | tPHZ 4.180, tPLZ 4.370, tPZH 6.477, tPZL 7.073, filter 206.09 ns, short pulse 0 | 4.180, 4.371, 6.480, 7.076, 206.09 ns, 0 | 48.5 s, 5930 | 13.7 s, 1657 |
+| wake | -7 V, 27 C | 2 ns, 1e-4 | 3 ns, 1e-4 | 0.77188 us, 0 edge errors | 0.77180 us, 0 | 35.6 s, 3799 | 37.9 s, 2670 |
+| powerup | -7 V, 27 C | 5 ns, 1e-4 | 20 ns, 1e-4 | 0 edge errors | 0; RO's edges within 0.57 ns | 55.0 s, 2946 | 24.1 s, 900 |
+| iin | 27 C | 50 ns, 1e-4 | 400 ns, 1e-3 | 0.49193, -0.54894 mA | 0.49193, -0.54894 mA | 18.2 s, 765 | 9.2 s, 113 |
+| standby | 27 C | 100 ns, 1e-4 | 100 ns, 1e-3 | 0.11392 uA, 0.00020 uA, 0.66549, -0.38821, 0.62978, -0.35050 mA | 0.11389, 0.00020, 0.66533, -0.38812, 0.62962, -0.35040 | 59.8 s, 326 | 20.8 s, 112 |
+| startup | 27 C | 10 ns, 1e-4 | 20 ns, 1e-4 | -1.4142 us | -1.4143 us | 6.4 s, 3117 | 5.4 s, 1643 |
+| ren_thresholds | 27 C | 10 ns, 1e-4 | 20 ns, 1e-4 | VIH 1.7662, VIL 1.3066 V | 1.7662, 1.3066 V | 9.7 s, 3055 | 8.9 s, 1825 |
+| bias_kick | 27 C | 10 ns, 1e-4 | 200 ns, 1e-3 | 10.135 uA | 10.135 uA | 5.6 s, 6075 | 1.2 s, 334 |
+| mim_stress | 27 C | 10 ns, 1e-4 | 10 ns, 1e-3 | 3.5925 V | 3.5926 V | 3.2 s, 657 | 1.7 s, 355 |
+| enable_block | 27 C | 10 ns | 20 ns | VIH 1.7662, VIL 1.3066 V | 1.7662, 1.3066 V | 1.6 s, 2865 | 1.2 s, 1602 |
+| obuf_block | 27 C | 0.05 ns | 0.2 ns | tpd 2.337, tr 2.850 ns | 2.335, 2.853 ns | 3.0 s, 20623 | 1.0 s, 5476 |
+
+Where a coarser step or reltol moved a figure past those bounds, the finer one stays:
+- trip at 200 ns moved VIT- by 0.32 mV (4.2 s a run); 100 ns keeps every trip point within 0.003 mV at reltol 1e-4, and reltol 1e-3 then moves them by at most 0.17 mV (hysteresis).
+- switching, switching_short and cm_step keep reltol 1e-4: at 1e-3 the switching run's skew moved from 0.88 to 1.41 ns, switching_short's tPHL by 1.3 ns, and cm_step's margin by 0.7 mV from the fine run. cm_step at 1 ns moved its margin at +200 mV by 0.9 mV.
+- enable keeps reltol 1e-4 (tPZH moved 0.17 ns at 1e-3), and so do wake (4.4 ns), startup (4 ns), ren_thresholds (VIH 1.9 mV), bias_startup (0.34 ns) and powerup, whose count held at 1e-3 but whose RO rise moved 17 ns on the ramp.
+- wake at 5 ns moved its enable time 0.20 ns and at 10 ns 0.55 ns; startup at 50 ns 0.4 ns; bias_startup at 20 ns 1 ns, so it keeps 10 ns; ren_thresholds at 50 ns moved VIL by 9.6 mV.
+- atten_block was left at 2 ns and reltol 1e-4: at 1e-3 its time did not fall.
+- The link record spends about three quarters of its points in the idle bus after the driver lets go (a step near 0.06 ns from 15.4 us to the end), so its step alone saved little (172.6 to 158.7 s at 2 ns); reltol 1e-3 took it to 53.1 s.
+
+The standby run at fs, 125 C is the slowest single run. Run in ngspice alone with rusage (the run folder's deck, without signoff's `.spiceinit`), it took 41126 Newton iterations over 1818 time points, 448 of them rejected, about 30 iterations an accepted point, and 768 s of analysis; with reltol 1e-3, 11214 iterations over 497 points (110 rejected), 298 s, with every current within 0.04 %. Through signoff, 1441 s before and 272 s after, on a machine under different loads. The iterations a point hardly moved, and come from two places:
+- Nodes with no DC path in standby (an operating point of one receiver in standby at fs, 125 C, the bus at 0 V and RE_N at VCC, against the same point with 1e-11 S from every node to GND): the enable block's pull-up chain pu1 to pu4 and the weak path's iw1 and iw2 (RE_N at VCC leaves both ends of each chain at VCC), ir1, pg1, pg2, po1 and k1 (between two off devices), q0; the preamplifier's S, SR and SA, at 4.95 to 4.98 V through the off pairs' leakage; the bias's start-up chain SU0 to SU3 at 1.4 V; the buffer's no. None drives a gate. The attenuator's vr is not among them: it sits at GND with gn through xmn2 (0.6 uV, unchanged by the shunts). The eight standby receivers alone took 2949 iterations over 412 points; 1e-11 S from pu1 to pu4 and ir1 to GND took that to 1885 over 374, the same as from every node; on the preamplifier's S, SR and SA, or on the bias's chain, it changed nothing.
+- The four unpowered receivers, a pin at +12 V or -7 V with VCC at 0 V, where the followers' drain junctions clamp VM: 15 to 19 iterations a point alone (3499 over 229 for the four, 5255 over 282 for one at +12 V), and more, not fewer, with shunts on every node.
