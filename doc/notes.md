@@ -241,6 +241,7 @@ ngspice's largest step defaults to the lesser of TSTEP and the span over 50, so 
 
 Where a coarser step or reltol moved a figure past those bounds, the finer one stays:
 - trip at 200 ns moved VIT- by 0.32 mV (4.2 s a run); 100 ns keeps every trip point within 0.003 mV at reltol 1e-4, and reltol 1e-3 then moves them by at most 0.17 mV (hysteresis).
+- trip at 100 ns and 1e-3 against 20 ns and 1e-4 at ss and ff, -40 and 125 C, -7 and +12 V (`signoff sim signoff/needlerx.toml trip --corner ss` and `ff`, `--at temp=-40,125 --at vcm=-7,12`): every trip point within 0.33 mV (hysteresis at ff, -40 C, +12 V, 32.23 to 31.89 mV), 2 edges each; the worst hysteresis at ss, 25.34 to 25.14 mV.
 - switching, switching_short and cm_step keep reltol 1e-4: at 1e-3 the switching run's skew moved from 0.88 to 1.41 ns, switching_short's tPHL by 1.3 ns, and cm_step's margin by 0.7 mV from the fine run. cm_step at 1 ns moved its margin at +200 mV by 0.9 mV.
 - enable keeps reltol 1e-4 (tPZH moved 0.17 ns at 1e-3), and so do wake (4.4 ns), startup (4 ns), ren_thresholds (VIH 1.9 mV), bias_startup (0.34 ns) and powerup, whose count held at 1e-3 but whose RO rise moved 17 ns on the ramp.
 - wake at 5 ns moved its enable time 0.20 ns and at 10 ns 0.55 ns; startup at 50 ns 0.4 ns; bias_startup at 20 ns 1 ns, so it keeps 10 ns; ren_thresholds at 50 ns moved VIL by 9.6 mV.
