@@ -57,6 +57,8 @@ xqc pc nc opc onc nbias pbias vccp 0 0 vccp preamp
 coc opc 0 100f
 cnc onc 0 100f
 
+* no figure here needs the configuration's reltol of 1e-4 (doc/notes.md)
+.options reltol=1e-3
 .tran 10n 1.9u
 
 .control
