@@ -76,7 +76,7 @@ datasheet-runs: $(FOLDED)
 
 # doc/datasheet.md and its curves from the full sign-off run and the sweeps above
 datasheet:
-	$(PYTHON) doc/datasheet.py --run build/signoff/needlerx --sweeps $(DATASHEET_RUNS)
+	$(PYTHON) doc/datasheet.py --run $(DATASHEET_RUN) --sweeps $(DATASHEET_RUNS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -764,17 +764,20 @@ def description(links):
         "Every device is a g5v0d10v5 transistor, a res_high_po resistor or a MIM capacitor, and nothing is trimmed.",
         "",
         "```",
-        " A --[R1 || C1]--+--[R2]--+      +--------+  OP  +------+  GP  +--------+  CO  +------+",
-        "                 | XP     |      |        |----->|      |----->|        |----->|      |",
-        "                 +------->|      | preamp |  ON  | gain |  GN  |  comp  |      | obuf |--> RO (15 pF)",
-        " B --[R1 || C1]--+--[R2]--+ VM   | + Ioff |----->|      |----->| + hyst |      |      |",
-        "                 | XN  (push-pull +--------+      +------+      +--------+      +------+",
-        "                 +-----> follower)     ^ NBIAS, PBIAS ^              ^",
-        "                                       +------------- bias ----------+   (beta multiplier + start-up)",
+        " A --[R1 || C1]--+--[R2]--+      +---------+  OP  +------+  GP  +--------+  CO      +------+",
+        "                 | XP     |      |         |----->|      |----->|        |---+----->|      |",
+        "                 +------->|      | preamp  |  ON  | gain |  GN  |  comp  |   |      | obuf |--> RO (15 pF)",
+        " B --[R1 || C1]--+--[R2]--+ VM   | Ioff +  |----->|      |----->| + own  |   |      |      |",
+        "                 | XN  (push-pull| switched|                    |  width |   |      +------+",
+        "                 +-----> follower)  part   |<---------------------------------+ CO",
+        "                                  +---------+                    +--------+",
+        "                                       ^ NBIAS, PBIAS from the bias (beta multiplier + start-up)",
         "```",
         "",
         "The attenuator divides each pin by 10 (16.2 kohm and 1.8 kohm) to VM, about 0.6 VCC, so each pin is two thirds of a unit load, "
-        "and capacitors across R1 make the ratio hold at high frequency. A gain stage between the preamplifier and the comparator "
+        "and capacitors across R1 make the ratio hold at high frequency. The output state CO steers a sixth of the offset pair's tail "
+        "in or out, so the hysteresis is a switched part of the fail-safe shift and tracks it; the comparator keeps a small width of its own. "
+        "A gain stage between the preamplifier and the comparator "
         "keeps the two edges even at the specification's minimum input of +-200 mV. "
         "Every block is drawn, and every figure below marked extracted comes from the blocks' extracted layouts.",
         "",
@@ -996,7 +999,7 @@ def production_section(run, models, trip_deck, sweeps):
         f"trip point from 27 C to -40 C or 125 C at tt ({drift_row}, {drift_vcm:g} V, {drift_temp} C), the part's drift away from the "
         f"test temperature. Supply is not in g because the test runs at 4.5, 5.0 and 5.5 V. This gives g = {guard:.3g} mV.",
         "",
-        f"The hysteresis follows absolute temperature, so its limit is scaled rather than shifted: 15 mV x k + 3 sigma_h, where "
+        f"The hysteresis moves with temperature, so its limit is scaled rather than shifted: 15 mV x k + 3 sigma_h, where "
         f"k = {ratio_h:.3g} is the largest ratio of the tt hysteresis at 27 C to that at {ratio_h_temp} C ({ratio_h_vcm:g} V, against "
         f"{300.15 / (ratio_h_temp + 273.15):.3g} for absolute temperature) and "
         f"sigma_h = {sigma_h:.3g} mV is the largest standard deviation of the hysteresis over its mismatch samples ({sigma_h_corner}, "

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up (R1 to R7), the first transistor-level cut was reviewed again through its netlist and records (F1 to F6), the drawn channel was run again as a new user would, with the driver at the specification's minimum of +-200 mV (G1 to G3), and the plan for the receiver enable and standby was reviewed before it was built (M1 to M4). The even edges were then reviewed on the extracted core with mismatch and fast common-mode steps (H1 to H5), and the plan for yield and capacitor stress by a reviewer who had no part in it (N1 to N5; N2 was closed by the drawn attenuator). Each finding names a failing case and the fix made for it. The last column gives the run that covers the fix and its result. "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``. Results of R1 to R7 are from the all-schematic cut (estimated junction areas and wire loads) unless they say extracted; F1 to F6 are from runs with the preamplifier and comparator extracted from their layouts and the attenuator, bias and buffer as schematics, before the gain stage was added. G1 and G2 are from the full run at commit 91b7c3c, with the preamplifier and comparator extracted and the attenuator, bias, gain stage and buffer as schematics. G3 and M1 to M4 are from the full run at commit 0103ddb in a clean clone, with the preamplifier and comparator extracted (both redrawn with their standby switches) and the attenuator, bias, gain stage, buffer and enable block as schematics. H1 to H5 and N1, N3 to N5 are from the full run at commit d912833, with the preamplifier (redrawn with its well follower) and the comparator (redrawn with its longer loads) extracted and the other blocks as schematics. G4 and N2 are from the full run at commit f7d4b4d, with all seven blocks extracted.
+The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up (R1 to R7), the first transistor-level cut was reviewed again through its netlist and records (F1 to F6), the drawn channel was run again as a new user would, with the driver at the specification's minimum of +-200 mV (G1 to G3), and the plan for the receiver enable and standby was reviewed before it was built (M1 to M4). The even edges were then reviewed on the extracted core with mismatch and fast common-mode steps (H1 to H5), and the plan for yield and capacitor stress by a reviewer who had no part in it (N1 to N5; N2 was closed by the drawn attenuator). Each finding names a failing case and the fix made for it. The last column gives the run that covers the fix and its result. "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``. Results of R1 to R7 are from the all-schematic cut (estimated junction areas and wire loads) unless they say extracted; F1 to F6 are from runs with the preamplifier and comparator extracted from their layouts and the attenuator, bias and buffer as schematics, before the gain stage was added. G1 and G2 are from the full run at commit 91b7c3c, with the preamplifier and comparator extracted and the attenuator, bias, gain stage and buffer as schematics. G3 and M1 to M4 are from the full run at commit 0103ddb in a clean clone, with the preamplifier and comparator extracted (both redrawn with their standby switches) and the attenuator, bias, gain stage, buffer and enable block as schematics. H1 to H5 and N1, N3 to N5 are from the full run at commit d912833, with the preamplifier (redrawn with its well follower) and the comparator (redrawn with its longer loads) extracted and the other blocks as schematics. G4 and N2 are from the full run at commit f7d4b4d, with all seven blocks extracted. K1 to K5, S1, S4 and S5 are from the clean-clone run at commit 2a9cf90, with all seven blocks extracted; that run ended SIGNOFF FAIL on wake_no_false_start (doc/notes.md).
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +168,43 @@ The plan of the channel was reviewed against the specification and the locked li
      - The new rows run on short records (switching_short 11 s, cm_step 5 s, mim_stress 3 s a run); the +-1.5 V and 5 ns common-mode cases run from `make cm-steps` outside CI; the offset-divider fault moved to the preamplifier's configuration, where it fails failsafe_shift in place of the model bench.
      - CI wall time in the README; still over 30 minutes, on signoff/pending.
 
+   * - K1
+     - The hysteresis at the bus ran from 25.3 mV (ss, -40 C, +12 V) to 60.7 mV (sf, 125 C, -7 V), the comparator's weak-inversion width over the gains ahead of it. VIT- reached -146.1 mV (ff, 125 C, -7 V), so a fall at +-200 mV had 54 mV of overdrive and the distortion with mismatch reached 21.49 ns; the width that ss needs at three sigma cost VIT+ 6.2 mV of margin.
+     - serious
+     - The output state CO steers 0.25 x iref of the offset pair's 1.5 x iref tail between SA and VCC, so the hysteresis is a switched part of the fail-safe shift and tracks it; the comparator's loads from 21/1.5 to 15/1.5 um (ratio 1.25) leave it a small width of its own.
+     - Clean-clone ``.ci/run`` at commit 2a9cf90, every block extracted: hysteresis_band 23.0 to 33.9 mV, met; vit_rising -87.5 mV, vit_falling -136.7 mV, met; hysteresis_3sigma 19.20 mV, vit_rising_3sigma -64.90 mV, vit_falling_3sigma -164.54 mV, met; trip_noise one fall and one rise at tt, ss and ff, met; switched_width of signoff/preamp.toml met and its steering fault caught. pwd_200mv_mismatch 21.14 ns, still missed (S4).
+   * - K2
+     - The channel's configuration simulated for about 12,900 core-seconds and CI for about 15,000: past what two cores finish in 120 minutes. ngspice's largest step was the printing step, and one standby run took 154 s at about 30 Newton iterations a point.
+     - serious
+     - Each bench steps as its signal needs and relaxes reltol to 1e-3 only where no figure moves (doc/notes.md, Time steps and tolerances, before and after at tt); the preamplifier's tail nodes, which floated in standby, are held at VCC; .ci/run prints its CPU time.
+     - That run took 32.5 minutes of wall time on 8 cores; by its run folders the channel's benches alone took about 10,400 core-seconds (switching 2903, trip 1778, standby 1271, link 980, wake 932), and .ci/run printed no CPU time, since make check failed before the line was reached (fixed at d642ffe). Still over 8,000 core-seconds: on signoff/pending as ci_time.
+   * - K3
+     - doc/datasheet.md came from a run with five blocks as schematics, said only two blocks were drawn and named its run folders by absolute paths.
+     - minor
+     - The generator shows every drawn block and names folders relative to the project; the datasheet is generated again.
+     - doc/datasheet.md from that run and `make datasheet-runs` at commit 2a9cf90.
+   * - K4
+     - The channel is seven drawn cells joined by estimated wire loads: no layout of the whole, no top-level lvs, no abstract.
+     - serious
+     - A placement script, matched pairs at the top and Magic's LEF (plan, section The assembled channel).
+     - Not built yet: on signoff/pending as assembled_channel.
+   * - K5
+     - The kit notes gave a strip's capacitance as 70 fF held by the model and the preamplifier's well junction on S.
+     - minor
+     - The kit notes now give 58 fF and 378 fF on SR.
+     - The pending row kit_notes is gone.
+   * - S1
+     - With the width moved out of the comparator, a shallow latch would turn on the charge of the falling 19 ns common-mode step at ss, which takes GP - GN 26 to 41 mV the wrong way; a width switched at the offset string's taps would arrive about 40 ns late and inject about 7 mV at the bus.
+     - serious
+     - The width is switched by steering tail current at low-impedance nodes (SW, 11 fF); the comparator keeps a ratio of 1.25, sized from cm_step at ss with its samples. Three attempts at the step's source are in doc/notes.md (a coupled quarter-tail gate from S or from SR, a cascode on XP and XN); none was drawn.
+     - Clean-clone ``.ci/run`` at commit 2a9cf90, every block extracted: cm_step no RO edge at the five corners and in the 20 samples, met; cm_step_margin -37.6 mV at ss, sample 4, missed (signoff/pending).
+   * - S4
+     - The distortion with mismatch at 15 ns is out of reach: the linear chain alone costs about 10 ns and the centre's sigma (about 7.4 mV at the bus) is worth 3.5 to 4 ns at three sigma.
+     - serious
+     - The row stays at 20 ns.
+     - Clean-clone ``.ci/run`` at commit 2a9cf90, every block extracted: 21.14 ns at sf, 125 C, -7 V (mean 15.46 ns), 19.83 ns at ff; missed, on signoff/pending.
+   * - S5
+     - The plan's cuts and new rows would bring CI to 9,000 to 11,000 core-seconds, against a ceiling of 8,000.
+     - serious
+     - The noise trip runs only within 10 mV of each trip point (3 runs, about 100 s each); a table of core-seconds by bench in the README.
+     - That run took 32.5 minutes of wall time on 8 cores; by its run folders the channel's benches alone took about 10,400 core-seconds (switching 2903, trip 1778, standby 1271, link 980, wake 932), and .ci/run printed no CPU time, since make check failed before the line was reached (fixed at d642ffe); the README's table by bench. Over the ceiling: ci_time on signoff/pending.

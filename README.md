@@ -219,8 +219,8 @@ Two commands do everything on a fresh machine:
 |---|---|
 | `make sim` | the link bench at tt: a 127-bit PRBS at 10 Mbps through the cable, two stop bits, then the idle bus |
 | `make check` | the Python tests, the layouts, then `signoff run` on each configuration in signoff/ (what CI runs, through `.ci/run`) |
-| `make layout` | draws the preamplifier and comparator into build/gds/ |
-| `make layout-png` | draws them and rewrites layout/preamp.png and layout/comp.png |
+| `make layout` | draws the seven blocks into build/gds/, extracts them and folds identical fingers into build/folded/ |
+| `make layout-png` | draws them and rewrites the pictures layout/*.png |
 | `make crossings` | the crossings run, outside CI (doc/notes.md) |
 | `make cm-steps` | the common-mode steps outside CI: +-1.5 V held through the 19 ns steps, and the 5 ns steps at +-200 mV and +-1.5 V, at the five corners (doc/notes.md) |
 | `make model CORNER=tt` | the model bench alone at one corner, into build/model |
@@ -247,9 +247,9 @@ The whole of `.ci/run` took 2457 s of wall time on 8 cores in a fresh clone with
 | Path | Contents |
 |---|---|
 | ip/ | one subcircuit a file |
-| layout/ | the drawing scripts of the preamplifier and comparator, their shared drawing helpers and a picture of each |
+| layout/ | one drawing script a block, their shared drawing helpers, the extraction's configuration and finger folding, and a picture of each block |
 | benches/ | the locked benches (trip, iin, switching, startup, bias_startup, link), each block's own bench, the cable ladder, the driver, the pattern generator and the Python measurements |
-| signoff/ | the locked limits, needlerx.toml, preamp.toml, comp.toml and the pending list |
+| signoff/ | the locked limits, the channel's configuration needlerx.toml, one configuration a drawn block and the pending list |
 | model/ | the behavioural model, its fit, its command bench and the eye plots |
 | tests/ | pytest for the model, the measurements, the patterns and the datasheet generator, with their test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its generator and curves, the design review table and design notes |
