@@ -22,6 +22,13 @@ xm10 n2 ng GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 * n2 held low in standby, so co sits high with no floating gate
 xm13 n2 SB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.172 as=0.172 pd=1.66 ps=1.66
 
+* latch preset: d2 at vcc in standby, so the latch wakes with co high; off while running
+xm14 SBN SB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xm15 SBN SB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* one square small beside d2's 28 fF; the dummy on d1 keeps both drains alike
+xm16 d2 SBN VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xm17 d1 VCC VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+
 * output inverter
 xm11 CO n2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xm12 CO n2 VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11

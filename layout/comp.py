@@ -65,18 +65,33 @@ def draw(name="comp"):
     c.m1(strips(n3, "n2")[0] - 0.115, sy0, xd + 0.115, sy1)
     c.m1(xs - 0.115, sy0, xs + 0.115, 33.6)
     sb = pads(n5, "SB")[0]
-    c.rail(g((sb[1] + sb[3]) / 2), [g((sb[0] + sb[2]) / 2)], xa=1.1)
+    # sb inverter for the latch preset, left of the mirror
+    xv = 6.5
+    n6 = c.row(xv, 31.5, 1.0, 0.5, ["SBN", ("SB", "b"), "GND"], False)
+    p6 = c.row(xv, 37.5, 1.0, 0.5, ["SBN", ("SB", "b"), "VCC"], True)
+    gi, gp = pads(n6, "SB")[0], pads(p6, "SB")[0]
+    xsi = g((gi[0] + gi[2]) / 2)
+    c.m1(xsi - 0.115, gi[1], xsi + 0.115, gp[3])
+    xsn = strips(n6, "SBN")[0]
+    c.m1(xsn - 0.115, n6["strips"][0][2], xsn + 0.115, p6["strips"][0][3])
+    ysbn = 36.6
+    c.rail(ysbn, [xsn], xb=25.5)
+    c.rail(g((sb[1] + sb[3]) / 2), [g((sb[0] + sb[2]) / 2), xsi], xa=1.1)
     c.m1(0.8, 30.5, 1.4, 31.5)
     c.label("SB", 1.1, 31.0)
     ngb = bus(c, pads(n3, "ng"))
-    c.rail(33.5, strips(n3, "GND") + strips(n4, "GND") + strips(n5, "GND"), xb=x_gnd)
+    xig = strips(n6, "GND")[0]
+    c.m1(xig - 0.115, n6["strips"][0][2], xig + 0.115, 33.66)
+    c.rail(33.5, strips(n3, "GND") + strips(n4, "GND") + strips(n5, "GND") + [xig], xb=x_gnd)
 
     # gain stage pmos, gates from d1 and d2
     p3 = c.row(xg, 37.5, 7.0, 1.0, ["ng", ("d1", "t"), "VCC", ("d2", "t"), "n2"], True)
     p4 = c.row(xi, 37.5, 5.0, 0.5, ["VCC", ("n2", "b"), "CO"], True)
     bus(c, pads(p3, "d1"), xa=x_d1)
     bus(c, pads(p3, "d2"), xb=x_d2)
-    c.rail(41.0, strips(p3, "VCC") + strips(p4, "VCC"), xa=x_vcc)
+    xiv = strips(p6, "VCC")[0]
+    c.m1(xiv - 0.115, p6["strips"][0][2], xiv + 0.115, 41.16)
+    c.rail(41.0, strips(p3, "VCC") + strips(p4, "VCC") + [xiv], xa=x_vcc)
     # ng and n2: straight met1 between the rows
     ybot, ytop = n3["strips"][0][3] - 0.1, p3["strips"][0][2] + 0.1
     xng = strips(n3, "ng")[0]
@@ -115,7 +130,21 @@ def draw(name="comp"):
     p1 = c.row(xq, yc, wc, lq, crs, True)
     t1 = bus(c, pads(p1, "d1"), xa=x_d1)
     bus(c, pads(p1, "d2"), xb=x_d2)
-    c.rail(yc + 1.0, strips(p1, "VCC"), xa=x_vcc)
+    # latch preset on d2 beside the quad, its dummy on d1 mirrored beside it
+    ypr = yc + 0.5
+    pr = c.row(23.3, ypr, 1.0, 0.5, ["d2", ("SBN", "b"), "VCC"], True)
+    pd = c.row(4.6, ypr, 1.0, 0.5, ["d1", ("VCC", "b"), "VCC"], True)
+    sy0, sy1 = pr["strips"][0][2], pr["strips"][0][3]
+    c.m1(x_d2, sy0, strips(pr, "d2")[0] + 0.115, sy1)
+    c.m1(x_d1, sy0, strips(pd, "d1")[0] + 0.115, sy1)
+    gpr = pads(pr, "SBN")[0]
+    c.m1(gpr[0], gpr[1], 25.615, gpr[3])
+    c.m1(25.385, ysbn - 0.16, 25.615, gpr[3])
+    gpd = pads(pd, "VCC")[0]
+    xdv = strips(pd, "VCC")[0]
+    c.m1(gpd[0], gpd[1], xdv + 0.115, gpd[3])
+    c.m1(xdv - 0.115, gpd[1], xdv + 0.115, sy1)
+    c.rail(yc + 1.0, strips(p1, "VCC") + [xdv, strips(pr, "VCC")[0]], xa=x_vcc)
     c.rail(yc + wc / 2, strips(p1, "d1"), xa=x_d1)
     c.rail(yc + wc - 1.0, strips(p1, "d2"), xb=x_d2)
 
