@@ -116,6 +116,7 @@ Figures here are from `signoff sim signoff/needlerx.toml BENCH` and `signoff run
   - Attempt 1: the quarter pair's tail gate (xmta, xmtb) on its own node NTA, joined to NT by a resistor, with a capacitor from S, so the quarter pair's tail falls while S falls. 100 kohm and 10 fF gave a peak of 15.5 mV, 300 kohm and 10 fF 4.1 mV, 500 kohm and 8 fF 1.1 mV; more coupling or a longer time constant pays it back at the rising step, where NTA stays high after S stops (12.7 mV at 500 kohm and 10 fF, 33.2 mV at 1 Mohm and 3 fF).
   - Attempt 2: a cascode from SA to the quarter pair's tail with its gates on XP and XN (25/1 um each, in the substrate or in its own well), so the quarter tail collapses with the main one: RO went high (95 and 109 mV), because the cascode's gate-drain capacitance took XP's 2.8 V fall into SA and raised the quarter pair's current.
   - Attempt 3: as attempt 1 with the capacitor from the well node SR, which the well follower drives: 500 kohm and 8 fF gave -0.4 mV (margin +0.4 mV), the first nominal pass; with two 0.42/20 um NMOS held on by VCC as the resistor (one device is too little), 12 fF gave a peak of 2.1 mV on the fall and 1.3 mV on the rise. At ff it gives 46.4 mV against 13.8 mV nominal, but the worst ss samples of cm_step_margin (4 and 3) only come from -38.3 and -36.5 mV to -17.5 and -15.3 mV, and the drawing needs the tail mirror's gate bar cut round the a columns. Not drawn; cm_step_margin stays on signoff/pending.
+- The clean-clone `.ci/run` at commit 2a9cf90 failed wake_no_false_start at -40 C for tt, ff, sf and fs, both common modes (2 edges): RO into 1 kohm to VCC went low at 4.67 us, when OE rose, and back high at 4.80 us (tt, -40 C, -7 V). In standby the comparator's tail is off and its latch nodes sit at d1 = 4.16 V and d2 = 4.07 V on leakage, which leans towards CO low; with the cross-coupled ratio now 1.25 the latch resolved low at 4.24 us once NBIAS was up, while the preamplifier had not settled (its tail nodes start above VCC, XP's rise on waking couples through the pairs' gates into the released wells, and SA comes down on the offset pair's tail in about 0.5 us). Fix: an inverter on SB and a 1/0.5 um PMOS from VCC onto d2 in the comparator hold d2 at VCC in standby, so the latch wakes in the CO-high state, with a dummy PMOS on d1 for the same drain load. `signoff sim signoff/needlerx.toml wake --corner tt,ff,sf,fs --at temp=-40 --samples 0` after it: 0 edge errors at all eight points, enable from standby 0.54 to 0.72 us.
 
 ## Layout
 
