@@ -1,15 +1,16 @@
 # needlerx
 
-needlerx is the receive channel of a 5 V RS-485 transceiver on SKY130. It is a true fail-safe receiver: it takes the bus pair A and B from 4 m of cat5e, resolves 200 mV differential over -7 V to +12 V common mode at 10 Mbps, and drives a CMOS level RO into a microcontroller's UART pin. Its thresholds are shifted negative inside the preamplifier by an offset current that tracks the input pair's gm, so an open, shorted or idle bus reads high without external bias resistors. It runs from 4.5 V to 5.5 V and -40 C to 125 C, and every device is a g5v0d10v5 transistor, a res_high_po resistor or a MIM capacitor. Capacitors across the dividers' upper resistors hold their ratio at high frequency, and a gain stage between the preamplifier and the comparator keeps the two edges even at the specification's minimum input of +-200 mV, where a fall passes VIT- by only 55 to 90 mV. Every block is drawn by a klayout.db script and simulated from its extracted layout; the channel joins them through estimated wire loads in ip/needlerx.sp. A behavioural model in Python, fitted at each corner to block simulations, runs the long PRBS eye records, and doc/datasheet.md gives the channel's characteristics and its production test. The channel has no logic, so it has no OpenROAD flow and no logic fault.
+needlerx is the receive channel of a 5 V RS-485 transceiver on SKY130. It is a true fail-safe receiver: it takes the bus pair A and B from 4 m of cat5e, resolves 200 mV differential over -7 V to +12 V common mode at 10 Mbps, and drives a CMOS level RO into a microcontroller's UART pin. Its thresholds are shifted negative inside the preamplifier by an offset current that tracks the input pair's gm, so an open, shorted or idle bus reads high without external bias resistors, and the output state switches a sixth of that current, so the hysteresis is a switched part of the shift and tracks it; the comparator keeps a small width of its own. It runs from 4.5 V to 5.5 V and -40 C to 125 C, and every device is a g5v0d10v5 transistor, a res_high_po resistor or a MIM capacitor. Capacitors across the dividers' upper resistors hold their ratio at high frequency, and a gain stage between the preamplifier and the comparator keeps the two edges even at the specification's minimum input of +-200 mV, where a fall passes VIT- by only 55 to 90 mV. Every block is drawn by a klayout.db script and simulated from its extracted layout; the channel joins them through estimated wire loads in ip/needlerx.sp. A behavioural model in Python, fitted at each corner to block simulations, runs the long PRBS eye records, and doc/datasheet.md gives the channel's characteristics and its production test. The channel has no logic, so it has no OpenROAD flow and no logic fault.
 
 ```
- A --[R1 || C1]--+--[R2]--+      +--------+  OP  +------+  GP  +--------+  CO  +------+
-                 | XP     |      |        |----->|      |----->|        |----->|      |
-                 +------->|      | preamp |  ON  | gain |  GN  |  comp  |      | obuf |--> RO (15 pF)
- B --[R1 || C1]--+--[R2]--+ VM   | + Ioff |----->|      |----->| + hyst |      |      |
-                 | XN  (push-pull +--------+      +------+      +--------+      +------+
-                 +-----> follower)     ^ NBIAS, PBIAS ^              ^          ^ OE
-                                       +------------- bias ----------+          |
+ A --[R1 || C1]--+--[R2]--+      +---------+  OP  +------+  GP  +--------+  CO      +------+
+                 | XP     |      |         |----->|      |----->|        |---+----->|      |
+                 +------->|      | preamp  |  ON  | gain |  GN  |  comp  |   |      | obuf |--> RO (15 pF)
+ B --[R1 || C1]--+--[R2]--+ VM   | Ioff +  |----->|      |----->| + own  |   |      |      |
+                 | XN  (push-pull| switched|                    |  width |   |      +------+
+                 +-----> follower)  part   |<---------------------------------+ CO     ^ OE
+                                  +---------+                    +--------+            |
+                                       ^ NBIAS, PBIAS from the bias                    |
  RE_N --[enable: TTL input, standby filter, supply guard, wake timer]--> SB (every block), OE
 ```
 
@@ -24,7 +25,7 @@ A receiver enable RE_N floats RO while it is high, and once it has held high for
 | bias | ip/bias.sp, layout/bias.py | 3038 um2 | VCC GND NBIAS PBIAS SB | constant-gm beta multiplier (K = 4, mn2's four units in two isolated p-wells either side of mn1 on one axis, res_high_po R_B, 10 uA at tt) with a start-up leg of about 1 uA; in standby NBIAS, PBIAS and the kick's gate are held off and the leg opened, all released by one edge |
 | preamp | ip/preamp.sp, layout/preamp.py | 11502 um2 | XP XN OP ON NBIAS PBIAS VCC GND SB CO | NMOS pair at 60 uA with 9.6 kohm res_high_po loads, gain about 4.5, in an isolated p-well that a 5/1 um pair on the same inputs with its own 40 uA drives 0.1 to 0.2 V under the tail node, so a fast common-mode fall slews the well from that tail; a quarter-scale pair at the same density, its gates 0.98 % of VCC apart, sets the fail-safe shift, and CO steers a sixth of its tail in (CO high) or out, which makes the channel's switched hysteresis, 1.3 to 1.6 mV at its input; a PMOS cuts its divider in standby, the tails are held off and every tail node at VCC |
 | gain | ip/gain.sp, layout/gain.py | 1618 um2 | IP IN OP ON NBIAS VCC GND | NMOS pair at 20 uA, four fingers each in a b b a with dummies, with 13.8 kohm res_high_po loads interleaved the same way and a common-mode resistor, gain about 2.7 |
-| comp | ip/comp.sp, layout/comp.py | 1911 um2 | OP ON CO NBIAS PBIAS VCC GND SB | weak-inversion NMOS pair with diode and cross-coupled PMOS loads (12/1.5 and 15/1.5 um, ratio 1.25) for its own part of the hysteresis, then a gain stage; an NMOS holds the output stage's gate low in standby |
+| comp | ip/comp.sp, layout/comp.py | 1911 um2 | OP ON CO NBIAS PBIAS VCC GND SB | weak-inversion NMOS pair with diode and cross-coupled PMOS loads (12/1.5 and 15/1.5 um, ratio 1.25) for its own part of the hysteresis, then a gain stage; in standby an NMOS holds the output stage's gate low and a PMOS holds d2 at VCC, so the latch wakes in the CO-high state |
 | obuf | ip/obuf.sp, layout/obuf.py | 1648 um2 | CO RO VCC GND OE | tapered chain into 15 pF whose output devices are driven by a NAND and a NOR, so OE low turns both off |
 | enable | ip/enable.sp, layout/enable.py | 8516 um2 | RE_N SB OE NBIAS PBIAS VCC GND | RE_N input with TTL thresholds and a long PMOS diode as pull-up; SB after a filter of about 0.2 us that falls at once; OE, which follows RE_N at once while the channel runs and, after standby and at power-up, waits for the bias, for VCC / 3 to pass NBIAS and for a wake timer of about 0.5 us |
 
@@ -39,76 +40,67 @@ RO is high when A - B is above VIT+. SB and OE are the enable block's outputs: S
 
 ## Results
 
-All figures in this table are from `signoff run signoff/needlerx.toml` at commit f7d4b4d (SIGNOFF FAIL there only because the model bench's attenuator fit failed at ss; pwd_200mv_mismatch and cm_step_margin are missed and on signoff/pending), with every block extracted from its drawn layout (capacitance only, identical parallel fingers folded), except the model rows, which are from `signoff sim signoff/needlerx.toml model --corner tt,ss,ff,sf,fs` at commit 27abde5 once that fit ran to 50 MHz, over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. Every bench but the enable and standby ones holds RE_N at GND through 1 kohm. The worst figure is the one nearest its limit.
+All figures in this table are from the clean-clone `.ci/run` at commit b3a62ac (`signoff run signoff/needlerx.toml`, SIGNOFF OPEN: pwd_200mv_mismatch and cm_step_margin are missed and on signoff/pending), with every block extracted from its drawn layout (capacitance only, identical parallel fingers folded) and the model rows from the model bench of the same run, over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. Every bench but the enable and standby ones holds RE_N at GND through 1 kohm. The worst figure is the one nearest its limit; limits are in the row's unit.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| vit_rising | -200 to -30 mV | -78.3 mV | ss, 125 C, +12 V | met, extracted |
-| vit_falling | -200 to -30 mV | -146.1 mV | ff, 125 C, -7 V | met, extracted |
-| hysteresis | at least 15 mV | 25.3 mV | ss, -40 C, +12 V | met, extracted |
-| vit_rising_mismatch | -200 to -30 mV | -71.9 mV | ss, +12 V, sample 16 | met, extracted |
-| vit_falling_mismatch | -200 to -30 mV | -159.3 mV | ff, +12 V, sample 19 | met, extracted |
-| hysteresis_mismatch | at least 15 mV | 22.0 mV | ss, +12 V, sample 15 | met, extracted |
-| iin_12v | at most 1.0 mA | 0.574 mA | ff, -40 C | met, extracted |
-| iin_m7v | at least -0.8 mA | -0.685 mA | ff, -40 C | met, extracted |
-| tplh | at most 50 ns | 19.1 ns | sf, -40 C, -7 V | met, extracted |
-| tphl | at most 50 ns | 19.9 ns | sf, -40 C, +12 V | met, extracted |
-| skew | at most 10 ns | 1.22 ns | fs, -40 C, 0 V | met, extracted |
-| skew_mismatch | at most 10 ns | 1.23 ns | tt, 0 V, sample 6 | met, extracted |
-| icc | at most 1.5 mA | 0.837 mA | tt, +2.5 V | met, extracted |
-| startup | at most 10 us | -0.660 us | fs, 125 C | met, extracted |
-| startup_mismatch | at most 10 us | -1.37 us | ss, sample 8 | met, extracted |
-| bias_startup | at most 5 us | 0.619 us | ff, -40 C | met, extracted |
-| receives_typical | 0 errors | 0 of 149 | tt, -7, 0 and +12 V | met, extracted |
-| receives | 0 errors | 0 of 149 | every corner, -7, 0 and +12 V | met, extracted |
-| model_trip_agreement | at most 5 mV | 0.099 mV | fs, -4, +5 and +9 V | met, model against extracted blocks |
-| tplh_20mbps (stretch) | at most 50 ns | 17.4 ns | ss, +12 V | met, extracted |
-| tphl_20mbps (stretch) | at most 50 ns | 18.2 ns | ss, +12 V | met, extracted |
-| skew_20mbps (stretch) | at most 10 ns | 1.11 ns | ff, +12 V | met, extracted |
-| pwd_200mv (own) | at most 20 ns | 15.8 ns | sf, 125 C, -7 V | met, extracted |
-| tplh_200mv (own, stretch) | at most 50 ns | 18.5 ns | sf, -40 C, -7 V | met, extracted |
-| tphl_200mv (own, stretch) | at most 50 ns | 31.6 ns | sf, 125 C, -7 V | met, extracted |
-| trip_edges (own) | exactly 2 RO edges | 2 | every corner, temperature and common mode | met, extracted |
-| bias_loop_gain (own) | at most 0.8 | 0.634 | ff, 125 C | met, extracted |
-| bias_reference (own) | at least 5 uA | 7.63 uA | sf, -40 C | met, extracted |
-| bias_kick (own) | at least 5 uA | 7.63 uA | sf, -40 C | met, extracted |
-| model_vit_rising (own) | -200 to -30 mV | -78.8 mV | ss, -7 to +12 V | met, model |
-| model_vit_falling (own) | -200 to -30 mV | -134.7 mV | ff, -7 to +12 V | met, model |
-| model_delay_agreement (own) | at most 10 % | 4.53 % | ff | met, model against extracted blocks |
-| model_pwd_200mv_agreement (own) | at most 3 ns | 1.13 ns | ff | met, model against extracted blocks |
-| model_eye_200mv_height (own, stretch) | at least 300 mV | 391.2 mV | sf | met, model |
-| model_eye_200mv_width (own, stretch) | at least 0.5 UI | 0.862 UI | sf | met, model |
-| model_eye_1v5_height (own, stretch) | at least 2250 mV | 2989 mV | tt | met, model |
-| model_eye_1v5_width (own, stretch) | at least 0.8 UI | 0.990 UI | ff | met, model |
-| tpzh (own) | at most 50 ns | 9.12 ns | ss, 125 C | met, extracted |
-| tpzl (own) | at most 50 ns | 9.92 ns | ss, 125 C | met, extracted |
-| tphz (own) | at most 50 ns | 5.63 ns | ss, 125 C | met, extracted |
-| tplz (own) | at most 50 ns | 5.84 ns | ss, 125 C | met, extracted |
-| standby_filter_short (own) | no standby after a 60 ns pulse | none | every corner and temperature | met, extracted |
-| standby_filter (own) | 60 to 300 ns | 279.5 ns (157.9 ns least) | ss, 125 C | met, extracted |
-| enable_from_standby (own) | at most 2 us | 1.13 us | ss, 125 C, -7 V | met, extracted |
-| wake_no_false_start (own) | 0 RO edges beyond one clean move | 0 | every corner, temperature, -7 and +12 V | met, extracted |
-| powerup_no_false_start (own) | 0 RO edges beyond one clean rise | 0 | every corner and temperature, -7 V | met, extracted |
-| icc_standby (own) | at most 1 uA | 0.966 uA | sf, 125 C | met, extracted |
-| ro_leakage (own) | at most 1 uA | 0.058 uA | sf, 125 C | met, extracted |
-| iin_12v_standby (own) | at most 1.0 mA | 0.802 mA | ff, -40 C | met, extracted |
-| iin_m7v_standby (own) | at least -0.8 mA | -0.468 mA | ff, -40 C | met, extracted |
-| iin_12v_unpowered (own) | at most 1.0 mA | 0.750 mA | ff, -40 C | met, extracted, without placed well diodes (signoff/pending) |
-| iin_m7v_unpowered (own) | at least -0.8 mA | -0.416 mA | ff, -40 C | met, extracted, without placed well diodes (signoff/pending) |
-| ren_vih (own) | at most 2.0 V | 1.88 V | ff, -40 C | met, extracted |
-| ren_vil (own) | at least 0.8 V | 1.15 V | ss, 125 C | met, extracted |
-| hysteresis_3sigma (own) | mean less three sigma at least 15 mV | 17.63 mV | ss, +12 V, 30 samples | met, extracted |
-| vit_rising_3sigma (own) | mean plus and less three sigma within -200 to -30 mV | -63.96 mV | tt, +12 V, 30 samples | met, extracted |
-| vit_falling_3sigma (own) | mean plus and less three sigma within -200 to -30 mV | -168.24 mV | ff, -7 V, 30 samples | met, extracted |
-| pwd_200mv_mismatch (own) | mean plus three sigma at most 20 ns | 21.49 ns | sf, 125 C, -7 V, 30 samples | missed, extracted (signoff/pending) |
-| cm_step (own) | no RO edge | 0 | every corner, +-200 mV | met, extracted |
-| cm_step_margin (own) | above 0 mV | -40.9 mV | ss, -200 mV, sample 3 | missed, extracted (signoff/pending) |
-| atten_hf_gain (own) | 0.9 to 1.1 of k | 1.078 (1.004 least) | ss (ff) | met, extracted |
-| mim_stress (own) | at most 5.0 V | 3.60 V | ss, 125 C | met, extracted |
+| vit_rising | at least -200, at most -30 | -87.52 mV | ss, -40 C, 12 V | met, extracted |
+| vit_falling | at least -200, at most -30 | -136.6 mV | ff, 125 C, -7 V | met, extracted |
+| hysteresis | at least 15 | 23.12 mV | ss, -40 C, 12 V | met, extracted |
+| vit_rising_mismatch | at least -200, at most -30 | -72.89 mV | ss, 12 V, sample 6 | met, extracted |
+| vit_falling_mismatch | at least -200, at most -30 | -154.7 mV | ff, 12 V, sample 5 | met, extracted |
+| hysteresis_mismatch | at least 15 | 21.17 mV | ss, 12 V, sample 28 | met, extracted |
+| iin_12v | at most 1 | 0.5744 mA | ff, -40 C | met, extracted |
+| iin_m7v | at least -0.8 | -0.6847 mA | ff, -40 C | met, extracted |
+| tplh | at most 50 | 17.62 ns | sf, -40 C, 12 V | met, extracted |
+| tphl | at most 50 | 18.45 ns | sf, -40 C, 12 V | met, extracted |
+| skew | at most 10 | 1.167 ns | fs, -40 C, 0 V | met, extracted |
+| skew_mismatch | at most 10 | 1.257 ns | tt, 0 V, sample 5 | met, extracted |
+| icc | at most 1.5 | 0.8376 mA | tt, 2.5 V | met, extracted |
+| startup | at most 10 | -0.6608 us | fs, 125 C | met, extracted |
+| startup_mismatch | at most 10 | -1.369 us | ss, sample 8 | met, extracted |
+| bias_startup | at most 5 | 0.6212 us | ff, -40 C | met, extracted |
+| receives_typical | at most 0 | 0 | tt, -7 V | met, extracted |
+| receives | at most 0 | 0 | tt, -7 V | met, extracted |
+| model_trip_agreement | at most 5 | 0.2796 mV | tt | met, model against extracted blocks |
+| trip_edges (own) | at least 2, at most 2 | 2 | tt, -40 C, -7 V | met, extracted |
+| hysteresis_band (own) | at least 22, at most 40 | 23.12 mV | ss, -40 C, 12 V | met, extracted |
+| trip_noise (own) | at least 2, at most 2 | 2 | tt, 0 V | met, extracted |
+| model_vit_rising (own) | at least -200, at most -30 | -87.46 mV | ss | met, model against extracted blocks |
+| model_vit_falling (own) | at least -200, at most -30 | -136.8 mV | ff | met, model against extracted blocks |
+| bias_reference (own) | at least 5 | 7.627 uA | sf, -40 C | met, extracted |
+| bias_kick (own) | at least 5 | 7.624 uA | sf, -40 C | met, extracted |
+| pwd_200mv (own) | at most 20 | 14.79 ns | sf, 125 C, -7 V | met, extracted |
+| model_delay_agreement (own) | at most 10 | 5.172 % | ff | met, model against extracted blocks |
+| model_pwd_200mv_agreement (own) | at most 3 | 0.8483 ns | ff | met, model against extracted blocks |
+| bias_loop_gain (own) | at most 0.8 | 0.6339 | ff, 125 C | met, extracted |
+| atten_hf_gain (own) | at least 0.9, at most 1.1 | 1.079 | ss | met, extracted |
+| mim_stress (own) | at most 5 | 3.612 V | ss, -40 C | met, extracted |
+| tpzh (own) | at most 50 | 9.12 ns | ss, 125 C | met, extracted |
+| tpzl (own) | at most 50 | 9.917 ns | ss, 125 C | met, extracted |
+| tphz (own) | at most 50 | 5.63 ns | ss, 125 C | met, extracted |
+| tplz (own) | at most 50 | 5.837 ns | ss, 125 C | met, extracted |
+| standby_filter_short (own) | at most 0 | 0 | tt, -40 C | met, extracted |
+| standby_filter (own) | at least 60, at most 300 | 279.9 ns | ss, 125 C | met, extracted |
+| enable_from_standby (own) | at most 2 | 1.132 us | ss, 125 C, -7 V | met, extracted |
+| wake_no_false_start (own) | at most 0 | 0 | tt, -40 C, -7 V | met, extracted |
+| powerup_no_false_start (own) | at most 0 | 0 | tt, -40 C, -7 V | met, extracted |
+| icc_standby (own) | at most 1 | 0.9686 uA | sf, 125 C | met, extracted |
+| ro_leakage (own) | at most 1 | 0.05827 uA | sf, 125 C | met, extracted |
+| iin_12v_standby (own) | at most 1 | 0.8015 mA | ff, -40 C | met, extracted |
+| iin_m7v_standby (own) | at least -0.8 | -0.4675 mA | ff, -40 C | met, extracted |
+| iin_12v_unpowered (own) | at most 1 | 0.7502 mA | ff, -40 C | met, extracted |
+| iin_m7v_unpowered (own) | at least -0.8 | -0.4157 mA | ff, -40 C | met, extracted |
+| ren_vih (own) | at most 2 | 1.882 V | ff, -40 C | met, extracted |
+| ren_vil (own) | at least 0.8 | 1.152 V | ss, 125 C | met, extracted |
+| hysteresis_3sigma (own) | at least 18 | 19.49 mV | ss, 12, V 3sigma of 30, samples | met, extracted |
+| vit_rising_3sigma (own) | at least -185, at most -45 | -64.97 mV | ss, 12, V 3sigma of 30, samples | met, extracted |
+| vit_falling_3sigma (own) | at least -185, at most -45 | -164 mV | ff, -7, V 3sigma of 30, samples | met, extracted |
+| pwd_200mv_mismatch (own) | at most 20 | 21.04 ns | sf, 125 C, -7 V, 3sigma of 30, samples | missed, extracted (signoff/pending) |
+| cm_step (own) | at most 0 | 0 | tt, vid -0.2 V | met, extracted |
+| cm_step_margin (own) | at least 0 | -37.77 mV | ss, vid -0.2 V, sample 4 | missed, extracted (signoff/pending) |
 
-Since commit 9a43f89 the preamplifier makes most of the hysteresis (doc/notes.md, Hysteresis in the preamplifier), and the rows it moves were run again there with every block extracted (`signoff sim signoff/needlerx.toml BENCH`, trip at a 200 ns step): vit_rising -87.5 mV (ss, -40 C, +12 V), vit_falling -136.8 mV (ff, 125 C, -7 V), hysteresis 23.3 to 33.7 mV over the five corners, temperatures and common modes, trip_edges 2 everywhere; with 30 samples hysteresis_3sigma 19.20 mV (ss, +12 V), vit_rising_3sigma -64.83 mV (ss, +12 V), vit_falling_3sigma -164.49 mV (ff, -7 V), vit_falling_mismatch -150.96 mV (ff, -7 V, sample 27); pwd_200mv 14.81 ns (sf, 125 C, -7 V), pwd_200mv_mismatch 21.21 ns (sf; ff 19.83 ns), icc 0.837 mA (tt, +2.5 V), cm_step 0 edges at all five corners and cm_step_margin -38.33 mV (ss, sample 4). The table above keeps the full run's figures until the next one.
-
-The start-up times run from the instant VCC crosses 4.5 V, so a negative figure means RO was already high and stayed high before then; RO now waits in high impedance until VCC has passed about 3.3 V and the wake timer has run, so these figures sit nearer 0 than the -4.09 us before the enable block. The mismatch samples change with each netlist change: with the same design, the hysteresis's sample sigma at ss, +12 V was 2.14 mV at the fixed seeds and 3.12 mV once the divider's new devices had changed the netlist (schematic runs, doc/notes.md), so the three-sigma rows beside the mismatch rows hold the design to its mean and sigma, not to one draw's worst sample. The wider hysteresis that hysteresis_3sigma needs at ss widens the window at every corner, so vit_rising has lost 6.2 mV of margin since before that change (-84.5 to -78.3 mV, of which 0.9 mV came with the drawn bias), more than the 5 mV kept for each locked row; it is met, and the loss is on signoff/pending. vit_falling_mismatch, which had lost 6.3 mV, is back at -159.3 mV with the blocks drawn. When the driver releases the bus after a low bit, RO settles high 63.1 ns (ff, 27 C) to 71.5 ns (sf, -40 C) after the release reaches the pins (`make datasheet-runs`: release_low at the five corners and -40, 27 and 125 C, extracted preamp and comp, 0 V common mode); this case is recorded in the datasheet, not a row.
+The start-up times run from the instant VCC crosses 4.5 V, so a negative figure means RO was already high and stayed high before then; RO now waits in high impedance until VCC has passed about 3.3 V and the wake timer has run, so these figures sit nearer 0 than the -4.09 us before the enable block. The mismatch samples change with each netlist change: with the same design, the hysteresis's sample sigma at ss, +12 V was 2.14 mV at the fixed seeds and 3.12 mV once the divider's new devices had changed the netlist (schematic runs, doc/notes.md), so the three-sigma rows beside the mismatch rows hold the design to its mean and sigma, not to one draw's worst sample. When the driver releases the bus after a low bit, RO settles high 63.1 ns (ff, 27 C) to 71.5 ns (sf, -40 C) after the release reaches the pins (`make datasheet-runs`: release_low at the five corners and -40, 27 and 125 C, extracted preamp and comp, 0 V common mode); this case is recorded in the datasheet, not a row.
 
 The rows marked own are the project's rows in signoff/needlerx.toml. The trip ramp must give exactly one fall and one rise of RO (no chatter). The beta multiplier's return ratio, from an AC run with the loop broken at the gate of mn2 and its operating point held, must peak at 0.8 or less. The reference current must reach 5 uA at the end of the start-up record (bias_startup settles against its own last value, so a reference that never starts would pass it) and after bias_kick lets the core go from its zero-current state with VCC up, which only the start-up leg can leave. The model's own trip points must lie in the specification's window at every corner over -7 to +12 V, and its eye openings are printed as stretch rows. hysteresis_band holds VIT+ - VIT- to 22 to 40 mV wherever the specification's hysteresis row runs, and trip_noise (benches/trip_noise.sp) ramps A - B at 2 mV/us over +-10 mV about each trip point, found first by a noiseless ramp at 10 mV/us, with seeded noise of 1.2 mV rms at the bus through the preamplifier's pole on the pins (trrandom, 10 ns steps), and must see exactly one fall and one rise of RO at tt, ss and ff, 0 V.
 
@@ -209,7 +201,7 @@ Worst figure of each row from the full run at commit f7d4b4d (every block extrac
 
 The divider no longer has a node time constant of its own: the model fits its response up to 50 MHz with two zeros and two poles, the graded chain's dip of about 2 % between 5 and 10 ns after a step; above that the drawn MIMs lift the gain (1.07 at 100 MHz at tt, 1.15 at ss), which a two-pole fit up to 100 MHz could not follow at ss.
 
-What is not built yet, and every row not met, is listed in signoff/pending, which `make check` prints. It holds: the unpowered input-current rows, which run without the kit's well diodes placed at VM because they stop ngspice there (doc/notes.md); the preamplifier's and the attenuator's schematics, which can't carry their well junctions since lvs refuses them, the strips' edge capacitance that neither the kit's model nor Magic holds, and the met4-to-met3 overlap that Magic adds over each MIM (tool: items); pwd_200mv_mismatch and cm_step_margin, missed with their best figures and analysis; the margin that vit_rising lost to the wider hysteresis; the kit notes' stale figures; and the CI time, which is over its 30-minute aim.
+What is not built yet, and every row not met, is listed in signoff/pending, which `make check` prints. It holds: the unpowered input-current rows, which run without the kit's well diodes placed at VM because they stop ngspice there (doc/notes.md); the preamplifier's and the attenuator's schematics, which can't carry their well junctions since lvs refuses them, the strips' edge capacitance that neither the kit's model nor Magic holds, and the met4-to-met3 overlap that Magic adds over each MIM (tool: items); pwd_200mv_mismatch and cm_step_margin, missed with their best figures and analysis; the CI time, which is over its 30-minute aim and its 8,000 core-seconds; and the channel assembled as one drawn block, not built yet.
 
 ## Use
 
@@ -240,7 +232,37 @@ Two commands do everything on a fresh machine:
 | KLayout Python module (klayout.db) | the layout scripts; `make` uses $PYTHON_EXE where it is set, and .ci/run installs the klayout package where no Python has it |
 | Python 3 with pytest, numpy, scipy and matplotlib | the link and delay measurements, the model, the datasheet generator and their tests; .ci/run installs them with pip |
 
-The whole of `.ci/run` took 2457 s of wall time on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit 3ebe59e; 2230 s at 5457aa1 before two drawing-neutral script changes), over the 30-minute aim, which signoff/pending records. Its channel run spent 2142 s on its rows (1946 s at 5457aa1) and 150 s on its four planted faults, and ended SIGNOFF OPEN (pwd_200mv_mismatch and cm_step_margin, both on signoff/pending); the seven blocks' configurations each ended SIGNOFF PASS, together in about 2 minutes. Its figures equal those of the full run at f7d4b4d in the Results table. At commit 068bca3, with only the preamplifier and comparator drawn, the whole took 2733 s: folding the extraction's identical fingers (layout/fold.py) halved a channel run's time, and drawing the other five blocks took part of that back (a trip run at tt 16 s with two blocks drawn, 22.5 s with seven). The slowest benches are the locked rows' switching (116 runs, 3677 core-seconds) and trip (315 runs, 2865), link and standby, whose slowest run took 491 s (fs, 125 C). `make check` prints signoff/pending before the sign-off run.
+The whole of `.ci/run` took 2100 s of wall time and 14,052 core-seconds of CPU on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit b3a62ac), against the 30-minute aim and the 8,000 core-seconds that let it finish on two cores, both recorded on signoff/pending (ci_time). The seven blocks' configurations each ended SIGNOFF PASS and the channel's SIGNOFF OPEN. Core-seconds by bench from that run's folders (each run's log time less its deck's; the model bench's figure is its command's wall time, which runs several ngspice at once):
+
+| Configuration | Bench | Runs | Core-seconds |
+|---|---|---|---|
+| needlerx | switching | 116 | 3023 |
+| needlerx | trip | 315 | 1880 |
+| needlerx | model | 5 | 1525 |
+| needlerx | standby | 15 | 1340 |
+| needlerx | wake | 30 | 1101 |
+| needlerx | link | 15 | 894 |
+| needlerx | switching_short | 60 | 395 |
+| needlerx | powerup | 15 | 387 |
+| comp | comp_block | 15 | 361 |
+| needlerx | trip_noise | 3 | 336 |
+| needlerx | enable | 15 | 288 |
+| preamp | preamp_shift | 45 | 206 |
+| needlerx | cm_step | 30 | 170 |
+| needlerx | iin | 15 | 155 |
+| atten | atten_block | 15 | 150 |
+| needlerx | bias_startup | 15 | 129 |
+| needlerx | startup | 25 | 106 |
+| needlerx | ren_thresholds | 15 | 88 |
+| needlerx | atten_block | 5 | 77 |
+| needlerx | mim_stress | 15 | 42 |
+| needlerx | bias_kick | 15 | 30 |
+| obuf | obuf_block | 15 | 28 |
+| bias | bias_block | 15 | 27 |
+| enable | enable_block | 15 | 27 |
+| gain | gain_block | 15 | 19 |
+| needlerx | bias_loop | 15 | 9 |
+| all | benches | 874 | 12795 |
 
 ## Repository
 
