@@ -29,7 +29,7 @@ cload ro 0 15p
 
 .control
 save v(vd) v(co) i(vcc)
-tran 2n 420.6u 0 20n
+tran 2n 420.6u 0 100n
 meas tran up_v find v(vd) when v(co)=$&vmid rise=1
 meas tran down_v find v(vd) when v(co)=$&vmid fall=1
 meas tran rise_s trig at=420.001u targ v(co) val=$&vmid rise=2
@@ -57,14 +57,14 @@ echo "idd_ua = $&idd"
 * failed measure leaves its name undefined and the let after it voids the run
 alterparam cmdrop = 0.25
 reset
-tran 2n 412u 0 20n
+tran 2n 412u 0 100n
 meas tran up_cm25_v find v(vd) when v(co)=$&vmid rise=1
 meas tran down_cm25_v find v(vd) when v(co)=$&vmid fall=1
 let hyst_cm25 = (up_cm25_v - down_cm25_v)*1e3
 echo "hyst_cm25_mv = $&hyst_cm25"
 alterparam cmdrop = 0.5
 reset
-tran 2n 412u 0 20n
+tran 2n 412u 0 100n
 meas tran up_cm50_v find v(vd) when v(co)=$&vmid rise=1
 meas tran down_cm50_v find v(vd) when v(co)=$&vmid fall=1
 let hyst_cm50 = (up_cm50_v - down_cm50_v)*1e3

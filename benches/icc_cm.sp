@@ -14,7 +14,7 @@ needlerx supply current and bus pin current against common mode, 10 Mbps alterna
 .include benches/switching_pattern.inc
 
 * the fixture of benches/bus.inc with an ammeter in each pin
-vcc vcc 0 pwl(0 0 2u {vdd})
+vcc vcc 0 {vdd}
 xdrv data enable y z rs485_driver vcm={vcm}
 xcable y z a b cat5e_4m
 rterm a b 120

@@ -16,7 +16,7 @@ needlerx link: PRBS7 at 10 Mbps through 4 m of cat5e, two stop bits, then the id
 .include benches/bus.inc
 
 * no figure here needs the configuration's reltol of 1e-4 (doc/notes.md)
-.options reltol=1e-3
+.options reltol=1e-3 trtol=20
 .tran 2n {tstop}
 
 .control

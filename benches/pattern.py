@@ -6,7 +6,8 @@ from pathlib import Path
 
 EDGE = 5e-9
 CABLE_DELAY = 4 * 5.2e-9
-START = 3e-6
+# every record starts from the operating point with the supply up
+START = 0.3e-6
 IDLE_SAMPLES = 20
 IDLE_FIRST = 200e-9
 HISTORY = [1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1]
@@ -31,7 +32,6 @@ SWITCHING_BITS = HISTORY + ALTERNATING
 RELEASE_BITS = [0, 1, 0, 0, 0, 1, 1, 0]
 # the switching pattern's runs of three and of one, after and before each other
 SHORT_BITS = [1, 1, 1, 0, 1, 0, 0, 0, 1, 0, 1]
-SHORT_START = 0.3e-6
 
 
 @dataclass
@@ -109,7 +109,7 @@ FILES = {
     "benches/link_pattern.inc": (LINK_BITS, True, {}),
     "benches/switching_pattern.inc": (SWITCHING_BITS, False, {}),
     "benches/release_pattern.inc": (RELEASE_BITS, True, {}),
-    "benches/short_pattern.inc": (SHORT_BITS, False, {"start": SHORT_START, "icc": False}),
+    "benches/short_pattern.inc": (SHORT_BITS, False, {"icc": False}),
 }
 
 

@@ -39,6 +39,7 @@ xhiu a3 b3 rohiu ren vcc 0 needlerx
 chiu rohiu 0 15p
 rhiu rohiu vcc 1k
 
+.options trtol=20
 .tran 20n 14u
 
 .control

@@ -18,11 +18,11 @@ vco co 0 {vdd}
 x1 xp xn op on nbias pbias vs 0 0 co preamp
 
 .control
-dc vd -0.03 0 0.0001
+dc vd -0.03 0 0.0005
 let od = v(op) - v(on)
 meas dc x_high when od=0
 alter vco dc=0
-dc vd -0.03 0 0.0001
+dc vd -0.03 0 0.0005
 let od = v(op) - v(on)
 meas dc x_low when od=0
 let shift_mv = 0.5*(dc1.x_high + x_low)*1e3

@@ -1,4 +1,4 @@
-needlerx standby: supply current, ro leakage in high impedance, and the pins' current in standby and unpowered
+needlerx standby: supply current, ro leakage in high impedance, and the pins' current in standby
 .include ip/atten.sp
 .include ip/bias.sp
 .include ip/preamp.sp
@@ -10,21 +10,21 @@ needlerx standby: supply current, ro leakage in high impedance, and the pins' cu
 
 * each receiver has its own supply, so its current is read alone
 .subckt rx A B RO RE_N vdd=5
-vs VCCI 0 pwl(0 0 2u {vdd})
+vs VCCI 0 {vdd}
 xdut A B RO RE_N VCCI 0 needlerx
 cro RO 0 15p
 .ends
 
 * re_n from the host through 1 kohm, at vcc or at 3.3 v
-vsup vcc 0 pwl(0 0 2u {vdd})
-v33 h33 0 pwl(0 0 2u 3.3)
+vsup vcc 0 {vdd}
+v33 h33 0 3.3
 rv5 vcc ren5 1k
 r33 h33 ren33 1k
 
-* bus at 0 v, open, -7 v and +12 v common mode, the last two moved once the supply is up
+* bus at 0 v, open, -7 v and +12 v common mode
 vb0 bus0 0 0
-vbm7 busm7 0 pwl(0 0 2.5u 0 3u -7)
-vb12 bus12 0 pwl(0 0 2.5u 0 3u 12)
+vbm7 busm7 0 -7
+vb12 bus12 0 12
 ra1 bus0 a1 50
 rb1 bus0 b1 50
 ra3 busm7 a3 50
@@ -46,7 +46,7 @@ x8 a4 b4 ro8 ren33 rx vdd={vdd}
 vro2 ro2 0 0
 vro6 ro6 vcc 0
 
-* one pin at +12 v or -7 v, the other at 0 v; in standby, then unpowered
+* one pin at +12 v or -7 v, the other at 0 v, in standby; unpowered in benches/unpowered.sp
 .subckt pins PIN_A PIN_B RE_N VCC
 xdut A B RO RE_N VCC 0 needlerx
 vpa PIN_A A 0
@@ -57,40 +57,28 @@ x11 bus12 bus0 ren5 vcc pins
 x12 bus0 bus12 ren5 vcc pins
 x13 busm7 bus0 ren5 vcc pins
 x14 bus0 busm7 ren5 vcc pins
-vz vz 0 0
-x15 bus12 bus0 0 vz pins
-x16 bus0 bus12 0 vz pins
-x17 busm7 bus0 0 vz pins
-x18 bus0 busm7 0 vz pins
 
-* unpowered, vm is clamped by the followers' own drain junctions, which the models hold; the kit's
-* well diodes placed beside them stop ngspice (doc/notes.md)
-
-* no figure here needs the configuration's reltol of 1e-4 (doc/notes.md)
+* every figure is a dc current, so the deck solves the operating point, the state after any time
+* in standby: a two-point sweep of an unconnected source, for .meas (doc/notes.md)
 .options reltol=1e-3
-.tran 100n 5u
-.meas tran i1 avg i(v.x1.vs) from=4.5u to=5u
-.meas tran i2 avg i(v.x2.vs) from=4.5u to=5u
-.meas tran i3 avg i(v.x3.vs) from=4.5u to=5u
-.meas tran i4 avg i(v.x4.vs) from=4.5u to=5u
-.meas tran i5 avg i(v.x5.vs) from=4.5u to=5u
-.meas tran i6 avg i(v.x6.vs) from=4.5u to=5u
-.meas tran i7 avg i(v.x7.vs) from=4.5u to=5u
-.meas tran i8 avg i(v.x8.vs) from=4.5u to=5u
-.meas tran icc_standby_ua param='-1e6*min(min(min(i1, i2), min(i3, i4)), min(min(i5, i6), min(i7, i8)))'
-.meas tran il0 find i(vro2) at=5u
-.meas tran il1 find i(vro6) at=5u
-.meas tran ro_leak_ua param='1e6*max(abs(il0), abs(il1))'
-.meas tran ia12 find i(v.x11.vpa) at=5u
-.meas tran ib12 find i(v.x12.vpb) at=5u
-.meas tran iam7 find i(v.x13.vpa) at=5u
-.meas tran ibm7 find i(v.x14.vpb) at=5u
-.meas tran i_12v_standby_ma param='1000*max(ia12, ib12)'
-.meas tran i_m7v_standby_ma param='1000*min(iam7, ibm7)'
-.meas tran za12 find i(v.x15.vpa) at=5u
-.meas tran zb12 find i(v.x16.vpb) at=5u
-.meas tran zam7 find i(v.x17.vpa) at=5u
-.meas tran zbm7 find i(v.x18.vpb) at=5u
-.meas tran i_12v_unpowered_ma param='1000*max(za12, zb12)'
-.meas tran i_m7v_unpowered_ma param='1000*min(zam7, zbm7)'
+vpoint point 0 0
+.dc vpoint 0 1 1
+.meas dc i1 find i(v.x1.vs) at=0
+.meas dc i2 find i(v.x2.vs) at=0
+.meas dc i3 find i(v.x3.vs) at=0
+.meas dc i4 find i(v.x4.vs) at=0
+.meas dc i5 find i(v.x5.vs) at=0
+.meas dc i6 find i(v.x6.vs) at=0
+.meas dc i7 find i(v.x7.vs) at=0
+.meas dc i8 find i(v.x8.vs) at=0
+.meas dc icc_standby_ua param='-1e6*min(min(min(i1, i2), min(i3, i4)), min(min(i5, i6), min(i7, i8)))'
+.meas dc il0 find i(vro2) at=0
+.meas dc il1 find i(vro6) at=0
+.meas dc ro_leak_ua param='1e6*max(abs(il0), abs(il1))'
+.meas dc ia12 find i(v.x11.vpa) at=0
+.meas dc ib12 find i(v.x12.vpb) at=0
+.meas dc iam7 find i(v.x13.vpa) at=0
+.meas dc ibm7 find i(v.x14.vpb) at=0
+.meas dc i_12v_standby_ma param='1000*max(ia12, ib12)'
+.meas dc i_m7v_standby_ma param='1000*min(iam7, ibm7)'
 .end

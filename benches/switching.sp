@@ -15,6 +15,7 @@ needlerx propagation delay, skew and supply current through 4 m of cat5e
 
 .include benches/bus.inc
 
+.options trtol=20
 .tran 2n {tstop}
 .meas tran icc_a avg i(vcc) from={icc_from} to={icc_to}
 .meas tran icc_ma param='-1000*icc_a'

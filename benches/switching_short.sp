@@ -21,6 +21,7 @@ xdut a b ro ren vcc 0 needlerx
 rren ren 0 1k
 cload ro 0 15p
 
+.options trtol=20
 .tran 2n {tstop}
 
 .control

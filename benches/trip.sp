@@ -27,7 +27,7 @@ bpins pins 0 v = v(a) - v(b)
 
 * no figure here needs the configuration's reltol of 1e-4 (doc/notes.md)
 .options reltol=1e-3
-.tran 100n 210u
+.tran 200n 210u
 .meas tran vit_falling_v find v(pins) when v(ro)={vdd/2} fall=1 from=10u
 .meas tran vit_rising_v find v(pins) when v(ro)={vdd/2} rise=1 from=110u
 .meas tran vit_falling_mv param='vit_falling_v*1000'

@@ -11,10 +11,11 @@ needlerx enable from standby, with the bus open and driven low
 .include benches/driver.sp
 .param vcm=0 vod=2.185
 
-vcc vcc 0 pwl(0 0 2u {vdd})
+vcc vcc 0 {vdd}
 
-* re_n high from power-up, so the channel starts in standby; it falls at 4 us
-vre re 0 pwl(0 {vdd} 4u {vdd} 4.005u 0)
+* re_n high in the operating point, so the channel starts in standby as after any time there;
+* it falls at 0.2 us
+vre re 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0)
 rre re ren 50
 
 * bus open: ro into 1 kohm to gnd and to vcc
@@ -39,10 +40,11 @@ xlo a3 b3 rolo ren vcc 0 needlerx
 clo rolo 0 15p
 rlo rolo vcc 1k
 
-.tran 3n 7u
+.options trtol=20
+.tran 3n 3.2u
 .meas tran re_fall when v(re)={vdd/2} fall=1
-.meas tran up when v(roopd)={vdd/2} rise=1 from=4u
-.meas tran down when v(rolo)={vdd/2} fall=1 from=4u
+.meas tran up when v(roopd)={vdd/2} rise=1 from=0.2u
+.meas tran down when v(rolo)={vdd/2} fall=1 from=0.2u
 .meas tran t_enable_us param='(max(up, down) - re_fall)*1e6'
 
 .control

@@ -44,7 +44,7 @@ OVERDRIVE_DECK = """needlerx delay against overdrive
 .include {header}
 .include {netlist}
 .include {root}/ip/needlerx.sp
-vcc vcc 0 pwl(0 0 5u {vdd})
+vcc vcc 0 {vdd}
 vdiff diff 0 pwl({points})
 bsa sa 0 v = {vcm} + v(diff)/2
 bsb sb 0 v = {vcm} - v(diff)/2
@@ -55,7 +55,7 @@ rren ren 0 1k
 cload ro 0 15p
 .control
 save v(a) v(b) v(ro)
-tran 0.2n {stop} {begin}
+tran 0.5n {stop}
 wrdata overdrive.dat v(a)-v(b) v(ro)
 quit
 .endc
@@ -160,11 +160,11 @@ def step_delay(t, v, step, edges):
 
 
 def transistor_overdrive(env, rise, fall):
-    begin = 6e-6
+    begin = 0.5e-6
     points, steps, stop = step_points(rise, fall, STEP_OVERDRIVES, begin)
     text = OVERDRIVE_DECK.format(header=env["header"], netlist=env["netlist"], root=ROOT, vdd=env["vdd"],
                                  vcm=0.0, points=" ".join(f"{a:.12g} {b:.9g}" for a, b in points),
-                                 stop=f"{stop:.9g}", begin=f"{begin - 1e-6:.9g}")
+                                 stop=f"{stop:.9g}")
     folder, _ = run_in(env, "overdrive", text)
     data = spice.table(folder / "overdrive.dat", 2)
     t, v, ro = data[:, 0], data[:, 1], data[:, 2]

@@ -35,6 +35,7 @@ ATTEN = """
 xbias vcc 0 nbias pbias 0 bias
 vd d 0 0
 {pins}
+.options noopiter
 .control
 dc vd -0.3 0.1 0.01
 wrdata atten_dc.dat {vectors}
@@ -60,10 +61,11 @@ PREAMP = """
 xbias vcc 0 nbias pbias 0 bias
 vd d 0 0
 {stages}
+.options noopiter
 .control
-dc vd -0.4 0.4 0.005
+dc vd -0.4 0.4 0.01
 wrdata preamp_wide.dat {vectors}
-dc vd -0.03 0.01 0.0002
+dc vd -0.03 0.01 0.0005
 wrdata preamp_fine.dat {vectors}
 quit
 .endc
@@ -94,7 +96,7 @@ cl ro 0 15p
 ac dec 20 1e5 1e10
 wrdata preamp_ac.dat real(v(op, on)) imag(v(op, on))
 save v(d) v(op) v(on)
-tran 0.02n 500n
+tran 0.1n 500n
 wrdata preamp_step.dat v(d) v(op, on)
 quit
 .endc
@@ -155,7 +157,7 @@ xo co ro vcc 0 vcc obuf
 cl ro 0 15p
 .control
 save v(d) v(co)
-tran 0.05n {stop}
+tran 0.5n {stop}
 wrdata comp_step.dat v(d) v(co)
 quit
 .endc

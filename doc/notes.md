@@ -272,3 +272,31 @@ Where a coarser step or reltol moved a figure past those bounds, the finer one s
 The standby run at fs, 125 C is the slowest single run. Run in ngspice alone with rusage (the run folder's deck, without signoff's `.spiceinit`), it took 41126 Newton iterations over 1818 time points, 448 of them rejected, about 30 iterations an accepted point, and 768 s of analysis; with reltol 1e-3, 11214 iterations over 497 points (110 rejected), 298 s, with every current within 0.04 %. Through signoff, 1441 s before and 272 s after, on a machine under different loads. The iterations a point hardly moved, and come from two places:
 - Nodes with no DC path in standby (an operating point of one receiver in standby at fs, 125 C, the bus at 0 V and RE_N at VCC, against the same point with 1e-11 S from every node to GND): the enable block's pull-up chain pu1 to pu4 and the weak path's iw1 and iw2 (RE_N at VCC leaves both ends of each chain at VCC), ir1, pg1, pg2, po1 and k1 (between two off devices), q0; the preamplifier's S, SR and SA, at 4.95 to 4.98 V through the off pairs' leakage; the bias's start-up chain SU0 to SU3 at 1.4 V; the buffer's no. None drives a gate. The attenuator's vr is not among them: it sits at GND with gn through xmn2 (0.6 uV, unchanged by the shunts). The eight standby receivers alone took 2949 iterations over 412 points; 1e-11 S from pu1 to pu4 and ir1 to GND took that to 1885 over 374, the same as from every node; on the preamplifier's S, SR and SA, or on the bias's chain, it changed nothing.
 - The four unpowered receivers, a pin at +12 V or -7 V with VCC at 0 V, where the followers' drain junctions clamp VM: 15 to 19 iterations a point alone (3499 over 229 for the four, 5255 over 282 for one at +12 V), and more, not fewer, with shunts on every node.
+
+## CPU for two cores
+
+The clean-clone `.ci/run` at b3a62ac took 14,052 core-seconds and the one at 82bd4f0 14,133, against 8,000. Run folders on this machine put most of it in five benches, and the cuts below keep every run, corner, temperature, common mode and sample. Each change was run at tt with `signoff sim signoff/needlerx.toml BENCH --corner tt` (comp_block from signoff/comp.toml, preamp_shift from signoff/preamp.toml), all seven blocks extracted, at 82bd4f0 and after; points are the records' rows summed over the tt runs.
+
+| Bench | Change | Figures at tt, before | After | Points before | After |
+|---|---|---|---|---|---|
+| trip | largest step 100 to 200 ns | 0 V, 27 C: VIT+ -94.934, VIT- -125.30, hysteresis 30.369 mV; worst change over the nine points 0.33 mV (hysteresis, 27 C, -7 V) | -94.934, -125.25, 30.319 mV | 19,571 | 10,109 |
+| switching | record from the operating point, data from 0.3 us in place of a 2 us supply ramp and data from 3 us; trtol 20 | 27 C, 0 V: tPLH 14.66, tPHL 15.51, skew 0.857 ns, 1.0864 mA; +-200 mV: 14.59, 27.24, distortion 12.70 ns | 14.73, 15.51, 0.877 ns, 1.0868 mA; 14.56, 27.08, 12.58 ns; worst change 0.19 ns (tPHL at +-200 mV, -40 C, +12 V, 27.07 to 26.88 ns) | 171,441 | 85,887 |
+| switching_short | trtol 20 (sf, 125 C, -7 V, two samples) | tPHL 30.26 to 30.46, distortion 15.85 to 16.48 ns | 30.08 to 30.30, 15.72 to 16.37 ns | 4302 | 2820 |
+| link | record from the operating point; trtol 20 | 0 bit errors of 149 at -7, 0 and +12 V | 0 of 149 | 63,511 | 37,283 |
+| enable | from the operating point, RE_N's events 3.5 us earlier | tPHZ 4.180, tPLZ 4.371, tPZH 6.480, tPZL 7.075, filter 206.33 ns, short pulse 0 | 4.164, 4.354, 6.478, 7.074, 206.33 ns, 0 | 5257 | 2379 |
+| wake | from the operating point in standby, RE_N falls at 0.2 us; trtol 20 | 27 C, -7 V: 0.77168 us; 125 C, +12 V: 0.92477 us; 0 edge errors | 0.77345, 0.92721 us; 0 | 15,754 | 7198 |
+| powerup | trtol 20 | 0 edge errors | 0 | 2708 | 2395 |
+| standby | the operating point (a two-point sweep of an unconnected source) in place of 5 us of transient | 27 C: 0.1151 uA, 0.000199 uA, 0.66527, -0.38808, 0.62956, -0.35042 mA; 125 C: 0.3140 uA, 0.01263 uA | 0.1041 uA, 0.000198 uA, 0.66542, -0.38817, 0.62970, -0.35130 mA; 0.3013 uA, 0.01263 uA | | |
+| comp_block | largest step 20 to 100 ns | 27 C: hysteresis 17.405 mV, trips +8.7029 and -8.7022 mV, delay 8.633 ns; worst change 0.019 mV | 17.396 mV, +8.6987, -8.6974 mV, 8.633 ns | 188,831 | 39,724 |
+| preamp_shift | DC sweep at 0.5 mV in place of 0.1 mV | cm 0.5, 27 C: shift -10.987 mV, width 1.5257 mV; worst change 0.001 mV | -10.987, 1.5257 mV | | |
+| model | overdrive steps from the operating point at 0.5 ns (was a 5 us supply ramp at 0.2 ns); comparator steps at 0.5 ns (was 0.05 ns); preamplifier step at 0.1 ns (was 0.02 ns), which only checks the fitted pole's lag (3.2714 to 3.2720 ns); preamplifier sweeps at 10 and 0.5 mV (were 5 and 0.2 mV); gmin stepping first on the attenuator and preamplifier sweeps | trip error 0.280 mV, delay error 3.792 %, distortion error 0.364 ns, transistor tPLH at 20 mV 56.47 ns | 0.331 mV, 3.789 %, 0.248 ns, 56.52 ns; the fitted figures within 0.02 ns | | |
+
+CPU of one tt model run fell from 337 to 112 s, of the tt switching runs from 309 to 181 s and of a standby run at 125 C from 294 to 73 s.
+
+- Records that started with a supply ramp now start from the operating point with VCC up, as switching_short already did. Where the record tested the ramp itself (powerup, startup, bias_startup, trip's reference start, ren_thresholds) it stays.
+- The standby figures are DC currents, so the bench solves the operating point. The supply current reads about 10 % lower (0.1151 to 0.1041 uA at 27 C), because 2.5 us after the supply ramp the nodes that only leakage sets were still moving. The pin currents agree within 0.2 %. Its worst point stays sf, 125 C: 0.9686 uA in the transient, 0.9570 uA at the operating point, against 1 uA.
+- Solved with the twelve standby receivers, the four unpowered ones pulled the whole operating point into gmin stepping (fs, 125 C: 1690 Newton iterations, 23 s; without them 82 iterations, 1.9 s). They now have their own deck, benches/unpowered.sp, whose point takes about 2 s; the figures are the same to five digits. The standby receivers alone still fall back on gmin stepping at tt, 125 C and fs, -40 C (57 s against 7 s elsewhere); `rshunt` of 1e12 and 1e13 ohm did not stop it.
+- The wake bench reads its enable time from the standby operating point, which is the state after any time in standby. With the old deck's standby held for 20 us in place of 2 us (tt, 125 C, +12 V) the enable time is 0.92746 us against 0.92721 us from the operating point, so the 2.4 ns between the old deck and the new one is the short hold, not the step.
+- trtol 20 in place of 7 lets ngspice take larger steps after edges, where a bit with an edge took about 225 points against 50 to 100 in a bit without. At 12 it moved no switching figure more than 0.08 ns but saved only 30 % of the points; at 20 the worst move is 0.19 ns.
+- Tried and not taken: KLU in place of Sparse 1.3 (eight tt switching runs, 114 against 117 s); trip at 400 ns (hysteresis moved 0.51 mV at tt) and at 300 ns (0.72 mV at ff, -40 C, +12 V, where 200 ns moves it 0.35 mV at most over ss and ff, -40 and 125 C, -7 and +12 V); iin as an operating point (the same currents, no faster: its point falls back on gmin stepping); switching at 5 ns (81,607 points against 85,887); reltol 2e-4 and 3e-4 on switching (skew moved 0.02 to 0.04 ns for a smaller saving than trtol); `noopiter` on the standby point (half the time at 125 C, four to five times as long at -40 and 27 C, where Newton converges at once).
+- The preamplifier's DC sweeps converge badly: preamp_shift at 0.1 mV needed 41,717 Newton iterations over 602 points, and 225 of the points fell back on gmin stepping, with the same answer; rshunt, itl2, vntol, abstol and pivtol did not change it. Coarser sweeps give the same crossings, so the sweeps were cut instead; the cause is not found.
