@@ -63,9 +63,9 @@ vd d 0 0
 {stages}
 .options noopiter
 .control
-dc vd -0.4 0.4 0.005
+dc vd -0.4 0.4 0.01
 wrdata preamp_wide.dat {vectors}
-dc vd -0.03 0.01 0.0002
+dc vd -0.03 0.01 0.0005
 wrdata preamp_fine.dat {vectors}
 quit
 .endc

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -29,13 +30,30 @@ def init():
     return lines.rstrip("\n") + "\nset num_threads=1\n"
 
 
+def write_init(folder):
+    """The folder's .spiceinit, replaced whole and only when it differs: the fits run several
+    ngspice at once in one folder, and one that started while another run rewrote the file in
+    place ran without its lines, ngbehavior=hsa among them (the preamplifier's gain at ff read
+    6.87 for 4.67)."""
+    path = Path(folder) / ".spiceinit"
+    text = init()
+    try:
+        if path.read_text() == text:
+            return
+    except OSError:
+        pass
+    partial = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
 def run(folder, name, text):
     """Writes NAME.sp into folder, runs it on one thread and returns the log; any error or a missing end fails."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     # ngspice reads .spiceinit from the folder it starts in before signoff's
-    (folder / ".spiceinit").write_text(init())
+    write_init(folder)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)

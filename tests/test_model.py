@@ -629,3 +629,20 @@ def test_runs_take_signoffs_start_up_lines(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR")
     with pytest.raises(spice.SimulationError):
         spice.init()
+
+
+def test_start_up_file_is_never_seen_part_written(tmp_path, monkeypatch):
+    source = tmp_path / "signoff"
+    source.mkdir()
+    (source / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(source))
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / ".spiceinit").write_text("set numdgt=10\n")
+    spice.write_init(run)
+    assert (run / ".spiceinit").read_text() == "set ngbehavior=hsa\nset num_threads=1\n"
+    # already right: left alone, so a reader can't meet it truncated
+    before = (run / ".spiceinit").stat().st_ino
+    spice.write_init(run)
+    assert (run / ".spiceinit").stat().st_ino == before
+    assert sorted(p.name for p in run.iterdir()) == [".spiceinit"]

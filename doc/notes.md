@@ -289,9 +289,9 @@ The clean-clone `.ci/run` at b3a62ac took 14,052 core-seconds and the one at 82b
 | standby | the operating point (a two-point sweep of an unconnected source) in place of 5 us of transient | 27 C: 0.1151 uA, 0.000199 uA, 0.66527, -0.38808, 0.62956, -0.35042 mA; 125 C: 0.3140 uA, 0.01263 uA | 0.1041 uA, 0.000198 uA, 0.66542, -0.38817, 0.62970, -0.35130 mA; 0.3013 uA, 0.01263 uA | | |
 | comp_block | largest step 20 to 100 ns | 27 C: hysteresis 17.405 mV, trips +8.7029 and -8.7022 mV, delay 8.633 ns; worst change 0.019 mV | 17.396 mV, +8.6987, -8.6974 mV, 8.633 ns | 188,831 | 39,724 |
 | preamp_shift | DC sweep at 0.5 mV in place of 0.1 mV | cm 0.5, 27 C: shift -10.987 mV, width 1.5257 mV; worst change 0.001 mV | -10.987, 1.5257 mV | | |
-| model | overdrive steps from the operating point at 0.5 ns (was a 5 us supply ramp at 0.2 ns); comparator steps at 0.5 ns (was 0.05 ns); preamplifier step at 0.1 ns (was 0.02 ns), which only checks the fitted pole's lag (3.2714 to 3.2720 ns); gmin stepping first on the attenuator and preamplifier sweeps | trip error 0.280 mV, delay error 3.792 %, distortion error 0.364 ns, transistor tPLH at 20 mV 56.47 ns | 0.331 mV, 3.789 %, 0.248 ns, 56.52 ns; the fitted figures within 0.02 ns (with the sweeps below, since kept at 5 and 0.2 mV) | | |
+| model | overdrive steps from the operating point at 0.5 ns (was a 5 us supply ramp at 0.2 ns); comparator steps at 0.5 ns (was 0.05 ns); preamplifier step at 0.1 ns (was 0.02 ns), which only checks the fitted pole's lag (3.2714 to 3.2720 ns); preamplifier sweeps at 10 and 0.5 mV (were 5 and 0.2 mV); gmin stepping first on the attenuator and preamplifier sweeps | trip error 0.280 mV, delay error 3.792 %, distortion error 0.364 ns, transistor tPLH at 20 mV 56.47 ns | 0.331 mV, 3.789 %, 0.248 ns, 56.52 ns; the fitted figures within 0.02 ns | | |
 
-CPU of one tt model run fell from 337 to 112 s (with the coarser sweeps below), of the tt switching runs from 309 to 181 s and of a standby run at 125 C from 294 to 73 s.
+CPU of one tt model run fell from 337 to 112 s, of the tt switching runs from 309 to 181 s and of a standby run at 125 C from 294 to 73 s.
 
 - Records that started with a supply ramp now start from the operating point with VCC up, as switching_short already did. Where the record tested the ramp itself (powerup, startup, bias_startup, trip's reference start, ren_thresholds) it stays.
 - The standby figures are DC currents, so the bench solves the operating point. The supply current reads about 10 % lower (0.1151 to 0.1041 uA at 27 C), because 2.5 us after the supply ramp the nodes that only leakage sets were still moving. The pin currents agree within 0.2 %. Its worst point stays sf, 125 C: 0.9686 uA in the transient, 0.9570 uA at the operating point, against 1 uA.
@@ -299,6 +299,6 @@ CPU of one tt model run fell from 337 to 112 s (with the coarser sweeps below), 
 - The wake bench reads its enable time from the standby operating point, which is the state after any time in standby. With the old deck's standby held for 20 us in place of 2 us (tt, 125 C, +12 V) the enable time is 0.92746 us against 0.92721 us from the operating point, so the 2.4 ns between the old deck and the new one is the short hold, not the step.
 - trtol 20 in place of 7 lets ngspice take larger steps after edges, where a bit with an edge took about 225 points against 50 to 100 in a bit without. At 12 it moved no switching figure more than 0.08 ns but saved only 30 % of the points; at 20 the worst move is 0.19 ns.
 - Tried and not taken: KLU in place of Sparse 1.3 (eight tt switching runs, 114 against 117 s); trip at 400 ns (hysteresis moved 0.51 mV at tt) and at 300 ns (0.72 mV at ff, -40 C, +12 V, where 200 ns moves it 0.35 mV at most over ss and ff, -40 and 125 C, -7 and +12 V); iin as an operating point (the same currents, no faster: its point falls back on gmin stepping); switching at 5 ns (81,607 points against 85,887); reltol 2e-4 and 3e-4 on switching (skew moved 0.02 to 0.04 ns for a smaller saving than trtol); `noopiter` on the standby point (half the time at 125 C, four to five times as long at -40 and 27 C, where Newton converges at once).
-- The model's preamplifier sweeps at 10 and 0.5 mV in place of 5 and 0.2 mV passed at tt, but in the clean-clone run at 04ee4f7 the fit at ff stopped: the small-signal response, scaled by the gain read off the coarser sweep, missed its fit by 32 %. The sweeps are back at 5 and 0.2 mV, and the ff model run passes (trip agreement 0.43 mV, delay agreement 5.19 %).
+- The clean-clone runs at 04ee4f7 and 70c73f9 stopped the model bench at ff: the preamplifier's small-signal fit missed by 32 %, while the same command alone passed. Its AC record there read a gain of 6.87 against 4.67, printed to 8 digits in place of the 10 that numdgt sets: that ngspice had run without the folder's .spiceinit, and so without ngbehavior=hsa. The fits run several ngspice at once in one folder, and each run rewrote .spiceinit in place; under the whole run's load one started while another's write had emptied it. model/spice.py now replaces the file whole, and only when it differs. The five-corner model run with the coarser sweeps (`signoff sim signoff/needlerx.toml model --corner tt,ss,ff,sf,fs`) passes, every figure within 0.02 of the run with the fine ones. This race may also be why CI failed at 82bd4f0; its log did not show which row.
 - The unpowered deck never uses the corner's supply, which signoff flags; its two rows give the reason.
 - The preamplifier's DC sweeps converge badly: preamp_shift at 0.1 mV needed 41,717 Newton iterations over 602 points, and 225 of the points fell back on gmin stepping, with the same answer; rshunt, itl2, vntol, abstol and pivtol did not change it. Coarser sweeps give the same crossings, so the sweeps were cut instead; the cause is not found.
