@@ -65,9 +65,10 @@ model-plots:
 
 DATASHEET_CONFIG ?= signoff/needlerx.toml
 DATASHEET_RUNS ?= build/datasheet
-DATASHEET_SIM = $(SIGNOFF) sim $(DATASHEET_CONFIG) --samples 0 -j 2
+DATASHEET_JOBS ?= 2
+DATASHEET_SIM = $(SIGNOFF) sim $(DATASHEET_CONFIG) --samples 0 -j $(DATASHEET_JOBS)
 
-# the datasheet's sweeps, outside CI, two ngspice runs at a time
+# the datasheet's sweeps, outside CI, two ngspice runs at a time unless DATASHEET_JOBS says
 datasheet-runs: $(FOLDED)
 	$(DATASHEET_SIM) trip --corner tt --at vcm=-7,-4,-1,2,5,9,12 --at temp=-40,27,125 --out $(DATASHEET_RUNS)/trip_cm
 	$(DATASHEET_SIM) icc_cm --corner tt --at vcm=-7,-4,0,2.5,5,9,12 --out $(DATASHEET_RUNS)/icc_cm
@@ -76,7 +77,7 @@ datasheet-runs: $(FOLDED)
 
 # doc/datasheet.md and its curves from the full sign-off run and the sweeps above
 datasheet:
-	$(PYTHON) doc/datasheet.py --run $(DATASHEET_RUN) --sweeps $(DATASHEET_RUNS)
+	$(PYTHON) doc/datasheet.py --run $(DATASHEET_RUN) --sweeps $(DATASHEET_RUNS) --jobs $(DATASHEET_JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests

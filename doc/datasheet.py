@@ -76,11 +76,11 @@ class Sweep:
     at: dict
     printed: list = field(default_factory=list)
 
-    def command(self, folder):
+    def command(self, folder, jobs=2):
         words = ["signoff sim", CONFIG, self.bench, "--corner", ",".join(self.corners)]
         for name, values in self.at.items():
             words += ["--at", f"{name}=" + ",".join(f"{value:g}" for value in values)]
-        return " ".join(words + ["--samples 0 -j 2 --out", str(folder)])
+        return " ".join(words + [f"--samples 0 -j {jobs} --out", str(folder)])
 
 
 # the figures of trip_cm are rows and land in its values.csv; the others are nameless runs,
@@ -720,7 +720,7 @@ def write(args):
         "",
         table(["Run", "Command", "Folder", "Date", "Netlists"],
               [["full", f"`signoff run {CONFIG}`", shown_path(run_folder), folder_date(values_path), source_words]]
-              + [[name, f"`{SWEEPS[name].command(shown_path(sweeps_folder / name))}`", shown_path(sweeps_folder / name),
+              + [[name, f"`{SWEEPS[name].command(shown_path(sweeps_folder / name), args.jobs)}`", shown_path(sweeps_folder / name),
                   folder_date(sweeps_folder / name / "spec"), sweep_sources[name][1]] for name in SWEEPS]
               + [["model", "model bench of the full run", "<br>".join(map(shown_path, model_paths)) or "none found",
                   ", ".join(sorted({folder_date(path) for path in model_paths})) or NOT_RUN,
@@ -1032,6 +1032,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/needlerx", help="a whole signoff run folder of the channel")
     parser.add_argument("--sweeps", default="build/datasheet", help="folder holding the datasheet sweeps, one --out folder each")
+    parser.add_argument("--jobs", type=int, default=2, help="the -j the sweeps ran with, as make datasheet-runs was given it")
     parser.add_argument("--model", nargs="+", help="model.json files or patterns (default RUN/spec/model/*/model.json)")
     parser.add_argument("--allow-missing-model", action="store_true", help="write 'not run' for model cells with no file")
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "needlerx.limits.toml"))

@@ -259,3 +259,10 @@ def test_a_statistic_row_gives_its_bounds_and_a_garbled_one_fails(tmp_path):
                    "hysteresis_3sigma,\"ss vcm=12, 3sigma of thirty\",15.19,mV,extracted\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_values(bad, CORNER_TEMPS)
+
+
+def test_sweep_command_names_the_jobs_it_ran_with():
+    sweep = datasheet.SWEEPS["release_low"]
+    assert sweep.command("build/datasheet/release_low").endswith("--samples 0 -j 2 --out build/datasheet/release_low")
+    assert " -j 8 --out " in sweep.command("out", 8)
+    assert " -j 2 " not in sweep.command("out", 8)
