@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up (R1 to R7), the first transistor-level cut was reviewed again through its netlist and records (F1 to F6), the drawn channel was run again as a new user would, with the driver at the specification's minimum of +-200 mV (G1 to G3), and the plan for the receiver enable and standby was reviewed before it was built (M1 to M4). The even edges were then reviewed on the extracted core with mismatch and fast common-mode steps (H1 to H5), and the plan for yield and capacitor stress by a reviewer who had no part in it (N1 to N5; N2 was closed by the drawn attenuator). Each finding names a failing case and the fix made for it. The last column gives the run that covers the fix and its result. "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``. Results of R1 to R7 are from the all-schematic cut (estimated junction areas and wire loads) unless they say extracted; F1 to F6 are from runs with the preamplifier and comparator extracted from their layouts and the attenuator, bias and buffer as schematics, before the gain stage was added. G1 and G2 are from the full run at commit 91b7c3c, with the preamplifier and comparator extracted and the attenuator, bias, gain stage and buffer as schematics. G3 and M1 to M4 are from the full run at commit 0103ddb in a clean clone, with the preamplifier and comparator extracted (both redrawn with their standby switches) and the attenuator, bias, gain stage, buffer and enable block as schematics. H1 to H5 and N1, N3 to N5 are from the full run at commit d912833, with the preamplifier (redrawn with its well follower) and the comparator (redrawn with its longer loads) extracted and the other blocks as schematics. G4 and N2 are from the full run at commit f7d4b4d, with all seven blocks extracted. K1 to K5, S1, S4 and S5 are from the clean-clone run at commit 2a9cf90, with all seven blocks extracted; that run ended SIGNOFF FAIL on wake_no_false_start (doc/notes.md).
+The plan of the channel was reviewed against the specification and the locked limits before the circuits were drawn up (R1 to R7), the first transistor-level cut was reviewed again through its netlist and records (F1 to F6), the drawn channel was run again as a new user would, with the driver at the specification's minimum of +-200 mV (G1 to G3), and the plan for the receiver enable and standby was reviewed before it was built (M1 to M4). The even edges were then reviewed on the extracted core with mismatch and fast common-mode steps (H1 to H5), and the plan for yield and capacitor stress by a reviewer who had no part in it (N1 to N5; N2 was closed by the drawn attenuator). Each finding names a failing case and the fix made for it. The last column gives the run that covers the fix and its result. "Full run" is ``signoff run signoff/needlerx.toml``; block benches were run with ``signoff sim signoff/needlerx.toml BENCH``. Results of R1 to R7 are from the all-schematic cut (estimated junction areas and wire loads) unless they say extracted; F1 to F6 are from runs with the preamplifier and comparator extracted from their layouts and the attenuator, bias and buffer as schematics, before the gain stage was added. G1 and G2 are from the full run at commit 91b7c3c, with the preamplifier and comparator extracted and the attenuator, bias, gain stage and buffer as schematics. G3 and M1 to M4 are from the full run at commit 0103ddb in a clean clone, with the preamplifier and comparator extracted (both redrawn with their standby switches) and the attenuator, bias, gain stage, buffer and enable block as schematics. H1 to H5 and N1, N3 to N5 are from the full run at commit d912833, with the preamplifier (redrawn with its well follower) and the comparator (redrawn with its longer loads) extracted and the other blocks as schematics. G4 and N2 are from the full run at commit f7d4b4d, with all seven blocks extracted. K1 to K5, S1, S4 and S5 are from the clean-clone run at commit 2a9cf90, with all seven blocks extracted; that run ended SIGNOFF FAIL on wake_no_false_start (doc/notes.md). K2 and S5 also give the clean-clone run at commit 9080942.
 
 .. list-table::
    :header-rows: 1
@@ -176,8 +176,8 @@ The plan of the channel was reviewed against the specification and the locked li
    * - K2
      - The channel's configuration simulated for about 12,900 core-seconds and CI for about 15,000: past what two cores finish in 120 minutes. ngspice's largest step was the printing step, and one standby run took 154 s at about 30 Newton iterations a point.
      - serious
-     - Each bench steps as its signal needs and relaxes reltol to 1e-3 only where no figure moves (doc/notes.md, Time steps and tolerances, before and after at tt); the preamplifier's tail nodes, which floated in standby, are held at VCC; .ci/run prints its CPU time.
-     - That run took 32.5 minutes of wall time on 8 cores; by its run folders the channel's benches alone took about 10,400 core-seconds (switching 2903, trip 1778, standby 1271, link 980, wake 932), and .ci/run printed no CPU time, since make check failed before the line was reached (fixed at d642ffe). Still over 8,000 core-seconds: on signoff/pending as ci_time.
+     - Each bench steps as its signal needs and relaxes reltol to 1e-3 only where no figure moves (doc/notes.md, Time steps and tolerances, before and after at tt); the preamplifier's tail nodes, which floated in standby, are held at VCC; .ci/run prints its CPU time. Then records start from the operating point, standby and the unpowered pins are read as DC points in decks of their own, trtol is 20 where no figure moves more than 0.2 ns, and the model's fits step coarser (doc/notes.md, CPU for two cores).
+     - That run took 32.5 minutes of wall time on 8 cores; by its run folders the channel's benches alone took about 10,400 core-seconds (switching 2903, trip 1778, standby 1271, link 980, wake 932), and .ci/run printed no CPU time, since make check failed before the line was reached (fixed at d642ffe). Clean-clone ``.ci/run`` at commit 9080942: 1008 s of wall time and 6,701 core-seconds on 8 cores here (by run folders switching 1254, trip 1020, model 563, wake 428, link 399, standby 373), exit 0; under 8,000 here, but the CI host ran 82bd4f0 about 1.4 to 1.5 times slower, so ci_time stays on signoff/pending.
    * - K3
      - doc/datasheet.md came from a run with five blocks as schematics, said only two blocks were drawn and named its run folders by absolute paths.
      - minor
@@ -207,4 +207,4 @@ The plan of the channel was reviewed against the specification and the locked li
      - The plan's cuts and new rows would bring CI to 9,000 to 11,000 core-seconds, against a ceiling of 8,000.
      - serious
      - The noise trip runs only within 10 mV of each trip point (3 runs, about 100 s each); a table of core-seconds by bench in the README.
-     - That run took 32.5 minutes of wall time on 8 cores; by its run folders the channel's benches alone took about 10,400 core-seconds (switching 2903, trip 1778, standby 1271, link 980, wake 932), and .ci/run printed no CPU time, since make check failed before the line was reached (fixed at d642ffe); the README's table by bench. Over the ceiling: ci_time on signoff/pending.
+     - That run took 32.5 minutes of wall time on 8 cores; by its run folders the channel's benches alone took about 10,400 core-seconds (switching 2903, trip 1778, standby 1271, link 980, wake 932), and .ci/run printed no CPU time, since make check failed before the line was reached (fixed at d642ffe); the README's table by bench. At 9080942: 6,701 core-seconds here, likely over 8,000 on the CI host; ci_time on signoff/pending.

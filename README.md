@@ -40,67 +40,67 @@ RO is high when A - B is above VIT+. SB and OE are the enable block's outputs: S
 
 ## Results
 
-All figures in this table are from the clean-clone `.ci/run` at commit b3a62ac (`signoff run signoff/needlerx.toml`, SIGNOFF OPEN: pwd_200mv_mismatch and cm_step_margin are missed and on signoff/pending), with every block extracted from its drawn layout (capacitance only, identical parallel fingers folded) and the model rows from the model bench of the same run, over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. Every bench but the enable and standby ones holds RE_N at GND through 1 kohm. The worst figure is the one nearest its limit; limits are in the row's unit.
+All figures in this table are from the clean-clone `.ci/run` at commit 9080942 (`signoff run signoff/needlerx.toml`, SIGNOFF OPEN: pwd_200mv_mismatch and cm_step_margin are missed and on signoff/pending), with every block extracted from its drawn layout (capacitance only, identical parallel fingers folded) and the model rows from the model bench of the same run, over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. Every bench but the enable and standby ones holds RE_N at GND through 1 kohm. The worst figure is the one nearest its limit; limits are in the row's unit.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| vit_rising | at least -200, at most -30 | -87.52 mV | ss, -40 C, 12 V | met, extracted |
-| vit_falling | at least -200, at most -30 | -136.6 mV | ff, 125 C, -7 V | met, extracted |
-| hysteresis | at least 15 | 23.12 mV | ss, -40 C, 12 V | met, extracted |
-| vit_rising_mismatch | at least -200, at most -30 | -72.89 mV | ss, 12 V, sample 6 | met, extracted |
+| vit_rising | at least -200, at most -30 | -87.58 mV | ss, -40 C, 12 V | met, extracted |
+| vit_falling | at least -200, at most -30 | -136.4 mV | ff, 125 C, -7 V | met, extracted |
+| hysteresis | at least 15 | 22.94 mV | ss, -40 C, 12 V | met, extracted |
+| vit_rising_mismatch | at least -200, at most -30 | -73.01 mV | ss, 12 V, sample 6 | met, extracted |
 | vit_falling_mismatch | at least -200, at most -30 | -154.7 mV | ff, 12 V, sample 5 | met, extracted |
-| hysteresis_mismatch | at least 15 | 21.17 mV | ss, 12 V, sample 28 | met, extracted |
+| hysteresis_mismatch | at least 15 | 21.19 mV | ss, 12 V, sample 28 | met, extracted |
 | iin_12v | at most 1 | 0.5744 mA | ff, -40 C | met, extracted |
 | iin_m7v | at least -0.8 | -0.6847 mA | ff, -40 C | met, extracted |
-| tplh | at most 50 | 17.62 ns | sf, -40 C, 12 V | met, extracted |
-| tphl | at most 50 | 18.45 ns | sf, -40 C, 12 V | met, extracted |
-| skew | at most 10 | 1.167 ns | fs, -40 C, 0 V | met, extracted |
-| skew_mismatch | at most 10 | 1.257 ns | tt, 0 V, sample 5 | met, extracted |
-| icc | at most 1.5 | 0.8376 mA | tt, 2.5 V | met, extracted |
+| tplh | at most 50 | 17.6 ns | sf, -40 C, 12 V | met, extracted |
+| tphl | at most 50 | 18.44 ns | sf, -40 C, 12 V | met, extracted |
+| skew | at most 10 | 1.176 ns | fs, -40 C, 12 V | met, extracted |
+| skew_mismatch | at most 10 | 1.25 ns | tt, 0 V, sample 5 | met, extracted |
+| icc | at most 1.5 | 0.838 mA | tt, 2.5 V | met, extracted |
 | startup | at most 10 | -0.6608 us | fs, 125 C | met, extracted |
 | startup_mismatch | at most 10 | -1.369 us | ss, sample 8 | met, extracted |
 | bias_startup | at most 5 | 0.6212 us | ff, -40 C | met, extracted |
 | receives_typical | at most 0 | 0 | tt, -7 V | met, extracted |
 | receives | at most 0 | 0 | tt, -7 V | met, extracted |
-| model_trip_agreement | at most 5 | 0.2796 mV | tt | met, model against extracted blocks |
+| model_trip_agreement | at most 5 | 0.4279 mV | ff | met, model against extracted blocks |
 | trip_edges (own) | at least 2, at most 2 | 2 | tt, -40 C, -7 V | met, extracted |
-| hysteresis_band (own) | at least 22, at most 40 | 23.12 mV | ss, -40 C, 12 V | met, extracted |
+| hysteresis_band (own) | at least 22, at most 40 | 22.94 mV | ss, -40 C, 12 V | met, extracted |
 | trip_noise (own) | at least 2, at most 2 | 2 | tt, 0 V | met, extracted |
 | model_vit_rising (own) | at least -200, at most -30 | -87.46 mV | ss | met, model against extracted blocks |
 | model_vit_falling (own) | at least -200, at most -30 | -136.8 mV | ff | met, model against extracted blocks |
 | bias_reference (own) | at least 5 | 7.627 uA | sf, -40 C | met, extracted |
 | bias_kick (own) | at least 5 | 7.624 uA | sf, -40 C | met, extracted |
-| pwd_200mv (own) | at most 20 | 14.79 ns | sf, 125 C, -7 V | met, extracted |
-| model_delay_agreement (own) | at most 10 | 5.172 % | ff | met, model against extracted blocks |
-| model_pwd_200mv_agreement (own) | at most 3 | 0.8483 ns | ff | met, model against extracted blocks |
+| pwd_200mv (own) | at most 20 | 14.72 ns | sf, 125 C, -7 V | met, extracted |
+| model_delay_agreement (own) | at most 10 | 5.193 % | ff | met, model against extracted blocks |
+| model_pwd_200mv_agreement (own) | at most 3 | 0.7289 ns | ff | met, model against extracted blocks |
 | bias_loop_gain (own) | at most 0.8 | 0.6339 | ff, 125 C | met, extracted |
 | atten_hf_gain (own) | at least 0.9, at most 1.1 | 1.079 | ss | met, extracted |
 | mim_stress (own) | at most 5 | 3.612 V | ss, -40 C | met, extracted |
-| tpzh (own) | at most 50 | 9.12 ns | ss, 125 C | met, extracted |
-| tpzl (own) | at most 50 | 9.917 ns | ss, 125 C | met, extracted |
-| tphz (own) | at most 50 | 5.63 ns | ss, 125 C | met, extracted |
-| tplz (own) | at most 50 | 5.837 ns | ss, 125 C | met, extracted |
+| tpzh (own) | at most 50 | 9.122 ns | ss, 125 C | met, extracted |
+| tpzl (own) | at most 50 | 9.919 ns | ss, 125 C | met, extracted |
+| tphz (own) | at most 50 | 5.609 ns | ss, 125 C | met, extracted |
+| tplz (own) | at most 50 | 5.818 ns | ss, 125 C | met, extracted |
 | standby_filter_short (own) | at most 0 | 0 | tt, -40 C | met, extracted |
 | standby_filter (own) | at least 60, at most 300 | 279.9 ns | ss, 125 C | met, extracted |
-| enable_from_standby (own) | at most 2 | 1.132 us | ss, 125 C, -7 V | met, extracted |
+| enable_from_standby (own) | at most 2 | 1.135 us | ss, 125 C, -7 V | met, extracted |
 | wake_no_false_start (own) | at most 0 | 0 | tt, -40 C, -7 V | met, extracted |
 | powerup_no_false_start (own) | at most 0 | 0 | tt, -40 C, -7 V | met, extracted |
-| icc_standby (own) | at most 1 | 0.9686 uA | sf, 125 C | met, extracted |
+| icc_standby (own) | at most 1 | 0.957 uA | sf, 125 C | met, extracted |
 | ro_leakage (own) | at most 1 | 0.05827 uA | sf, 125 C | met, extracted |
-| iin_12v_standby (own) | at most 1 | 0.8015 mA | ff, -40 C | met, extracted |
-| iin_m7v_standby (own) | at least -0.8 | -0.4675 mA | ff, -40 C | met, extracted |
-| iin_12v_unpowered (own) | at most 1 | 0.7502 mA | ff, -40 C | met, extracted |
-| iin_m7v_unpowered (own) | at least -0.8 | -0.4157 mA | ff, -40 C | met, extracted |
+| iin_12v_standby (own) | at most 1 | 0.8017 mA | ff, -40 C | met, extracted |
+| iin_m7v_standby (own) | at least -0.8 | -0.4677 mA | ff, -40 C | met, extracted |
+| iin_12v_unpowered (own) | at most 1 | 0.7503 mA | ff, -40 C | met, extracted |
+| iin_m7v_unpowered (own) | at least -0.8 | -0.4191 mA | ff, -40 C | met, extracted |
 | ren_vih (own) | at most 2 | 1.882 V | ff, -40 C | met, extracted |
 | ren_vil (own) | at least 0.8 | 1.152 V | ss, 125 C | met, extracted |
-| hysteresis_3sigma (own) | at least 18 | 19.49 mV | ss, 12, V 3sigma of 30, samples | met, extracted |
-| vit_rising_3sigma (own) | at least -185, at most -45 | -64.97 mV | ss, 12, V 3sigma of 30, samples | met, extracted |
-| vit_falling_3sigma (own) | at least -185, at most -45 | -164 mV | ff, -7, V 3sigma of 30, samples | met, extracted |
-| pwd_200mv_mismatch (own) | at most 20 | 21.04 ns | sf, 125 C, -7 V, 3sigma of 30, samples | missed, extracted (signoff/pending) |
+| hysteresis_3sigma (own) | at least 18 | 19.5 mV | ss, 12 V, 3sigma of 30 samples | met, extracted |
+| vit_rising_3sigma (own) | at least -185, at most -45 | -65.01 mV | ss, 12 V, 3sigma of 30 samples | met, extracted |
+| vit_falling_3sigma (own) | at least -185, at most -45 | -164 mV | ff, -7 V, 3sigma of 30 samples | met, extracted |
+| pwd_200mv_mismatch (own) | at most 20 | 20.92 ns | sf, 125 C, -7 V, 3sigma of 30 samples | missed, extracted (signoff/pending) |
 | cm_step (own) | at most 0 | 0 | tt, vid -0.2 V | met, extracted |
 | cm_step_margin (own) | at least 0 | -37.77 mV | ss, vid -0.2 V, sample 4 | missed, extracted (signoff/pending) |
 
-The start-up times run from the instant VCC crosses 4.5 V, so a negative figure means RO was already high and stayed high before then; RO now waits in high impedance until VCC has passed about 3.3 V and the wake timer has run, so these figures sit nearer 0 than the -4.09 us before the enable block. The mismatch samples change with each netlist change: with the same design, the hysteresis's sample sigma at ss, +12 V was 2.14 mV at the fixed seeds and 3.12 mV once the divider's new devices had changed the netlist (schematic runs, doc/notes.md), so the three-sigma rows beside the mismatch rows hold the design to its mean and sigma, not to one draw's worst sample. When the driver releases the bus after a low bit, RO settles high 63.1 ns (ff, 27 C) to 71.5 ns (sf, -40 C) after the release reaches the pins (`make datasheet-runs`: release_low at the five corners and -40, 27 and 125 C, extracted preamp and comp, 0 V common mode); this case is recorded in the datasheet, not a row.
+The start-up times run from the instant VCC crosses 4.5 V, so a negative figure means RO was already high and stayed high before then; RO now waits in high impedance until VCC has passed about 3.3 V and the wake timer has run, so these figures sit nearer 0 than the -4.09 us before the enable block. The mismatch samples change with each netlist change: with the same design, the hysteresis's sample sigma at ss, +12 V was 2.14 mV at the fixed seeds and 3.12 mV once the divider's new devices had changed the netlist (schematic runs, doc/notes.md), so the three-sigma rows beside the mismatch rows hold the design to its mean and sigma, not to one draw's worst sample. When the driver releases the bus after a low bit, RO settles high 63.3 ns (ff, 27 C) to 71.4 ns (sf, -40 C) after the release reaches the pins (`make datasheet-runs DATASHEET_JOBS=8` at 9080942: release_low at the five corners and -40, 27 and 125 C, every block extracted, 0 V common mode); this case is recorded in the datasheet, not a row.
 
 The rows marked own are the project's rows in signoff/needlerx.toml. The trip ramp must give exactly one fall and one rise of RO (no chatter). The beta multiplier's return ratio, from an AC run with the loop broken at the gate of mn2 and its operating point held, must peak at 0.8 or less. The reference current must reach 5 uA at the end of the start-up record (bias_startup settles against its own last value, so a reference that never starts would pass it) and after bias_kick lets the core go from its zero-current state with VCC up, which only the start-up leg can leave. The model's own trip points must lie in the specification's window at every corner over -7 to +12 V, and its eye openings are printed as stretch rows. hysteresis_band holds VIT+ - VIT- to 22 to 40 mV wherever the specification's hysteresis row runs, and trip_noise (benches/trip_noise.sp) ramps A - B at 2 mV/us over +-10 mV about each trip point, found first by a noiseless ramp at 10 mV/us, with seeded noise of 1.2 mV rms at the bus through the preamplifier's pole on the pins (trrandom, 10 ns steps), and must see exactly one fall and one rise of RO at tt, ss and ff, 0 V.
 
@@ -111,7 +111,7 @@ At the specification's minimum of +-200 mV at the pins (switching bench with the
 | +-1.5 V | 12.6 to 19.1 ns | 13.7 to 19.9 ns | 0.66 to 1.22 ns | full run at f7d4b4d, every block extracted |
 | +-200 mV | 12.6 to 18.5 ns | 24.6 to 31.6 ns | 8.6 to 15.8 ns | full run at f7d4b4d, every block extracted |
 
-With mismatch (pwd_200mv_mismatch: 30 samples on an 11-bit pattern at ff and sf, 125 C, -7 V) the distortion's mean plus three sigma is 21.49 ns at sf (mean 16.29 ns, sigma 1.73 ns), over the 20 ns line, and 19.54 ns at ff; it is on signoff/pending. The bus common mode stepping -7 V to +12 V and back in 19 ns with +-200 mV held gives no RO edge at any corner (cm_step); GP - GN, read from zero, keeps 7 to 20 mV at ff but goes 26 to 41 mV the wrong way at ss while the comparator's hysteresis holds RO (cm_step_margin, on signoff/pending); the drawn attenuator couples the follower's gates to VM, and two gate capacitors on them keep RO steady (doc/notes.md). The channel drew 43.8 ns of distortion at +-200 mV before the gain stage, the compensated divider and the faster preamplifier (doc/notes.md gives the analysis and each attempt).
+With mismatch (pwd_200mv_mismatch: 30 samples on an 11-bit pattern at ff and sf, 125 C, -7 V) the distortion's mean plus three sigma is 20.92 ns at sf (mean 15.32 ns, sigma 1.87 ns), over the 20 ns line, and 19.53 ns at ff (clean-clone run at 9080942); it is on signoff/pending. The bus common mode stepping -7 V to +12 V and back in 19 ns with +-200 mV held gives no RO edge at any corner (cm_step); GP - GN, read from zero, keeps 7 to 20 mV at ff but goes 26 to 41 mV the wrong way at ss while the comparator's hysteresis holds RO (cm_step_margin, on signoff/pending); the drawn attenuator couples the follower's gates to VM, and two gate capacitors on them keep RO steady (doc/notes.md). The channel drew 43.8 ns of distortion at +-200 mV before the gain stage, the compensated divider and the faster preamplifier (doc/notes.md gives the analysis and each attempt).
 
 ### Model
 
@@ -201,7 +201,7 @@ Worst figure of each row from the full run at commit f7d4b4d (every block extrac
 
 The divider no longer has a node time constant of its own: the model fits its response up to 50 MHz with two zeros and two poles, the graded chain's dip of about 2 % between 5 and 10 ns after a step; above that the drawn MIMs lift the gain (1.07 at 100 MHz at tt, 1.15 at ss), which a two-pole fit up to 100 MHz could not follow at ss.
 
-What is not built yet, and every row not met, is listed in signoff/pending, which `make check` prints. It holds: the unpowered input-current rows, which run without the kit's well diodes placed at VM because they stop ngspice there (doc/notes.md); the preamplifier's and the attenuator's schematics, which can't carry their well junctions since lvs refuses them, the strips' edge capacitance that neither the kit's model nor Magic holds, and the met4-to-met3 overlap that Magic adds over each MIM (tool: items); pwd_200mv_mismatch and cm_step_margin, missed with their best figures and analysis; the CI time, which is over its 30-minute aim and its 8,000 core-seconds; and the channel assembled as one drawn block, not built yet.
+What is not built yet, and every row not met, is listed in signoff/pending, which `make check` prints. It holds: the unpowered input-current rows, which run without the kit's well diodes placed at VM because they stop ngspice there (doc/notes.md); the preamplifier's and the attenuator's schematics, which can't carry their well junctions since lvs refuses them, the strips' edge capacitance that neither the kit's model nor Magic holds, and the met4-to-met3 overlap that Magic adds over each MIM (tool: items); pwd_200mv_mismatch and cm_step_margin, missed with their best figures and analysis; the CI time, under 8,000 core-seconds here but likely over on the slower CI host; the standby gate-oxide stress at the preamplifier's inputs, unchecked; the nodes still without a DC path in standby; and the channel assembled as one drawn block, not built yet.
 
 ## Use
 
@@ -232,37 +232,38 @@ Two commands do everything on a fresh machine:
 | KLayout Python module (klayout.db) | the layout scripts; `make` uses $PYTHON_EXE where it is set, and .ci/run installs the klayout package where no Python has it |
 | Python 3 with pytest, numpy, scipy and matplotlib | the link and delay measurements, the model, the datasheet generator and their tests; .ci/run installs them with pip |
 
-The whole of `.ci/run` took 2100 s of wall time and 14,052 core-seconds of CPU on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit b3a62ac), against the 30-minute aim and the 8,000 core-seconds that let it finish on two cores, both recorded on signoff/pending (ci_time). The seven blocks' configurations each ended SIGNOFF PASS and the channel's SIGNOFF OPEN. Core-seconds by bench from that run's folders (each run's log time less its deck's; the model bench's figure is its command's wall time, which runs several ngspice at once):
+The whole of `.ci/run` took 1008 s of wall time and 6,701 core-seconds of CPU on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit 9080942), against the 30-minute aim and the 8,000 core-seconds that let it finish on two cores. The seven blocks' configurations each ended SIGNOFF PASS and the channel's SIGNOFF OPEN. Other clean-clone runs of nearly the same tree here took 5,388 to 6,912 core-seconds, and the CI host took 14,133 at 82bd4f0 for work whose parts took about 9,500 here, so on that host this run may still be over 8,000 (signoff/pending, ci_time). doc/notes.md, CPU for two cores, gives each bench's change with its figures before and after. Core-seconds by bench from that run's folders (each run's log time less its deck's; the model bench's figure is its command's wall time, which runs several ngspice at once):
 
 | Configuration | Bench | Runs | Core-seconds |
 |---|---|---|---|
-| needlerx | switching | 116 | 3023 |
-| needlerx | trip | 315 | 1880 |
-| needlerx | model | 5 | 1525 |
-| needlerx | standby | 15 | 1340 |
-| needlerx | wake | 30 | 1101 |
-| needlerx | link | 15 | 894 |
-| needlerx | switching_short | 60 | 395 |
-| needlerx | powerup | 15 | 387 |
-| comp | comp_block | 15 | 361 |
-| needlerx | trip_noise | 3 | 336 |
-| needlerx | enable | 15 | 288 |
-| preamp | preamp_shift | 45 | 206 |
-| needlerx | cm_step | 30 | 170 |
-| needlerx | iin | 15 | 155 |
-| atten | atten_block | 15 | 150 |
-| needlerx | bias_startup | 15 | 129 |
-| needlerx | startup | 25 | 106 |
-| needlerx | ren_thresholds | 15 | 88 |
-| needlerx | atten_block | 5 | 77 |
-| needlerx | mim_stress | 15 | 42 |
-| needlerx | bias_kick | 15 | 30 |
-| obuf | obuf_block | 15 | 28 |
-| bias | bias_block | 15 | 27 |
-| enable | enable_block | 15 | 27 |
-| gain | gain_block | 15 | 19 |
-| needlerx | bias_loop | 15 | 9 |
-| all | benches | 874 | 12795 |
+| needlerx | switching | 116 | 1254 |
+| needlerx | trip | 315 | 1020 |
+| needlerx | model | 5 | 563 |
+| needlerx | wake | 30 | 428 |
+| needlerx | link | 15 | 399 |
+| needlerx | standby | 15 | 373 |
+| needlerx | powerup | 15 | 306 |
+| needlerx | switching_short | 60 | 244 |
+| needlerx | trip_noise | 3 | 183 |
+| needlerx | cm_step | 30 | 144 |
+| atten | atten_block | 15 | 131 |
+| needlerx | iin | 15 | 117 |
+| needlerx | enable | 15 | 110 |
+| needlerx | bias_startup | 15 | 97 |
+| needlerx | ren_thresholds | 15 | 91 |
+| needlerx | startup | 25 | 90 |
+| comp | comp_block | 15 | 87 |
+| preamp | preamp_shift | 45 | 55 |
+| needlerx | atten_block | 5 | 52 |
+| needlerx | unpowered | 15 | 43 |
+| needlerx | mim_stress | 15 | 30 |
+| enable | enable_block | 15 | 24 |
+| bias | bias_block | 15 | 24 |
+| obuf | obuf_block | 15 | 23 |
+| gain | gain_block | 15 | 17 |
+| needlerx | bias_kick | 15 | 14 |
+| needlerx | bias_loop | 15 | 7 |
+| all | benches | 889 | 5926 |
 
 ## Repository
 
