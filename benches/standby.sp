@@ -47,12 +47,7 @@ vro2 ro2 0 0
 vro6 ro6 vcc 0
 
 * one pin at +12 v or -7 v, the other at 0 v, in standby; unpowered in benches/unpowered.sp
-.subckt pins PIN_A PIN_B RE_N VCC
-xdut A B RO RE_N VCC 0 needlerx
-vpa PIN_A A 0
-vpb PIN_B B 0
-cro RO 0 15p
-.ends
+.include benches/pins.inc
 x11 bus12 bus0 ren5 vcc pins
 x12 bus0 bus12 ren5 vcc pins
 x13 busm7 bus0 ren5 vcc pins

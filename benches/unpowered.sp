@@ -15,12 +15,7 @@ vbm7 busm7 0 -7
 vb12 bus12 0 12
 
 * one pin at +12 v or -7 v, the other at 0 v
-.subckt pins PIN_A PIN_B RE_N VCC
-xdut A B RO RE_N VCC 0 needlerx
-vpa PIN_A A 0
-vpb PIN_B B 0
-cro RO 0 15p
-.ends
+.include benches/pins.inc
 vz vz 0 0
 x15 bus12 bus0 0 vz pins
 x16 bus0 bus12 0 vz pins
