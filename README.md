@@ -40,7 +40,7 @@ RO is high when A - B is above VIT+. SB and OE are the enable block's outputs: S
 
 ## Results
 
-All figures in this table are from the clean-clone `.ci/run` at commit 9080942 (`signoff run signoff/needlerx.toml`, SIGNOFF OPEN: pwd_200mv_mismatch and cm_step_margin are missed and on signoff/pending), with every block extracted from its drawn layout (capacitance only, identical parallel fingers folded) and the model rows from the model bench of the same run, over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. Every bench but the enable and standby ones holds RE_N at GND through 1 kohm. The worst figure is the one nearest its limit; limits are in the row's unit.
+All figures in this table are from the clean-clone `.ci/run` at commit 86d1893 (`signoff run signoff/needlerx.toml`, SIGNOFF OPEN: pwd_200mv_mismatch and cm_step_margin are missed and on signoff/pending), with every block extracted from its drawn layout (capacitance only, identical parallel fingers folded) and the model rows from the model bench of the same run, over the five corners of the locked limits (tt 5.0 V 27 C; ss 4.5 V -40 C high R and C; ff 5.5 V 125 C low R and C; sf and fs 5.0 V 27 C), with the temperatures and common modes each row names and fixed-seed mismatch where the row asks for it. Every bench but the enable and standby ones holds RE_N at GND through 1 kohm. The worst figure is the one nearest its limit; limits are in the row's unit.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -232,38 +232,38 @@ Two commands do everything on a fresh machine:
 | KLayout Python module (klayout.db) | the layout scripts; `make` uses $PYTHON_EXE where it is set, and .ci/run installs the klayout package where no Python has it |
 | Python 3 with pytest, numpy, scipy and matplotlib | the link and delay measurements, the model, the datasheet generator and their tests; .ci/run installs them with pip |
 
-The whole of `.ci/run` took 1008 s of wall time and 6,701 core-seconds of CPU on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit 9080942), against the 30-minute aim and the 8,000 core-seconds that let it finish on two cores. The seven blocks' configurations each ended SIGNOFF PASS and the channel's SIGNOFF OPEN. Other clean-clone runs of nearly the same tree here took 5,388 to 6,912 core-seconds, and the CI host took 14,133 at 82bd4f0 for work whose parts took about 9,500 here, so on that host this run may still be over 8,000 (signoff/pending, ci_time). doc/notes.md, CPU for two cores, gives each bench's change with its figures before and after. Core-seconds by bench from that run's folders (each run's log time less its deck's; the model bench's figure is its command's wall time, which runs several ngspice at once):
+The whole of `.ci/run` took 826 s of wall time and 5,466 core-seconds of CPU on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit 86d1893), against the 30-minute aim and the 8,000 core-seconds that let it finish on two cores. The seven blocks' configurations each ended SIGNOFF PASS and the channel's SIGNOFF OPEN. Other clean-clone runs of nearly the same tree here took 5,388 to 6,912 core-seconds, and the CI host took 14,133 at 82bd4f0 for work whose parts took about 9,500 here, so on that host this run may still be over 8,000 (signoff/pending, ci_time). doc/notes.md, CPU for two cores, gives each bench's change with its figures before and after. Core-seconds by bench from that run's folders (each run's log time less its deck's; the model bench's figure is its command's wall time, which runs several ngspice at once):
 
 | Configuration | Bench | Runs | Core-seconds |
 |---|---|---|---|
-| needlerx | switching | 116 | 1254 |
-| needlerx | trip | 315 | 1020 |
-| needlerx | model | 5 | 563 |
-| needlerx | wake | 30 | 428 |
-| needlerx | link | 15 | 399 |
-| needlerx | standby | 15 | 373 |
-| needlerx | powerup | 15 | 306 |
-| needlerx | switching_short | 60 | 244 |
-| needlerx | trip_noise | 3 | 183 |
-| needlerx | cm_step | 30 | 144 |
-| atten | atten_block | 15 | 131 |
-| needlerx | iin | 15 | 117 |
-| needlerx | enable | 15 | 110 |
-| needlerx | bias_startup | 15 | 97 |
-| needlerx | ren_thresholds | 15 | 91 |
-| needlerx | startup | 25 | 90 |
-| comp | comp_block | 15 | 87 |
-| preamp | preamp_shift | 45 | 55 |
-| needlerx | atten_block | 5 | 52 |
-| needlerx | unpowered | 15 | 43 |
-| needlerx | mim_stress | 15 | 30 |
-| enable | enable_block | 15 | 24 |
-| bias | bias_block | 15 | 24 |
-| obuf | obuf_block | 15 | 23 |
-| gain | gain_block | 15 | 17 |
-| needlerx | bias_kick | 15 | 14 |
-| needlerx | bias_loop | 15 | 7 |
-| all | benches | 889 | 5926 |
+| needlerx | switching | 116 | 1047 |
+| needlerx | trip | 315 | 818 |
+| needlerx | model | 5 | 445 |
+| needlerx | link | 15 | 355 |
+| needlerx | wake | 30 | 283 |
+| needlerx | standby | 15 | 282 |
+| needlerx | switching_short | 60 | 229 |
+| needlerx | powerup | 15 | 214 |
+| needlerx | trip_noise | 3 | 147 |
+| needlerx | cm_step | 30 | 128 |
+| needlerx | iin | 15 | 111 |
+| atten | atten_block | 15 | 101 |
+| needlerx | bias_startup | 15 | 90 |
+| needlerx | startup | 25 | 81 |
+| needlerx | enable | 15 | 79 |
+| needlerx | ren_thresholds | 15 | 71 |
+| comp | comp_block | 15 | 66 |
+| preamp | preamp_shift | 45 | 52 |
+| needlerx | atten_block | 5 | 40 |
+| needlerx | unpowered | 15 | 30 |
+| needlerx | mim_stress | 15 | 23 |
+| obuf | obuf_block | 15 | 21 |
+| bias | bias_block | 15 | 19 |
+| enable | enable_block | 15 | 18 |
+| gain | gain_block | 15 | 12 |
+| needlerx | bias_kick | 15 | 11 |
+| needlerx | bias_loop | 15 | 6 |
+| all | benches | 889 | 4779 |
 
 ## Repository
 
