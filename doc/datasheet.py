@@ -461,7 +461,7 @@ def electrical_lines(run, limits, sweeps, models, sources):
     row("Comparator input through the steps", "-200 mV, ss and ff, 10 samples; GP - GN from zero, holding RO low",
         "cm_step_margin", {})
     row("Divider gain after a fast step", "to its DC gain k", "atten_hf_gain", {"temp": 27})
-    row("Largest MIM voltage", "powered, VCC at 0 V and in standby, pins at -7 and +12 V, 5 ns common-mode step",
+    row("Largest MIM voltage, attenuator", "powered, VCC at 0 V and in standby, pins at -7 and +12 V, 5 ns common-mode step",
         "mim_stress", {"temp": 27})
     row("Start-up, RO valid", "bus open, 10 us VCC ramp, from VCC = 4.5 V", "startup", {"temp": 27})
     row("Start-up with mismatch", "ss, 10 samples", "startup_mismatch", {})
@@ -477,7 +477,8 @@ def electrical_lines(run, limits, sweeps, models, sources):
     row("Standby after a 60 ns pulse", "1 if entered", "standby_filter_short", {"temp": 27})
     row("Enable from standby", "RE_N low to RO valid, bus open and driven low, -7 and +12 V", "enable_from_standby",
         {"temp": 27, "vcm": -7})
-    row("Standby supply current", "bus at 0 V, open, -7 and +12 V, RE_N at VCC and 3.3 V", "icc_standby", {"temp": 27})
+    row("Standby supply current", "bus at 0 V, open, -7 and +12 V, RE_N at VCC and 3.3 V, each corner at its own supply; "
+        "over 1 uA at sf, 125 C and 5.5 V with the bus at -7 V", "icc_standby", {"temp": 27})
     row("RO leakage in high impedance", "RO at GND and at VCC", "ro_leakage", {"temp": 27})
     row("Input current in standby, +12 V", "pin at +12 V, other pin at 0 V", "iin_12v_standby", {"temp": 27})
     row("Input current in standby, -7 V", "pin at -7 V, other pin at 0 V", "iin_m7v_standby", {"temp": 27})
@@ -744,6 +745,9 @@ def write(args):
         f"Source extracted means {source_words}, and source model means the behavioural model fitted to block simulations at each corner.",
         "",
         table(["Parameter", "Conditions", "Min", "Typ", "Max", "Limit", "Unit", "Source", "Run"], [line.cells() for line in lines]),
+        "",
+        "The enable block's wake-timer and standby-filter MIMs hold the whole supply, up to 5.5 V, over the 5.0 V for which "
+        "the kit's MiM models hold (SKY130 device details, MiM capacitor).",
         "",
     ]
     text += corner_section(run, sweeps, models)

@@ -208,3 +208,8 @@ The plan of the channel was reviewed against the specification and the locked li
      - serious
      - The noise trip runs only within 10 mV of each trip point (3 runs, about 100 s each); a table of core-seconds by bench in the README.
      - That run took 32.5 minutes of wall time on 8 cores; by its run folders the channel's benches alone took about 10,400 core-seconds (switching 2903, trip 1778, standby 1271, link 980, wake 932), and .ci/run printed no CPU time, since make check failed before the line was reached (fixed at d642ffe); the README's table by bench. At 9080942: 6,701 core-seconds here, likely over 8,000 on the CI host; ci_time on signoff/pending.
+   * - D1
+     - The datasheet's largest MIM voltage named no block, and its standby current no supply.
+     - minor
+     - Both rows name what their benches read and state the cases beyond them.
+     - Documents only, no run.

@@ -116,7 +116,7 @@ def test_min_typ_max_land_in_their_cells(tmp_path, reverse):
     assert cells(text, "Hysteresis at three sigma")[2:6] == ["28.76", "33", "37.24", "at least 18"]
     assert cells(text, "Pulse-width distortion, +-200 mV, at three sigma")[2:6] == ["9.515", "", "26.49", "at most 20"]
     assert cells(text, "Comparator input through the steps")[2:5] == ["60.5", "", "80.5"]
-    assert cells(text, "Largest MIM voltage")[2:6] == ["3.7", "3.7", "3.9", "at most 5"]
+    assert cells(text, "Largest MIM voltage, attenuator")[2:6] == ["3.7", "3.7", "3.9", "at most 5"]
     assert cells(text, "Input current, -7 V")[2:6] == ["-0.686", "-0.6", "-0.44", "at least -0.8"]
     assert cells(text, "tPHL")[2:6] == ["22.68", "26", "31.65", "at most 50"]
     assert cells(text, "Start-up with mismatch")[2:5] == ["-4.99", "", "-4.74"]

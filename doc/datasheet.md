@@ -111,7 +111,7 @@ Min and max are taken over the five corners and -40, 27 and 125 C unless the con
 | RO edges through common-mode steps | -7 to +12 V and back in 19 ns, +-200 mV held through the cable | 0 | 0 | 0 | at most 0 |  | extracted | full |
 | Comparator input through the steps | -200 mV, ss and ff, 10 samples; GP - GN from zero, holding RO low | -37.77 |  | 24.94 | at least 0 | mV | extracted | full |
 | Divider gain after a fast step | to its DC gain k | 1.004 | 1.038 | 1.079 | 0.9 to 1.1 |  | extracted | full |
-| Largest MIM voltage | powered, VCC at 0 V and in standby, pins at -7 and +12 V, 5 ns common-mode step | 3.604 | 3.609 | 3.612 | at most 5 | V | extracted | full |
+| Largest MIM voltage, attenuator | powered, VCC at 0 V and in standby, pins at -7 and +12 V, 5 ns common-mode step | 3.604 | 3.609 | 3.612 | at most 5 | V | extracted | full |
 | Start-up, RO valid | bus open, 10 us VCC ramp, from VCC = 4.5 V | -2.032 | -1.414 | -0.6608 | at most 10 | us | extracted | full |
 | Start-up with mismatch | ss, 10 samples | -1.698 |  | -1.369 | at most 10 | us | extracted | full |
 | Reference settling | within 5 %, from VCC = 4.5 V | -0.8014 | -0.5596 | 0.6212 | at most 5 | us | extracted | full |
@@ -125,7 +125,7 @@ Min and max are taken over the five corners and -40, 27 and 125 C unless the con
 | Standby filter | RE_N high to standby | 158.1 | 206.3 | 279.9 | 60 to 300 | ns | extracted | full |
 | Standby after a 60 ns pulse | 1 if entered | 0 | 0 | 0 | at most 0 |  | extracted | full |
 | Enable from standby | RE_N low to RO valid, bus open and driven low, -7 and +12 V | 0.541 | 0.7735 | 1.135 | at most 2 | us | extracted | full |
-| Standby supply current | bus at 0 V, open, -7 and +12 V, RE_N at VCC and 3.3 V | 0.006146 | 0.1041 | 0.957 | at most 1 | uA | extracted | full |
+| Standby supply current | bus at 0 V, open, -7 and +12 V, RE_N at VCC and 3.3 V, each corner at its own supply; over 1 uA at sf, 125 C and 5.5 V with the bus at -7 V | 0.006146 | 0.1041 | 0.957 | at most 1 | uA | extracted | full |
 | RO leakage in high impedance | RO at GND and at VCC | 6.769e-05 | 0.0001983 | 0.05827 | at most 1 | uA | extracted | full |
 | Input current in standby, +12 V | pin at +12 V, other pin at 0 V | 0.5519 | 0.6654 | 0.8017 | at most 1 | mA | extracted | full |
 | Input current in standby, -7 V | pin at -7 V, other pin at 0 V | -0.4677 | -0.3882 | -0.3219 | at least -0.8 | mA | extracted | full |
@@ -142,6 +142,8 @@ Min and max are taken over the five corners and -40, 27 and 125 C unless the con
 | Eye width, +-200 mV | PRBS at 10 Mbps | 0.8643 | 0.8744 | 0.9077 | none | UI | model | model |
 | Eye height, +-1.5 V | PRBS at 10 Mbps, at the bus | 2988 | 2989 | 2990 | none | mV | model | model |
 | Eye width, +-1.5 V | PRBS at 10 Mbps | 0.9898 | 0.9933 | 0.9958 | none | UI | model | model |
+
+The enable block's wake-timer and standby-filter MIMs hold the whole supply, up to 5.5 V, over the 5.0 V for which the kit's MiM models hold (SKY130 device details, MiM capacitor).
 
 ## Against corner and temperature
 
