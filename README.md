@@ -232,38 +232,38 @@ Two commands do everything on a fresh machine:
 | KLayout Python module (klayout.db) | the layout scripts; `make` uses $PYTHON_EXE where it is set, and .ci/run installs the klayout package where no Python has it |
 | Python 3 with pytest, numpy, scipy and matplotlib | the link and delay measurements, the model, the datasheet generator and their tests; .ci/run installs them with pip |
 
-The whole of `.ci/run` took 826 s of wall time and 5,466 core-seconds of CPU on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit 86d1893), against the 30-minute aim and the 8,000 core-seconds that let it finish on two cores. The seven blocks' configurations each ended SIGNOFF PASS and the channel's SIGNOFF OPEN. Other clean-clone runs of nearly the same tree here took 5,388 to 6,912 core-seconds, and the CI host took 14,133 at 82bd4f0 for work whose parts took about 9,500 here, so on that host this run may still be over 8,000 (signoff/pending, ci_time). doc/notes.md, CPU for two cores, gives each bench's change with its figures before and after. Core-seconds by bench from that run's folders (each run's log time less its deck's; the model bench's figure is its command's wall time, which runs several ngspice at once):
+The whole of `.ci/run` took 732 s of wall time and 4,803 core-seconds of CPU on 8 cores in a fresh clone with an empty HOME and ../shared beside it (commit f703260), against the 30-minute aim and the 8,000 core-seconds that let it finish on two cores. The seven blocks' configurations each ended SIGNOFF PASS and the channel's SIGNOFF OPEN. Other clean-clone runs of nearly the same tree here took 4,755 to 6,912 core-seconds, and the CI host took 14,133 at 82bd4f0 for work whose parts took about 9,500 here, so on that host this run may still be over 8,000 (signoff/pending, ci_time). doc/notes.md, CPU for two cores, gives each bench's change with its figures before and after. Core-seconds by bench from that run's folders (each run's log time less its deck's; the model bench's figure is its command's wall time, which runs several ngspice at once):
 
 | Configuration | Bench | Runs | Core-seconds |
 |---|---|---|---|
-| needlerx | switching | 116 | 1047 |
-| needlerx | trip | 315 | 818 |
-| needlerx | model | 5 | 445 |
-| needlerx | link | 15 | 355 |
-| needlerx | wake | 30 | 283 |
-| needlerx | standby | 15 | 282 |
-| needlerx | switching_short | 60 | 229 |
-| needlerx | powerup | 15 | 214 |
-| needlerx | trip_noise | 3 | 147 |
-| needlerx | cm_step | 30 | 128 |
-| needlerx | iin | 15 | 111 |
-| atten | atten_block | 15 | 101 |
-| needlerx | bias_startup | 15 | 90 |
-| needlerx | startup | 25 | 81 |
-| needlerx | enable | 15 | 79 |
-| needlerx | ren_thresholds | 15 | 71 |
-| comp | comp_block | 15 | 66 |
-| preamp | preamp_shift | 45 | 52 |
-| needlerx | atten_block | 5 | 40 |
-| needlerx | unpowered | 15 | 30 |
-| needlerx | mim_stress | 15 | 23 |
-| obuf | obuf_block | 15 | 21 |
-| bias | bias_block | 15 | 19 |
-| enable | enable_block | 15 | 18 |
-| gain | gain_block | 15 | 12 |
-| needlerx | bias_kick | 15 | 11 |
+| needlerx | switching | 116 | 851 |
+| needlerx | trip | 315 | 784 |
+| needlerx | model | 5 | 438 |
+| needlerx | link | 15 | 307 |
+| needlerx | standby | 15 | 246 |
+| needlerx | wake | 30 | 238 |
+| needlerx | switching_short | 60 | 192 |
+| needlerx | powerup | 15 | 159 |
+| needlerx | trip_noise | 3 | 150 |
+| needlerx | cm_step | 30 | 107 |
+| atten | atten_block | 15 | 104 |
+| needlerx | bias_startup | 15 | 96 |
+| comp | comp_block | 15 | 79 |
+| needlerx | iin | 15 | 72 |
+| needlerx | startup | 25 | 67 |
+| needlerx | enable | 15 | 67 |
+| needlerx | ren_thresholds | 15 | 55 |
+| preamp | preamp_shift | 45 | 44 |
+| needlerx | atten_block | 5 | 33 |
+| needlerx | unpowered | 15 | 29 |
+| bias | bias_block | 15 | 22 |
+| enable | enable_block | 15 | 21 |
+| needlerx | mim_stress | 15 | 20 |
+| gain | gain_block | 15 | 15 |
+| obuf | obuf_block | 15 | 13 |
+| needlerx | bias_kick | 15 | 12 |
 | needlerx | bias_loop | 15 | 6 |
-| all | benches | 889 | 4779 |
+| all | benches | 889 | 4228 |
 
 ## Repository
 
